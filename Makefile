@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile  netlists, benches and sign-off of toksum
+# ----------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+CONFIG   := signoff/toksum.toml
+BENCH    ?= checkerboard
+CORNER   ?= tt
+
+.PHONY: all netlists typical signoff pending test clean
+
+all: netlists
+
+# ----------------------------------------------------------------------------
+# Cell netlists from xschem
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is searched for its mark.
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/cells -N $*.spice $<
+	@! grep -q 'IS MISSING' $@ || (echo "$@: missing symbol" >&2; rm -f $@; exit 1)
+
+build/cells:
+	mkdir -p $@ $(HOME)/.xschem
+
+# ----------------------------------------------------------------------------
+# Benches and sign-off
+# ----------------------------------------------------------------------------
+typical: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
