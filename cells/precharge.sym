@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=PCH_B dir=in}
+B 5 77.5 -22.5 82.5 -17.5 {name=BL dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=BLB dir=inout}
+B 5 -2.5 -72.5 2.5 -67.5 {name=VDDP dir=inout}
+L 4 -80 0 -60 0 {}
+L 4 60 -20 80 -20 {}
+L 4 60 20 80 20 {}
+L 4 0 -70 0 -50 {}
+T {@symname} -50 -5 0 0 0.2 0.2 {}
+T {@name} -50 -45 0 0 0.2 0.2 {}
+T {PCH_B} -55 -15 0 0 0.15 0.15 {}
+T {BL} 37 -35 0 0 0.15 0.15 {}
+T {BLB} 28 5 0 0 0.15 0.15 {}
+T {VDDP} 3 -48 0 0 0.15 0.15 {}
