@@ -4,7 +4,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -13,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists typical signoff pending test clean
+.PHONY: all netlists decks typical signoff pending test clean
 
 all: netlists
 
@@ -22,9 +21,11 @@ all: netlists
 # ----------------------------------------------------------------------------
 netlists: $(NETLISTS)
 
-# xschem exits 0 on a missing symbol, so the netlist is searched for its mark.
+# The project's cells go ahead of xschem's own devices, one of which is also
+# called delay_line. A missing symbol is caught by its mark in the netlist.
 build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set XSCHEM_LIBRARY_PATH "$(CURDIR)/cells:$$XSCHEM_LIBRARY_PATH"' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
 	@! grep -q 'IS MISSING' $@ || (echo "$@: missing symbol" >&2; rm -f $@; exit 1)
 
@@ -34,6 +35,9 @@ build/cells:
 # ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
+decks:
+	python3 benches/make_decks.py
+
 typical: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
@@ -45,3 +49,6 @@ pending:
 
 clean:
 	rm -rf build
+
+test:
+	python3 -m pytest -q tests
