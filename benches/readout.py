@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------------
+# readout.py  access time, split and errors of a macro run
+# ----------------------------------------------------------------------------
+"""Reads the table that a macro deck wrote with wrdata and prints its figures.
+
+usage: python3 benches/readout.py BENCH
+BENCH names the cycle list in stimulus.py and the table BENCH.txt in
+$SIGNOFF_DIR. The supply comes from $SIGNOFF_VDD.
+"""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import stimulus  # noqa: E402
+
+
+class ReadoutError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def _name(word):
+    word = word.strip().lower()
+    if word.startswith("v(") and word.endswith(")"):
+        word = word[2:-1]
+    return word
+
+
+def load(path):
+    """wrdata output, one scale and named vectors, as {name: [values]}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ReadoutError(f"{path}: too short to be a table")
+    names = [_name(word) for word in lines[0]]
+    if names[0] != "time" and names[0] != "v(time)":
+        raise ReadoutError(f"{path}: the first column is {lines[0][0]}, not time")
+    names[0] = "time"
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise ReadoutError(f"{path}:{number}: {len(words)} values where {len(names)} are named")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ReadoutError(f"{path}:{number}: not a number in '{' '.join(words)}'") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise ReadoutError(f"{path}: time runs backwards")
+    return columns
+
+
+def vector(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise ReadoutError(f"the table has no vector {name}") from None
+
+
+# ----------------------------------------------------------------------------
+# Waveform measures
+# ----------------------------------------------------------------------------
+def crossing(time, values, level, rising, start, stop):
+    """First time in [start, stop] at which values cross level in the given sense."""
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        if time[index - 1] > stop:
+            break
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            share = (level - before) / (after - before)
+            moment = time[index - 1] + share * (time[index] - time[index - 1])
+            if start <= moment <= stop:
+                return moment
+    return None
+
+
+def value_at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise ReadoutError(f"{moment * 1e9:.3f} ns lies outside the table")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (moment - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def figures(table, cycles, period, vdd):
+    """Worst access, smallest split at SAE, bits read wrong and CLK to WL."""
+    time = vector(table, "time")
+    half = vdd / 2
+    clock = vector(table, "clk")
+    sae = vector(table, "sae")
+    outputs = [vector(table, f"q{bit}") for bit in range(stimulus.BITS)]
+    lines = [(vector(table, f"bl{bit}"), vector(table, f"blb{bit}")) for bit in range(stimulus.BITS)]
+
+    access, splits, to_word_line, errors, reads = [], [], [], 0, 0
+    previous = 0
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        reads += 1
+        edge = stimulus.edge_time(index, period)
+        start = crossing(time, clock, half, True, edge - period / 4, edge + period / 4)
+        if start is None:
+            raise ReadoutError(f"no clock edge near {edge * 1e9:.2f} ns")
+        end = edge + period - 0.1e-9
+
+        fire = crossing(time, sae, half, True, start, end)
+        for bit, (line, line_bar) in enumerate(lines):
+            sign = 1 if cycle.data >> bit & 1 else -1
+            if fire is None:
+                splits.append(0.0)
+            else:
+                splits.append(sign * (value_at(time, line, fire) - value_at(time, line_bar, fire)))
+
+        word_line = table.get(f"wl{cycle.word}")
+        if word_line is not None:
+            rise = crossing(time, word_line, half, True, start, end)
+            if rise is not None:
+                to_word_line.append(rise - start)
+
+        for bit, output in enumerate(outputs):
+            wanted = bool(cycle.data >> bit & 1)
+            if (value_at(time, output, end) > half) != wanted:
+                errors += 1
+                continue
+            if wanted != bool(previous >> bit & 1):
+                moment = crossing(time, output, half, wanted, start, end)
+                if moment is not None:
+                    access.append(moment - start)
+        previous = cycle.data
+
+    if reads == 0:
+        raise ReadoutError("the cycle list holds no read")
+    if not access:
+        raise ReadoutError("no output changed in any read, so no access time")
+    result = {
+        "access_ns": max(access) * 1e9,
+        "split_mv": min(splits) * 1e3,
+        "errors": errors,
+        "reads": reads,
+    }
+    if to_word_line:
+        result["clk_to_wl_ns"] = max(to_word_line) * 1e9
+    return result
+
+
+def retention(path, words, vdd):
+    """Stored bits wrong at the end of the run, from the kept q and qb values.
+
+    The file holds the 256 values of q, word by word for each bit, then the
+    256 values of qb in the same order.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no such file")
+    try:
+        values = [float(word) for word in path.read_text().split()]
+    except ValueError:
+        raise ReadoutError(f"{path}: not a list of numbers") from None
+    cells = stimulus.BITS * stimulus.WORDS
+    if len(values) != 2 * cells:
+        raise ReadoutError(f"{path}: {len(values)} values where {2 * cells} are kept")
+    wrong = 0
+    for bit in range(stimulus.BITS):
+        for word in range(stimulus.WORDS):
+            index = bit * stimulus.WORDS + word
+            held = values[index] > values[cells + index]
+            if held != bool(words[word] >> bit & 1):
+                wrong += 1
+    return wrong
+
+
+def wake_figures(table, cycles, period, vdd):
+    """SLEEP falling to the first read's last output edge, and what came before."""
+    time = vector(table, "time")
+    half = vdd / 2
+    release = crossing(time, vector(table, "sleep"), half, False, 0.0, time[-1])
+    if release is None:
+        raise ReadoutError("SLEEP never falls")
+    first = next(index for index, cycle in enumerate(cycles) if cycle.op == "read")
+    edge = stimulus.edge_time(first, period)
+    outputs = [vector(table, f"q{bit}") for bit in range(stimulus.BITS)]
+
+    settled = []
+    for bit, output in enumerate(outputs):
+        if cycles[first].data >> bit & 1:
+            moment = crossing(time, output, half, True, edge, edge + period)
+            if moment is not None:
+                settled.append(moment)
+    result = figures(table, cycles, period, vdd)
+    lines = [vector(table, f"{side}{bit}") for side in ("bl", "blb") for bit in range(stimulus.BITS)]
+    result |= {
+        "q_before_read_mv": max(max(values for moment, values in zip(time, output) if release <= moment <= edge)
+                                for output in outputs) * 1e3,
+        "vddp_at_release_mv": value_at(time, vector(table, "vddp"), release) * 1e3,
+        "bitline_at_release_mv": min(value_at(time, line, release) for line in lines) * 1e3,
+    }
+    if result["errors"] == 0 and len(settled) == bin(cycles[first].data).count("1"):
+        result["wakeup_ns"] = (max(settled) - release) * 1e9
+    return result
+
+
+def delay_figures(table, cycles, period, vdd):
+    """Split at SAE and replica word line to SAE at each code read."""
+    time = vector(table, "time")
+    half = vdd / 2
+    replica = vector(table, "rwl")
+    sae = vector(table, "sae")
+    result = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        edge = stimulus.edge_time(index, period)
+        alone = dict(table)
+        chosen = [stimulus.Cycle("idle")] * index + [cycle]
+        split = figures(alone, chosen, period, vdd)
+        start = crossing(time, replica, half, True, edge, edge + period)
+        fire = crossing(time, sae, half, True, edge, edge + period)
+        if start is None or fire is None:
+            raise ReadoutError(f"no replica word line or SAE in the read at code {cycle.trim}")
+        result[f"split_code{cycle.trim}_mv"] = split["split_mv"]
+        result[f"rwl_to_sae_code{cycle.trim}_ps"] = (fire - start) * 1e12
+        result[f"errors_code{cycle.trim}"] = split["errors"]
+    return result
+
+
+def main(argv):
+    if len(argv) != 2 or not hasattr(stimulus, argv[1]):
+        raise ReadoutError("usage: readout.py BENCH, with BENCH a cycle list of stimulus.py")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise ReadoutError("SIGNOFF_VDD is not set to a number") from None
+    cycles = getattr(stimulus, bench)()
+    table = load(pathlib.Path(folder) / f"{bench}.txt")
+    period = stimulus.PERIODS[bench]
+    if bench == "delay":
+        result = delay_figures(table, cycles, period, vdd)
+    elif bench == "wake":
+        result = wake_figures(table, cycles, period, vdd)
+        words = [stimulus.checker(word) for word in range(stimulus.WORDS)]
+        result["retention_errors"] = retention(pathlib.Path(folder) / "retention.txt", words, vdd)
+    else:
+        result = figures(table, cycles, period, vdd)
+    result["trim_code"] = stimulus.TRIM
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if bench == "wake" and (result["retention_errors"] or "wakeup_ns" not in result):
+        # No wake-up time stands while any retained bit or read is wrong.
+        raise ReadoutError("retained data lost or first read wrong, so there is no wake-up time")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except ReadoutError as error:
+        print(f"readout: {error}", file=sys.stderr)
+        sys.exit(1)

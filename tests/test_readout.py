@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# test_readout.py  known answers for the macro readout
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
+import readout  # noqa: E402
+import stimulus  # noqa: E402
+
+VDD = 1.2
+PERIOD = 5e-9
+STEP = 5e-12
+
+
+def ramp(points, moment):
+    """Piecewise-linear value at moment from sorted (time, value) points."""
+    if moment <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if moment <= t1:
+            return v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def edge(points, moment, level, rise=50e-12):
+    """Append a move to level, starting at moment."""
+    points += [(moment, points[-1][1]), (moment + rise, level)]
+
+
+def build(cycles, access, split, wrong_bit=None):
+    """A table in which read r changes Q access[r] after its clock edge,
+    with split[r] on every bitline pair at SAE, and one stuck output bit."""
+    stop = stimulus.edge_time(len(cycles), PERIOD)
+    waves = {"clk": [(0.0, 0.0)], "sae": [(0.0, 0.0)]}
+    for bit in range(stimulus.BITS):
+        waves[f"q{bit}"] = [(0.0, 0.0)]
+        waves[f"bl{bit}"] = [(0.0, VDD)]
+        waves[f"blb{bit}"] = [(0.0, VDD)]
+    read = 0
+    for index, cycle in enumerate(cycles):
+        start = stimulus.edge_time(index, PERIOD)
+        edge(waves["clk"], start, VDD)
+        edge(waves["clk"], start + PERIOD / 2, 0.0)
+        if cycle.op != "read":
+            continue
+        fire = start + 0.8e-9
+        for bit in range(stimulus.BITS):
+            high = cycle.data >> bit & 1
+            falling = f"blb{bit}" if high else f"bl{bit}"
+            # The falling line reaches VDD - split[read] exactly at SAE 50%.
+            edge(waves[falling], fire - 0.4e-9, VDD - split[read], rise=0.4e-9)
+            edge(waves[falling], fire + 0.5e-9, VDD)
+            level = 0.0 if bit == wrong_bit else VDD * high
+            edge(waves[f"q{bit}"], start + access[read] - 25e-12, level)
+        edge(waves["sae"], fire - 25e-12, VDD)
+        edge(waves["sae"], fire + 0.4e-9, 0.0)
+        read += 1
+    table = {"time": []}
+    moment = 0.0
+    while moment <= stop:
+        table["time"].append(moment)
+        moment += STEP
+    for name, points in waves.items():
+        table[name] = [ramp(points, t) for t in table["time"]]
+    return table
+
+
+def two_reads():
+    return [stimulus.Cycle("idle"),
+            stimulus.Cycle("read", 3, 13, stimulus.checker(0)),
+            stimulus.Cycle("read", 9, 8, stimulus.checker(1))]
+
+
+def test_known_answer():
+    cycles = two_reads()
+    result = readout.figures(build(cycles, [1.2e-9, 1.3e-9], [0.150, 0.180]), cycles, PERIOD, VDD)
+    # Access counts from the clock's 50% point, which lies 25 ps into its edge.
+    assert result["access_ns"] == pytest.approx(1.3 - 0.025, abs=0.01)
+    assert result["split_mv"] == pytest.approx(150, abs=2)
+    assert result["errors"] == 0
+    assert result["reads"] == 2
+
+
+@pytest.mark.parametrize("access, split", [([1.0e-9, 1.6e-9], [0.2, 0.1]), ([1.6e-9, 1.0e-9], [0.1, 0.2])])
+def test_worst_in_both_orders(access, split):
+    cycles = two_reads()
+    result = readout.figures(build(cycles, access, split), cycles, PERIOD, VDD)
+    assert result["access_ns"] == pytest.approx(1.6 - 0.025, abs=0.01)
+    assert result["split_mv"] == pytest.approx(100, abs=2)
+
+
+def test_wrong_bit_counted():
+    cycles = two_reads()
+    result = readout.figures(build(cycles, [1.2e-9, 1.2e-9], [0.15, 0.15], wrong_bit=4), cycles, PERIOD, VDD)
+    # Word 0 holds bit 4 at 0 and word 1 at 1: the stuck bit fails once.
+    assert result["errors"] == 1
+
+
+def test_split_of_wrong_sign_is_negative():
+    cycles = two_reads()
+    result = readout.figures(build(cycles, [1.2e-9, 1.2e-9], [-0.05, 0.15]), cycles, PERIOD, VDD)
+    assert result["split_mv"] == pytest.approx(-50, abs=2)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(readout.ReadoutError):
+        readout.load(tmp_path / "none.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time clk\n0 0\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.load(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text("time clk sae\n0 0 0\n1e-9 1\n2e-9 1 1\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.load(path)
+
+
+def test_missing_vector_fails():
+    cycles = two_reads()
+    table = build(cycles, [1.2e-9, 1.2e-9], [0.15, 0.15])
+    del table["q7"]
+    with pytest.raises(readout.ReadoutError):
+        readout.figures(table, cycles, PERIOD, VDD)
+
+
+def test_vector_names_read(tmp_path):
+    path = tmp_path / "ok.txt"
+    path.write_text("time v(clk) v(xdut.sae)\n0 0 0\n1e-9 1.2 0\n2e-9 1.2 1.2\n")
+    table = readout.load(path)
+    assert table["clk"] == [0.0, 1.2, 1.2]
+
+
+# ----------------------------------------------------------------------------
+# Retention and wake-up
+# ----------------------------------------------------------------------------
+WORDS = [stimulus.checker(word) for word in range(stimulus.WORDS)]
+
+
+def kept_values(flip=()):
+    """q then qb of every cell, bit by bit, word by word."""
+    q, qb = [], []
+    for bit in range(stimulus.BITS):
+        for word in range(stimulus.WORDS):
+            high = bool(WORDS[word] >> bit & 1) != ((bit, word) in flip)
+            q.append(VDD if high else 0.0)
+            qb.append(0.0 if high else VDD)
+    return q + qb
+
+
+def test_retention_known_answer(tmp_path):
+    path = tmp_path / "retention.txt"
+    path.write_text(" ".join(map(str, kept_values())))
+    assert readout.retention(path, WORDS, VDD) == 0
+    path.write_text(" ".join(map(str, kept_values(flip={(3, 5), (15, 0)}))))
+    assert readout.retention(path, WORDS, VDD) == 2
+
+
+def test_retention_short_or_garbled_fails(tmp_path):
+    path = tmp_path / "retention.txt"
+    path.write_text(" ".join(map(str, kept_values()[:-1])))
+    with pytest.raises(readout.ReadoutError):
+        readout.retention(path, WORDS, VDD)
+    path.write_text("1.2 nan? " * 256)
+    with pytest.raises(readout.ReadoutError):
+        readout.retention(path, WORDS, VDD)
+
+
+def wake_table(access):
+    cycles = [stimulus.Cycle("idle"), stimulus.Cycle("sleep"),
+              stimulus.Cycle("read", 3, 1, stimulus.checker(4)),
+              stimulus.Cycle("read", 3, 2, stimulus.checker(5))]
+    table = build(cycles, access, [0.15, 0.15])
+    # SLEEP falls 50% at 6.0 ns, 5 ns ahead of the first read's edge at 12 ns.
+    table["sleep"] = [ramp([(0.0, VDD), (5.975e-9, VDD), (6.025e-9, 0.0)], t) for t in table["time"]]
+    table["vddp"] = [ramp([(0.0, 0.0), (6.0e-9, 0.0), (9.0e-9, VDD)], t) for t in table["time"]]
+    return table, cycles
+
+
+def test_wakeup_known_answer():
+    table, cycles = wake_table([1.3e-9, 1.2e-9])
+    result = readout.wake_figures(table, cycles, PERIOD, VDD)
+    # First read's edge at 12 ns, outputs cross 50% at 13.3 ns: 7.3 ns after SLEEP.
+    assert result["wakeup_ns"] == pytest.approx(7.3, abs=0.01)
+    assert result["vddp_at_release_mv"] == pytest.approx(0, abs=1)
+    assert result["q_before_read_mv"] == pytest.approx(0, abs=1)
+
+
+def test_no_wakeup_time_when_a_read_is_wrong():
+    table, cycles = wake_table([1.3e-9, 1.2e-9])
+    # Bit 1 of word 4 is 1 in the checkerboard; hold it low.
+    table["q1"] = [0.0] * len(table["time"])
+    result = readout.wake_figures(table, cycles, PERIOD, VDD)
+    assert "wakeup_ns" not in result
+    assert result["errors"] >= 1
+
+
+# ----------------------------------------------------------------------------
+# Split for each code
+# ----------------------------------------------------------------------------
+def delay_table(split):
+    cycles = [stimulus.Cycle("idle"),
+              stimulus.Cycle("read", 3, 13, stimulus.checker(0), trim=0),
+              stimulus.Cycle("read", 9, 8, stimulus.checker(1), trim=1)]
+    table = build(cycles, [1.2e-9, 1.2e-9], split)
+    # The replica word line crosses 50% 300 ps before SAE in each read.
+    points = [(0.0, 0.0)]
+    for index in (1, 2):
+        fire = stimulus.edge_time(index, PERIOD) + 0.8e-9
+        edge(points, fire - 0.3e-9 - 25e-12, VDD)
+        edge(points, fire + 0.5e-9, 0.0)
+    table["rwl"] = [ramp(points, t) for t in table["time"]]
+    return table, cycles
+
+
+def test_delay_known_answer():
+    table, cycles = delay_table([0.08, 0.14])
+    result = readout.delay_figures(table, cycles, PERIOD, VDD)
+    assert result["split_code0_mv"] == pytest.approx(80, abs=2)
+    assert result["split_code1_mv"] == pytest.approx(140, abs=2)
+    assert result["rwl_to_sae_code0_ps"] == pytest.approx(300, abs=5)
+    assert result["errors_code1"] == 0
+
+
+def test_delay_without_replica_fails():
+    table, cycles = delay_table([0.08, 0.14])
+    table["rwl"] = [0.0] * len(table["time"])
+    with pytest.raises(readout.ReadoutError):
+        readout.delay_figures(table, cycles, PERIOD, VDD)
