@@ -45,6 +45,9 @@ def frame(cycles, period, sleep=None, ramp=True):
              "* supplies, the macro's through 1 ohm",
              f"vsup   vsup  0 {supply}",
              "rsup   vsup  vdd_m 1",
+             "* 1 pF at the pin keeps ngspice stepping at ff, where the 1 ohm feed",
+             "* alone stopped it; 1 ps of RC leaves the inrush unfiltered.",
+             "cpin   vdd_m 0 1p",
              f"vbench vddb  0 {supply}", "",
              "* inputs through kit buffers on the bench supply"]
     lines += stimulus.sources(cycles, period, sleep=sleep, trim=stimulus.TRIM)

@@ -98,50 +98,64 @@ def value_at(time, values, moment):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def figures(table, cycles, period, vdd):
-    """Worst access, smallest split at SAE, bits read wrong and CLK to WL."""
+def read_cycle(table, index, cycle, period, vdd, previous):
+    """One read: its splits at SAE, access times, CLK to WL and bits wrong.
+
+    A read whose SAE never rises gets a split of zero on every column.
+    """
     time = vector(table, "time")
     half = vdd / 2
-    clock = vector(table, "clk")
-    sae = vector(table, "sae")
-    outputs = [vector(table, f"q{bit}") for bit in range(stimulus.BITS)]
-    lines = [(vector(table, f"bl{bit}"), vector(table, f"blb{bit}")) for bit in range(stimulus.BITS)]
+    edge = stimulus.edge_time(index, period)
+    start = crossing(time, vector(table, "clk"), half, True, edge - period / 4, edge + period / 4)
+    if start is None:
+        raise ReadoutError(f"no clock edge near {edge * 1e9:.2f} ns")
+    end = edge + period - 0.1e-9
 
+    splits = []
+    fire = crossing(time, vector(table, "sae"), half, True, start, end)
+    for bit in range(stimulus.BITS):
+        line, line_bar = vector(table, f"bl{bit}"), vector(table, f"blb{bit}")
+        sign = 1 if cycle.data >> bit & 1 else -1
+        if fire is None:
+            splits.append(0.0)
+        else:
+            splits.append(sign * (value_at(time, line, fire) - value_at(time, line_bar, fire)))
+
+    to_word_line = None
+    word_line = table.get(f"wl{cycle.word}")
+    if word_line is not None:
+        rise = crossing(time, word_line, half, True, start, end)
+        if rise is not None:
+            to_word_line = rise - start
+
+    access, errors = [], 0
+    for bit in range(stimulus.BITS):
+        output = vector(table, f"q{bit}")
+        wanted = bool(cycle.data >> bit & 1)
+        if (value_at(time, output, end) > half) != wanted:
+            errors += 1
+            continue
+        if wanted != bool(previous >> bit & 1):
+            moment = crossing(time, output, half, wanted, start, end)
+            if moment is not None:
+                access.append(moment - start)
+    return splits, access, to_word_line, errors
+
+
+def figures(table, cycles, period, vdd):
+    """Worst access, smallest split at SAE, bits read wrong and CLK to WL."""
     access, splits, to_word_line, errors, reads = [], [], [], 0, 0
     previous = 0
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
         reads += 1
-        edge = stimulus.edge_time(index, period)
-        start = crossing(time, clock, half, True, edge - period / 4, edge + period / 4)
-        if start is None:
-            raise ReadoutError(f"no clock edge near {edge * 1e9:.2f} ns")
-        end = edge + period - 0.1e-9
-
-        fire = crossing(time, sae, half, True, start, end)
-        for bit, (line, line_bar) in enumerate(lines):
-            sign = 1 if cycle.data >> bit & 1 else -1
-            if fire is None:
-                splits.append(0.0)
-            else:
-                splits.append(sign * (value_at(time, line, fire) - value_at(time, line_bar, fire)))
-
-        word_line = table.get(f"wl{cycle.word}")
+        split, times, word_line, wrong = read_cycle(table, index, cycle, period, vdd, previous)
+        splits += split
+        access += times
+        errors += wrong
         if word_line is not None:
-            rise = crossing(time, word_line, half, True, start, end)
-            if rise is not None:
-                to_word_line.append(rise - start)
-
-        for bit, output in enumerate(outputs):
-            wanted = bool(cycle.data >> bit & 1)
-            if (value_at(time, output, end) > half) != wanted:
-                errors += 1
-                continue
-            if wanted != bool(previous >> bit & 1):
-                moment = crossing(time, output, half, wanted, start, end)
-                if moment is not None:
-                    access.append(moment - start)
+            to_word_line.append(word_line)
         previous = cycle.data
 
     if reads == 0:
@@ -216,26 +230,26 @@ def wake_figures(table, cycles, period, vdd):
 
 
 def delay_figures(table, cycles, period, vdd):
-    """Split at SAE and replica word line to SAE at each code read."""
+    """Split at SAE, replica word line to SAE and bits wrong at each code read."""
     time = vector(table, "time")
     half = vdd / 2
     replica = vector(table, "rwl")
     sae = vector(table, "sae")
     result = {}
+    previous = 0
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
         edge = stimulus.edge_time(index, period)
-        alone = dict(table)
-        chosen = [stimulus.Cycle("idle")] * index + [cycle]
-        split = figures(alone, chosen, period, vdd)
+        split, _, _, wrong = read_cycle(table, index, cycle, period, vdd, previous)
         start = crossing(time, replica, half, True, edge, edge + period)
         fire = crossing(time, sae, half, True, edge, edge + period)
         if start is None or fire is None:
             raise ReadoutError(f"no replica word line or SAE in the read at code {cycle.trim}")
-        result[f"split_code{cycle.trim}_mv"] = split["split_mv"]
+        result[f"split_code{cycle.trim}_mv"] = min(split) * 1e3
         result[f"rwl_to_sae_code{cycle.trim}_ps"] = (fire - start) * 1e12
-        result[f"errors_code{cycle.trim}"] = split["errors"]
+        result[f"errors_code{cycle.trim}"] = wrong
+        previous = cycle.data
     return result
 
 

@@ -295,7 +295,7 @@ C {lab_pin.sym} 440 2280 0 1 {name=l176 lab=VSS}
 T {enable gate, as the row match} 800 1620 0 0 0.25 0.25 {}
 T {as the row match gate} 800 1660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1740 0 0 {name=M45 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1740 0 0 {name=l177 lab=X2}
+C {lab_pin.sym} 820 1740 0 0 {name=l177 lab=RM}
 C {lab_pin.sym} 860 1710 0 1 {name=l178 lab=VDDP}
 C {lab_pin.sym} 860 1770 0 1 {name=l179 lab=WLEB}
 C {lab_pin.sym} 860 1740 0 1 {name=l180 lab=VDDP}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 860 2490 0 1 {name=l195 lab=WLEB}
 C {lab_pin.sym} 860 2460 0 1 {name=l196 lab=VDDP}
 T {five in series} 800 2560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2640 0 0 {name=M50 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 2640 0 0 {name=l197 lab=X2}
+C {lab_pin.sym} 820 2640 0 0 {name=l197 lab=RM}
 C {lab_pin.sym} 860 2610 0 1 {name=l198 lab=WLEB}
 C {lab_pin.sym} 860 2670 0 1 {name=l199 lab=we_n1}
 C {lab_pin.sym} 860 2640 0 1 {name=l200 lab=VSS}
@@ -775,3 +775,58 @@ C {lab_pin.sym} 2080 6240 0 0 {name=l485 lab=ISON}
 C {lab_pin.sym} 2120 6210 0 1 {name=l486 lab=ISO_B}
 C {lab_pin.sym} 2120 6270 0 1 {name=l487 lab=VSS}
 C {lab_pin.sym} 2120 6240 0 1 {name=l488 lab=VSS}
+T {row AND replica} 3000 0 0 0 0.25 0.25 {}
+T {a NAND2 and NOR3 sized as in row_match, so that WLE waits for the slowest} 3000 20 0 0 0.15 0.15 {}
+T {match of the rows, the three-high pull-up of MATCH} 3000 40 0 0 0.15 0.15 {}
+T {as the row NAND2} 3000 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 180 0 0 {name=M201 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 180 0 0 {name=lM201g lab=X2}
+C {lab_pin.sym} 3060 150 0 1 {name=lM201s lab=VDDP}
+C {lab_pin.sym} 3060 210 0 1 {name=lM201d lab=RB}
+C {lab_pin.sym} 3060 180 0 1 {name=lM201b lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 180 0 0 {name=M202 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 180 0 0 {name=lM202g lab=VDDP}
+C {lab_pin.sym} 3260 150 0 1 {name=lM202s lab=VDDP}
+C {lab_pin.sym} 3260 210 0 1 {name=lM202d lab=RB}
+C {lab_pin.sym} 3260 180 0 1 {name=lM202b lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 360 0 0 {name=M203 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 360 0 0 {name=lM203g lab=X2}
+C {lab_pin.sym} 3060 330 0 1 {name=lM203d lab=RB}
+C {lab_pin.sym} 3060 390 0 1 {name=lM203s lab=rb_stack}
+C {lab_pin.sym} 3060 360 0 1 {name=lM203b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 360 0 0 {name=M204 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 360 0 0 {name=lM204g lab=VDDP}
+C {lab_pin.sym} 3260 330 0 1 {name=lM204d lab=rb_stack}
+C {lab_pin.sym} 3260 390 0 1 {name=lM204s lab=VSS}
+C {lab_pin.sym} 3260 360 0 1 {name=lM204b lab=VSS}
+T {as the row NOR3, CLAMP input tied off} 3000 480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 560 0 0 {name=M205 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 560 0 0 {name=lM205g lab=VSS}
+C {lab_pin.sym} 3060 530 0 1 {name=lM205s lab=VDDP}
+C {lab_pin.sym} 3060 590 0 1 {name=lM205d lab=rm_stack_1}
+C {lab_pin.sym} 3060 560 0 1 {name=lM205b lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 560 0 0 {name=M206 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 560 0 0 {name=lM206g lab=RB}
+C {lab_pin.sym} 3260 530 0 1 {name=lM206s lab=rm_stack_1}
+C {lab_pin.sym} 3260 590 0 1 {name=lM206d lab=rm_stack_2}
+C {lab_pin.sym} 3260 560 0 1 {name=lM206b lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3440 560 0 0 {name=M207 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 560 0 0 {name=lM207g lab=RB}
+C {lab_pin.sym} 3460 530 0 1 {name=lM207s lab=rm_stack_2}
+C {lab_pin.sym} 3460 590 0 1 {name=lM207d lab=RM}
+C {lab_pin.sym} 3460 560 0 1 {name=lM207b lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 740 0 0 {name=M208 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 740 0 0 {name=lM208g lab=RB}
+C {lab_pin.sym} 3060 710 0 1 {name=lM208d lab=RM}
+C {lab_pin.sym} 3060 770 0 1 {name=lM208s lab=VSS}
+C {lab_pin.sym} 3060 740 0 1 {name=lM208b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3240 740 0 0 {name=M209 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 740 0 0 {name=lM209g lab=RB}
+C {lab_pin.sym} 3260 710 0 1 {name=lM209d lab=RM}
+C {lab_pin.sym} 3260 770 0 1 {name=lM209s lab=VSS}
+C {lab_pin.sym} 3260 740 0 1 {name=lM209b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3440 740 0 0 {name=M210 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 740 0 0 {name=lM210g lab=VSS}
+C {lab_pin.sym} 3460 710 0 1 {name=lM210d lab=RM}
+C {lab_pin.sym} 3460 770 0 1 {name=lM210s lab=VSS}
+C {lab_pin.sym} 3460 740 0 1 {name=lM210b lab=VSS}

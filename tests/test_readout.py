@@ -235,3 +235,13 @@ def test_delay_without_replica_fails():
     table["rwl"] = [0.0] * len(table["time"])
     with pytest.raises(readout.ReadoutError):
         readout.delay_figures(table, cycles, PERIOD, VDD)
+
+
+def test_delay_counts_a_failed_read_without_stopping():
+    table, cycles = delay_table([0.08, 0.14])
+    # Word 0 comes back all zero at code 0: its eight ones are wrong.
+    for bit in range(1, stimulus.BITS, 2):
+        table[f"q{bit}"] = [0.0] * len(table["time"])
+    result = readout.delay_figures(table, cycles, PERIOD, VDD)
+    assert result["errors_code0"] == 8
+    assert result["errors_code1"] == 0
