@@ -45,8 +45,8 @@ def frame(cycles, period, sleep=None, ramp=True):
              "* supplies, the macro's through 1 ohm",
              f"vsup   vsup  0 {supply}",
              "rsup   vsup  vdd_m 1",
-             "* 1 pF at the pin keeps ngspice stepping at ff, where the 1 ohm feed",
-             "* alone stopped it; 1 ps of RC leaves the inrush unfiltered.",
+             "* 1 pF of package and board decoupling at the pin; 1 ps of RC",
+             "* leaves the inrush unfiltered.",
              "cpin   vdd_m 0 1p",
              f"vbench vddb  0 {supply}", "",
              "* inputs through kit buffers on the bench supply"]
@@ -69,13 +69,15 @@ def traced():
     return pairs
 
 
-def control(table, stop, step="50p", extra=()):
+def control(table, stop, step="50p", limit="20p", extra=()):
     pairs = traced()
     # reltol=1e-3 runs the macro about five times faster than the project's
-    # 1e-4 and moved access by 1.7% and power by 0.5% at tt.
+    # 1e-4 and moved access by 1.7% and power by 0.5% at tt. With it, the
+    # step must be held to 20 ps: at ff the 50 ps default lets ngspice step
+    # across the header release at power-up and then fail to converge there.
     lines = [".option reltol=1e-3",
              ".save " + " ".join(f"v({node})" for _, node in pairs) + " v(vsup) i(vsup) i(vbench)",
-             f".tran {step} {stop * 1e9:.3f}n uic", "",
+             f".tran {step} {stop * 1e9:.3f}n 0 {limit} uic", "",
              ".control", "run"]
     lines += [f"let {name} = v({node})" for name, node in pairs if name != node]
     lines += ["set wr_singlescale", "set wr_vecnames",

@@ -21,3 +21,28 @@ edge. The leakage deck keeps its supplies up from the start and sets every
 storage node by .ic. The whole-macro decks run at reltol=1e-3 with a 50 ps
 step limit: the typical power bench then took 5 minutes, and moved power by
 0.5%, access by 1.7% and CLK to WL by 2.8% against the 1e-4 run.
+
+## 4 What failed next: power-up at ff
+
+At ff (1.32 V, 85 C) the checkerboard and wake runs stopped about 1 ns into
+power-up with "Timestep too small ... trouble with node vdd_m", where the
+header turns on and the wake reset lets go. A 1 pF pin capacitance beside the
+1 ohm feed did not help; a 10 pF one moved the stop to 0.54 ns, and a 2 ns
+supply ramp moved it to 1.5 ns.
+
+## 5 Cause
+
+Numerical, not in the circuit: with reltol=1e-3 ngspice takes 50 ps steps up
+to the header release, where the local error test fails and Newton no longer
+converges at the step sizes it falls back to. The same ff deck ran through
+with any of: reltol=1e-4, tighter abstol and chgtol (1e-11 A, 1e-15 C), or a
+20 ps step limit. Trapezoidal integration stopped at 0.78 ns as well.
+
+## 6 Fix
+
+Every whole-macro deck keeps reltol=1e-3 and limits the step to 20 ps
+(`.tran 50p STOP 0 20p uic`). At ff the checkerboard then took 14 minutes of
+CPU, and read 1.017 ns access, 864 mV split and no errors; the run with
+tightened abstol and chgtol instead read 1.010 ns and 861 mV. These figures
+are from the schematic, from copies of the ff checkerboard deck run by hand
+with ngspice 45.
