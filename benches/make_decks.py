@@ -48,7 +48,11 @@ def frame(cycles, period, sleep=None, ramp=True):
              "* 1 pF of package and board decoupling at the pin; 1 ps of RC",
              "* leaves the inrush unfiltered.",
              "cpin   vdd_m 0 1p",
-             f"vbench vddb  0 {supply}", "",
+             "* the bench supply alike: with an ideal source straight on the",
+             "* buffers, ngspice failed to converge on its current at 1.08 V",
+             f"vbench vbsrc 0 {supply}",
+             "rbench vbsrc vddb 1",
+             "cbench vddb  0 1p", "",
              "* inputs through kit buffers on the bench supply"]
     lines += stimulus.sources(cycles, period, sleep=sleep, trim=stimulus.TRIM)
     lines += ["", "* macro", f"xdut {PINS} vdd_m 0 toksum", "",

@@ -77,7 +77,8 @@ present tree.
      - Whole-macro benches set their run time and save only what they
        measure, and faults aim at short benches.
      - CPU time of each bench at tt and the CI wall time, recorded in the
-       datasheet.
+       README's results from a CI run; the datasheet that will carry them
+       is not built yet (pending).
    * - DR8
      - CLK to WL cannot fit 0.8 ns at ss behind a register.
      - minor

@@ -46,3 +46,19 @@ CPU, and read 1.017 ns access, 864 mV split and no errors; the run with
 tightened abstol and chgtol instead read 1.010 ns and 861 mV. These figures
 are from the schematic, from copies of the ff checkerboard deck run by hand
 with ngspice 45.
+
+## 7 What failed next: the bench supply at 1.08 V
+
+With the 20 ps limit, the first CI run stopped the checkerboard and wake runs
+at ss, sf and fs, and the delay run at fs, each at the start of a clock edge
+(127, 112 and 67 ns), with "trouble with node vbench#branch": the current of
+the ideal bench supply, which fed the input buffers and output flip-flops
+straight, did not converge. The same delay deck at fs ran through with the
+default 50 ps limit, with abstol raised to 1e-10 A, or with the bench supply
+fed through 1 ohm and 1 pF.
+
+## 8 Fix
+
+The bench supply is fed like the macro's, through 1 ohm with 1 pF at the
+node. Its current is still read at its source, so the bench power beside the
+macro's is unchanged in kind.
