@@ -73,7 +73,7 @@ def traced():
     return pairs
 
 
-def control(table, stop, step="50p", limit="20p", extra=()):
+def control(table, stop, extra=()):
     pairs = traced()
     # reltol=1e-3 runs the macro about five times faster than the project's
     # 1e-4 and moved access by 1.7% and power by 0.5% at tt. With it, the
@@ -81,7 +81,7 @@ def control(table, stop, step="50p", limit="20p", extra=()):
     # across the header release at power-up and then fail to converge there.
     lines = [".option reltol=1e-3",
              ".save " + " ".join(f"v({node})" for _, node in pairs) + " v(vsup) i(vsup) i(vbench)",
-             f".tran {step} {stop * 1e9:.3f}n 0 {limit} uic", "",
+             f".tran 50p {stop * 1e9:.3f}n 0 20p uic", "",
              ".control", "run"]
     lines += [f"let {name} = v({node})" for name, node in pairs if name != node]
     lines += ["set wr_singlescale", "set wr_vecnames",
