@@ -16,6 +16,8 @@ import stimulus  # noqa: E402
 
 HERE = pathlib.Path(__file__).parent
 BITS, WORDS = stimulus.BITS, stimulus.WORDS
+CHECKER = [stimulus.checker(word) for word in range(WORDS)]
+INVERSE = [word ^ ((1 << BITS) - 1) for word in CHECKER]
 
 # Inner nets of the macro, as named in macro/*.spice
 BITLINE = "xdut.xcol{bit}.bl"
@@ -36,21 +38,23 @@ def banner(name, what, title):
             ""]
 
 
-def frame(cycles, period, sleep=None, ramp=True):
+def frame(cycles, period, sleep):
     # The whole macro has no operating point that ngspice finds (256 latches
-    # and a gated supply), so each run starts from zero with uic, and the
-    # supplies ramp up in 0.5 ns as at power-on.
-    supply = "pwl(0 0 0.5n {vdd})" if ramp else "{vdd}"
+    # and a gated supply), so each run starts from zero with uic. The
+    # supplies are up from the start and the periphery asleep, so the array
+    # can be preset, and the periphery then powers up through its header as
+    # in a wake-up. A supply ramp at power-on instead failed to converge at
+    # ff where the header turned on, unless the step was held to 20 ps.
     lines = [".include ../macro/toksum.spice", "",
              "* supplies, the macro's through 1 ohm",
-             f"vsup   vsup  0 {supply}",
+             "vsup   vsup  0 {vdd}",
              "rsup   vsup  vdd_m 1",
              "* 1 pF of package and board decoupling at the pin; 1 ps of RC",
              "* leaves the inrush unfiltered.",
              "cpin   vdd_m 0 1p",
              "* the bench supply alike: with an ideal source straight on the",
              "* buffers, ngspice failed to converge on its current at 1.08 V",
-             f"vbench vbsrc 0 {supply}",
+             "vbench vbsrc 0 {vdd}",
              "rbench vbsrc vddb 1",
              "cbench vddb  0 1p", "",
              "* inputs through kit buffers on the bench supply"]
@@ -77,11 +81,12 @@ def control(table, stop, extra=()):
     pairs = traced()
     # reltol=1e-3 runs the macro about five times faster than the project's
     # 1e-4 and moved access by 1.7% and power by 0.5% at tt. With it, the
-    # step must be held to 20 ps: at ff the 50 ps default lets ngspice step
-    # across the header release at power-up and then fail to converge there.
+    # step must be held to 40 ps: with 100 ps ngspice stopped at tt on the
+    # supply node in mid-run, and at ff the 50 ps default stepped across the
+    # header release at power-up and failed to converge there.
     lines = [".option reltol=1e-3",
              ".save " + " ".join(f"v({node})" for _, node in pairs) + " v(vsup) i(vsup) i(vbench)",
-             f".tran 50p {stop * 1e9:.3f}n 0 20p uic", "",
+             f".tran 40p {stop * 1e9:.3f}n 0 40p uic", "",
              ".control", "run"]
     lines += [f"let {name} = v({node})" for name, node in pairs if name != node]
     lines += ["set wr_singlescale", "set wr_vecnames",
@@ -96,7 +101,9 @@ def checkerboard():
     stop = stimulus.edge_time(len(cycles), period)
     lines = banner("checkerboard.sp", "whole macro writes and reads a checkerboard",
                    "toksum checkerboard at the macro pins")
-    lines += frame(cycles, period) + control("checkerboard.txt", stop)
+    # Preset to the inverse, so that every write flips its cell.
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period))
+    lines += preset(INVERSE, "the inverse checkerboard") + [""] + control("checkerboard.txt", stop)
     return lines
 
 
@@ -108,7 +115,8 @@ def power():
     start, end = stimulus.edge_time(first, period), stimulus.edge_time(last + 1, period)
     lines = banner("power.sp", "active power at 100 MHz, writes and reads",
                    "toksum active power at the macro pins")
-    lines += frame(cycles, period)
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period))
+    lines += preset(INVERSE, "the inverse checkerboard") + [""]
     # Measured in .control, since a deck-level .meas param is evaluated a
     # second time after the run and then fails.
     window = f"from={start * 1e9:.3f}n to={end * 1e9:.3f}n"
@@ -135,6 +143,17 @@ def kept():
     return lines + ["echo $&kept > retention.txt"]
 
 
+def preset(words, what):
+    """The array set to the given words by .ic, for decks that start asleep."""
+    lines = [f"* array holds {what} from the start"]
+    for bit in range(BITS):
+        for word in range(WORDS):
+            high = words[word] >> bit & 1
+            lines.append(f".ic v({STORED.format(bit=bit, word=word)})={'{vdd}' if high else '0'} "
+                         f"v({STORED_BAR.format(bit=bit, word=word)})={'0' if high else '{vdd}'}")
+    return lines
+
+
 def wake():
     cycles = stimulus.wake()
     period = stimulus.PERIODS["wake"]
@@ -142,7 +161,7 @@ def wake():
     release = sleep[-1][0]
     lines = banner("wake.sp", "retention through power-down and wake-up",
                    "toksum wake-up from power-down at the macro pins")
-    lines += frame(cycles, period, sleep=sleep)
+    lines += frame(cycles, period, sleep) + preset(CHECKER, "a checkerboard") + [""]
     inrush = ["* inrush from the macro supply in the first 5 ns of wake-up",
               f"meas tran ipeak min i(vsup) from={release * 1e9:.3f}n to={release * 1e9 + 5:.3f}n",
               "let inrush_ma = -ipeak * 1e3",
@@ -163,13 +182,7 @@ def leakage():
     stop = stimulus.edge_time(len(cycles), period)
     lines = banner("leakage.sp", "supply current asleep, array retained",
                    "toksum power-down leakage at the macro pins")
-    lines += frame(cycles, period, sleep=[(0.0, True)], ramp=False)
-    lines += ["* array holds a checkerboard from the start"]
-    for bit in range(BITS):
-        for word in range(WORDS):
-            high = stimulus.checker(word) >> bit & 1
-            lines.append(f".ic v({STORED.format(bit=bit, word=word)})={'{vdd}' if high else '0'} "
-                         f"v({STORED_BAR.format(bit=bit, word=word)})={'0' if high else '{vdd}'}")
+    lines += frame(cycles, period, [(0.0, True)]) + preset(CHECKER, "a checkerboard")
     window = f"from={(stop - 10e-9) * 1e9:.3f}n to={stop * 1e9:.3f}n"
     lines += ["", "* steady state over the last 10 ns, from a transient",
               f".meas tran ileak avg i(vsup) {window}",
@@ -186,7 +199,7 @@ def delay():
     period = stimulus.PERIODS["delay"]
     lines = banner("delay.sp", "split at sense enable for each trim code",
                    "toksum sense-enable delay line on the loaded array")
-    lines += frame(cycles, period)
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period))
     lines += [".save v(xdut.xctl.rwl)"]
     body = control("delay.txt", stimulus.edge_time(len(cycles), period))
     write = next(index for index, line in enumerate(body) if line.startswith("wrdata"))

@@ -142,14 +142,56 @@ def read_cycle(table, index, cycle, period, vdd, previous):
     return splits, access, to_word_line, errors
 
 
+def lowest(time, values, start, stop):
+    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if not inside:
+        raise ReadoutError(f"no sample between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return min(inside)
+
+
+def read_swing(table, index, period):
+    """Largest fall of any bitline in a read, from its level at the clock edge."""
+    time = vector(table, "time")
+    edge = stimulus.edge_time(index, period)
+    swing = 0.0
+    for side in ("bl", "blb"):
+        for bit in range(stimulus.BITS):
+            line = vector(table, f"{side}{bit}")
+            swing = max(swing, value_at(time, line, edge) - lowest(time, line, edge, edge + period))
+    return swing
+
+
+def write_hold(table, index, cycle, period):
+    """Lowest level of the bitline that a write leaves undriven, over all bits.
+
+    Writing a 1 pulls BLB low, so BL is the undriven line, and the other way
+    round for a 0.
+    """
+    time = vector(table, "time")
+    edge = stimulus.edge_time(index, period)
+    levels = []
+    for bit in range(stimulus.BITS):
+        side = "bl" if cycle.data >> bit & 1 else "blb"
+        levels.append(lowest(time, vector(table, f"{side}{bit}"), edge, edge + period))
+    return min(levels)
+
+
 def figures(table, cycles, period, vdd):
-    """Worst access, smallest split at SAE, bits read wrong and CLK to WL."""
+    """Worst access, smallest split at SAE, bits read wrong and CLK to WL.
+
+    Beside them, the largest bitline swing of any read and the lowest
+    undriven bitline of any write.
+    """
     access, splits, to_word_line, errors, reads = [], [], [], 0, 0
+    swings, holds = [], []
     previous = 0
     for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            holds.append(write_hold(table, index, cycle, period))
         if cycle.op != "read":
             continue
         reads += 1
+        swings.append(read_swing(table, index, period))
         split, times, word_line, wrong = read_cycle(table, index, cycle, period, vdd, previous)
         splits += split
         access += times
@@ -168,6 +210,9 @@ def figures(table, cycles, period, vdd):
         "errors": errors,
         "reads": reads,
     }
+    result["read_swing_mv"] = max(swings) * 1e3
+    if holds:
+        result["write_hold_mv"] = min(holds) * 1e3
     if to_word_line:
         result["clk_to_wl_ns"] = max(to_word_line) * 1e9
     return result
@@ -203,11 +248,15 @@ def wake_figures(table, cycles, period, vdd):
     """SLEEP falling to the first read's last output edge, and what came before."""
     time = vector(table, "time")
     half = vdd / 2
-    release = crossing(time, vector(table, "sleep"), half, False, 0.0, time[-1])
-    if release is None:
-        raise ReadoutError("SLEEP never falls")
     first = next(index for index, cycle in enumerate(cycles) if cycle.op == "read")
     edge = stimulus.edge_time(first, period)
+    release, moment = None, 0.0
+    while moment is not None:
+        moment = crossing(time, vector(table, "sleep"), half, False, moment, edge)
+        if moment is not None:
+            release, moment = moment, moment + 1e-12
+    if release is None:
+        raise ReadoutError("SLEEP never falls before the first read")
     outputs = [vector(table, f"q{bit}") for bit in range(stimulus.BITS)]
 
     settled = []
@@ -269,8 +318,8 @@ def main(argv):
         result = delay_figures(table, cycles, period, vdd)
     elif bench == "wake":
         result = wake_figures(table, cycles, period, vdd)
-        words = [stimulus.checker(word) for word in range(stimulus.WORDS)]
-        result["retention_errors"] = retention(pathlib.Path(folder) / "retention.txt", words, vdd)
+        result["retention_errors"] = retention(pathlib.Path(folder) / "retention.txt",
+                                               stimulus.wake_words(), vdd)
     else:
         result = figures(table, cycles, period, vdd)
     result["trim_code"] = stimulus.TRIM

@@ -53,9 +53,14 @@ def fill():
     return cycles
 
 
+def waking():
+    """Periphery asleep from power-up, then awake for one idle cycle."""
+    return [Cycle("sleep")] * START_CYCLES + [Cycle("idle")]
+
+
 def checkerboard():
     """All words written, then all read back in an order that flips Q."""
-    cycles = [Cycle("idle"), Cycle("idle")] + fill()
+    cycles = waking() + fill()
     for word in range(WORDS):
         cycles.append(Cycle("read", *read_pair(word), checker(word)))
     return cycles + [Cycle("idle")]
@@ -63,31 +68,61 @@ def checkerboard():
 
 def alternating(count=8):
     """Power workload: a write then a read of the same word, repeated."""
-    cycles = [Cycle("idle"), Cycle("idle")]
+    cycles = waking()
     for word in range(count // 2):
         cycles.append(Cycle("write", *write_pair(word), checker(word)))
         cycles.append(Cycle("read", *read_pair(word), checker(word)))
     return cycles + [Cycle("idle")]
 
 
-def wake():
-    """Array filled, periphery asleep, then two complementary words read.
+def wake_words():
+    """Words held at the end of the wake bench.
 
-    The first read's clock edge comes T_WAKE after SLEEP falls.
+    The array starts as a checkerboard, and the bench writes each woken word
+    to its complement before power-down.
     """
-    cycles = [Cycle("idle"), Cycle("idle")] + fill() + [Cycle("sleep")] * SLEEP_CYCLES
-    for word in (4, 5):
-        cycles.append(Cycle("read", *read_pair(word), checker(word)))
+    words = [checker(word) for word in range(WORDS)]
+    for word in WAKE_WORDS:
+        words[word] ^= (1 << BITS) - 1
+    return words
+
+
+def wake():
+    """Periphery asleep from power-up, two words written, power-down, both read.
+
+    The array holds a checkerboard from power-up, set by the deck. The first
+    read's clock edge comes T_WAKE after SLEEP falls the second time.
+    """
+    held = wake_words()
+    cycles = waking()
+    cycles += [Cycle("write", *write_pair(word), held[word]) for word in WAKE_WORDS]
+    cycles += [Cycle("sleep")] * SLEEP_CYCLES
+    cycles += [Cycle("read", *read_pair(word), held[word]) for word in WAKE_WORDS]
     return cycles + [Cycle("idle")]
 
 
 def sleep_times(cycles, period):
-    """SLEEP rises just after the last write and falls T_WAKE before the next edge."""
-    first = next(index for index, cycle in enumerate(cycles) if cycle.op == "sleep")
-    last = max(index for index, cycle in enumerate(cycles) if cycle.op == "sleep")
-    rise = edge_time(first, period) + 0.5e-9
-    fall = edge_time(last + 1, period) - T_WAKE
-    return [(0.0, False), (rise, True), (fall, False)]
+    """Changes of SLEEP, as (time, level), for each run of sleep cycles.
+
+    A run that starts the list holds SLEEP high from time 0. Any other rises
+    just after the access before it. Each falls T_WAKE before the next edge.
+    """
+    changes = [(0.0, False)]
+    index = 0
+    while index < len(cycles):
+        if cycles[index].op != "sleep":
+            index += 1
+            continue
+        last = index
+        while last + 1 < len(cycles) and cycles[last + 1].op == "sleep":
+            last += 1
+        if index == 0:
+            changes = [(0.0, True)]
+        else:
+            changes.append((edge_time(index, period) + 0.5e-9, True))
+        changes.append((edge_time(last + 1, period) - T_WAKE, False))
+        index = last + 1
+    return changes
 
 
 def delay():
@@ -170,13 +205,17 @@ def sources(cycles, period, sleep=None, trim=0):
 TRIM = 3
 
 PERIODS = {
-    "checkerboard": 5e-9,
+    "checkerboard": 4e-9,
     "alternating": 10e-9,
-    "wake": 5e-9,
+    "wake": 4e-9,
     "leakage": 5e-9,
     "delay": 5e-9,
 }
 
-# Periphery asleep for five cycles; first clock edge 5 ns after SLEEP falls.
-SLEEP_CYCLES = 5
+# Every whole-macro bench starts asleep with its supplies up, for two
+# cycles. The wake bench sleeps again for four cycles after its writes.
+# The first clock edge comes 5 ns after SLEEP falls.
+START_CYCLES = 2
+SLEEP_CYCLES = 4
 T_WAKE = 5e-9
+WAKE_WORDS = (4, 5)

@@ -30,20 +30,32 @@ def edge(points, moment, level, rise=50e-12):
     points += [(moment, points[-1][1]), (moment + rise, level)]
 
 
-def build(cycles, access, split, wrong_bit=None):
+def build(cycles, access, split, wrong_bit=None, sag=()):
     """A table in which read r changes Q access[r] after its clock edge,
-    with split[r] on every bitline pair at SAE, and one stuck output bit."""
+    with split[r] on every bitline pair at SAE, and one stuck output bit.
+
+    Write w pulls the driven line of every bit to 0 and lets the undriven
+    line sag by sag[w]."""
     stop = stimulus.edge_time(len(cycles), PERIOD)
     waves = {"clk": [(0.0, 0.0)], "sae": [(0.0, 0.0)]}
     for bit in range(stimulus.BITS):
         waves[f"q{bit}"] = [(0.0, 0.0)]
         waves[f"bl{bit}"] = [(0.0, VDD)]
         waves[f"blb{bit}"] = [(0.0, VDD)]
-    read = 0
+    read, write = 0, 0
     for index, cycle in enumerate(cycles):
         start = stimulus.edge_time(index, PERIOD)
         edge(waves["clk"], start, VDD)
         edge(waves["clk"], start + PERIOD / 2, 0.0)
+        if cycle.op == "write":
+            for bit in range(stimulus.BITS):
+                high = cycle.data >> bit & 1
+                driven, undriven = (f"blb{bit}", f"bl{bit}") if high else (f"bl{bit}", f"blb{bit}")
+                edge(waves[driven], start + 0.8e-9, 0.0, rise=0.2e-9)
+                edge(waves[driven], start + 1.6e-9, VDD, rise=0.2e-9)
+                edge(waves[undriven], start + 0.8e-9, VDD - sag[write], rise=0.2e-9)
+                edge(waves[undriven], start + 1.6e-9, VDD, rise=0.2e-9)
+            write += 1
         if cycle.op != "read":
             continue
         fire = start + 0.8e-9
@@ -90,6 +102,31 @@ def test_worst_in_both_orders(access, split):
     result = readout.figures(build(cycles, access, split), cycles, PERIOD, VDD)
     assert result["access_ns"] == pytest.approx(1.6 - 0.025, abs=0.01)
     assert result["split_mv"] == pytest.approx(100, abs=2)
+
+
+def write_then_reads():
+    return [stimulus.Cycle("idle"),
+            stimulus.Cycle("write", 5, 11, stimulus.checker(0)),
+            stimulus.Cycle("write", 2, 15, stimulus.checker(1)),
+            stimulus.Cycle("read", 3, 13, stimulus.checker(0)),
+            stimulus.Cycle("read", 9, 8, stimulus.checker(1))]
+
+
+def test_read_swing_is_the_largest_fall():
+    cycles = two_reads()
+    result = readout.figures(build(cycles, [1.2e-9, 1.3e-9], [0.150, 0.180]), cycles, PERIOD, VDD)
+    assert result["read_swing_mv"] == pytest.approx(180, abs=2)
+    assert "write_hold_mv" not in result
+
+
+@pytest.mark.parametrize("sag", [(0.05, 0.3), (0.3, 0.05)])
+def test_write_hold_is_the_lowest_undriven_line(sag):
+    cycles = write_then_reads()
+    table = build(cycles, [1.2e-9, 1.3e-9], [0.15, 0.18], sag=sag)
+    result = readout.figures(table, cycles, PERIOD, VDD)
+    # The driven lines fall to 0 V, so the figure must come from the others.
+    assert result["write_hold_mv"] == pytest.approx(900, abs=2)
+    assert result["read_swing_mv"] == pytest.approx(180, abs=2)
 
 
 def test_wrong_bit_counted():
@@ -192,6 +229,22 @@ def test_wakeup_known_answer():
     assert result["wakeup_ns"] == pytest.approx(7.3, abs=0.01)
     assert result["vddp_at_release_mv"] == pytest.approx(0, abs=1)
     assert result["q_before_read_mv"] == pytest.approx(0, abs=1)
+
+
+def test_wakeup_counts_from_the_last_release():
+    table, cycles = wake_table([1.3e-9, 1.2e-9])
+    # A first wake at 1.0 ns, asleep again from 3.0 ns, as the bench does.
+    table["sleep"] = [ramp([(0.0, VDD), (0.975e-9, VDD), (1.025e-9, 0.0), (3.0e-9, 0.0),
+                            (3.05e-9, VDD), (5.975e-9, VDD), (6.025e-9, 0.0)], t) for t in table["time"]]
+    result = readout.wake_figures(table, cycles, PERIOD, VDD)
+    assert result["wakeup_ns"] == pytest.approx(7.3, abs=0.01)
+
+
+def test_wake_words_differ_from_the_checkerboard_in_the_woken_words():
+    words = stimulus.wake_words()
+    changed = [word for word in range(stimulus.WORDS) if words[word] != stimulus.checker(word)]
+    assert changed == list(stimulus.WAKE_WORDS)
+    assert all(words[word] == stimulus.checker(word) ^ 0xFFFF for word in changed)
 
 
 def test_no_wakeup_time_when_a_read_is_wrong():
