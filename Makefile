@@ -47,6 +47,13 @@ signoff: netlists
 pending:
 	@cat signoff/pending
 
+# ----------------------------------------------------------------------------
+# LU.b and wide-metal space, measured flat on the drawn column
+# ----------------------------------------------------------------------------
+.PHONY: rules
+rules:
+	python3 layout/rules.py build/layout/column.gds column
+
 clean:
 	rm -rf build
 
