@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists decks typical signoff pending test clean
+.PHONY: all netlists decks typical signoff pending test check clean
 
 all: netlists
 
@@ -59,3 +59,17 @@ clean:
 
 test:
 	python3 -m pytest -q tests
+
+# Everything CI runs after its installs. Every configuration is run whole
+# and the tests run even when one fails, so that a failure is seen in full.
+check: netlists
+	python3 benches/make_decks.py
+	git diff --exit-code -- benches/*.sp || { echo "check: committed decks differ from make_decks.py" >&2; exit 1; }
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$config" || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; \
+	python3 -m pytest -q tests || status=1; \
+	exit $$status
