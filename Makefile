@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists decks typical signoff pending test clean
+.PHONY: all netlists layout decks typical signoff pending test clean
 
 all: netlists
 
@@ -31,6 +31,27 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
 
 build/cells:
 	mkdir -p $@ $(HOME)/.xschem
+
+# ----------------------------------------------------------------------------
+# Drawn column
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+LAYOUT_PY  := $(wildcard layout/*.py)
+
+layout: build/layout/column.gds build/layout/column_schematic.spice
+
+build/layout/column.gds: $(LAYOUT_PY) | build/layout
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON_EXE) layout/column.py $@
+
+# LVS reference: the cell netlists and the column without its wire estimates
+build/layout/column_schematic.spice: layout/schematic.py macro/column.spice $(NETLISTS) | build/layout
+	python3 layout/schematic.py build/cells macro/column.spice $@
+
+doc/column_layout.png: build/layout/column.gds layout/picture.py
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON_EXE) layout/picture.py $< $@
+
+build/layout:
+	mkdir -p $@
 
 # ----------------------------------------------------------------------------
 # Benches and sign-off

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# column.py  the drawn bit column, written to GDS
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import bitcell  # noqa: E402
+import kit  # noqa: E402
+import periphery  # noqa: E402
+from router import Grid  # noqa: E402
+
+PERIPHERY_FLOOR = 0.0
+ROW_PITCH = 0.5
+TRACKS = [0.15 + 0.54 * i for i in range(5)]
+ROUTE_ORDER_FIRST = ["VSS", "VDDP", "BL", "BLB", "SAT", "SAF"]
+
+
+def build(path):
+    drawing = kit.Drawing("column")
+    grid = Grid(TRACKS, [PERIPHERY_FLOOR + ROW_PITCH * j for j in range(400)])
+
+    # periphery from the floor up, then the array above its well
+    floor, well_top = periphery.draw(drawing, grid, PERIPHERY_FLOOR + 0.2)
+    top_row = devices_row(grid, well_top + 0.40 - ROW_PITCH)
+    array_floor = grid.ys[top_row] + ROW_PITCH
+    grid.ys = grid.ys[:top_row + 1]
+    array_top = bitcell.draw_array(drawing, 0.0, array_floor)
+
+    # array lines reach down to the top routing row
+    y_row = grid.ys[top_row]
+    for net, i in (("BL", 0), ("VSS", 2), ("BLB", 4)):
+        box = (TRACKS[i] - 0.10, y_row - 0.145, TRACKS[i] + 0.10, array_floor)
+        drawing.box("metal2", *box)
+        grid.block(1, (TRACKS[i] - 0.145, y_row - 0.145, TRACKS[i] + 0.145, array_floor + 1.0), net)
+        grid.pin(net, 1, i, top_row)
+    grid.block(0, (0.98, array_floor - 0.145, 1.48, array_floor + 0.145), "VSS")
+
+    # routing
+    nets = sorted(grid.pins)
+    order = [net for net in ROUTE_ORDER_FIRST if net in grid.pins]
+    order += [net for net in nets if net not in order]
+    order = [net for net in order if len(grid.pins[net]) > 1 or net not in floor.ports]
+    grid.prepare()
+    grid.route(order)
+    grid.draw(drawing, kit.METALS, kit.CUTS)
+
+    # port labels
+    for net, y in floor.ports.items():
+        drawing.label("metal3", net, TRACKS[2], y)
+    drawing.label("metal2", "VSS", bitcell.VSS_X, array_floor + bitcell.HEIGHT)
+    drawing.label("metal4", "VDD", bitcell.VDD_X[0], array_floor + 2 * bitcell.HEIGHT)
+
+    drawing.write(path)
+    return floor, array_floor, array_top
+
+
+def devices_row(grid, y):
+    return min(j for j, row in enumerate(grid.ys) if row >= y)
+
+
+if __name__ == "__main__":
+    floor, array_floor, array_top = build(sys.argv[1])
+    print(f"column: width {bitcell.WIDTH:.2f} um, height {array_top + 0.2 - PERIPHERY_FLOOR:.2f} um, "
+          f"array from {array_floor:.2f} um")

@@ -1,0 +1,166 @@
+# ----------------------------------------------------------------------------
+# periphery.py  precharge, write driver, sense amplifier and output latch
+# ----------------------------------------------------------------------------
+import math
+
+import devices
+
+WIDE = 1.51          # widest finger between the outer tracks
+NARROW = 0.97        # widest finger between tracks three apart
+
+# ----------------------------------------------------------------------------
+# Devices, bottom to top: name, kind, w, l, drain, gate, source
+# ----------------------------------------------------------------------------
+# Nets inside a block carry the block's prefix, so that the write driver's N1
+# and the output latch's N1 stay apart.
+LATCH_N = [
+    ("latch.M22", "nmos", 0.5, "Q", "QCLAMP", "VSS"),
+    ("latch.M20", "nmos", 1.0, "Q", "latch.QN", "VSS"),
+    ("latch.M16", "nmos", 0.15, "latch.QN", "latch.QT", "VSS"),
+    ("latch.M18", "nmos", 0.15, "latch.QT", "latch.QN", "VSS"),
+    ("latch.M21", "nmos", 0.5, "latch.QT", "QCLAMP", "VSS"),
+    ("latch.M7", "nmos", 1.5, "latch.QN", "latch.ONE", "latch.N1"),
+    ("latch.M8", "nmos", 1.5, "latch.N1", "SAE", "VSS"),
+    ("latch.M11", "nmos", 1.5, "latch.QT", "latch.ZERO", "latch.N2"),
+    ("latch.M12", "nmos", 1.5, "latch.N2", "SAE", "VSS"),
+    ("latch.M6", "nmos", 1.0, "latch.SAE_B", "SAE", "VSS"),
+    ("latch.M2", "nmos", 0.3, "latch.ONE", "SAF", "VSS"),
+    ("latch.M4", "nmos", 0.3, "latch.ZERO", "SAT", "VSS"),
+]
+SENSE_N = [
+    ("sense.M10", "nmos", 4.0, "sense.TAIL", "SAE", "VSS"),
+]
+WRITE_N = [
+    ("write.M2", "nmos", 0.3, "write.D_B", "D", "VSS"),
+    ("write.M8", "nmos", 0.5, "write.WDE_B", "WDE", "VSS"),
+    ("write.M4", "nmos", 1.5, "write.N1", "write.D_B", "VSS"),
+    ("write.M3", "nmos", 1.5, "BL", "WDE", "write.N1"),
+    ("write.M6", "nmos", 1.5, "write.N2", "D", "VSS"),
+    ("write.M5", "nmos", 1.5, "BLB", "WDE", "write.N2"),
+]
+LATCH_P = [
+    ("latch.M19", "pmos", 2.0, "Q", "latch.QN", "VDDP"),
+    ("latch.M15", "pmos", 0.15, "latch.QN", "latch.QT", "VDDP"),
+    ("latch.M17", "pmos", 0.15, "latch.QT", "latch.QN", "VDDP"),
+    ("latch.M9", "pmos", 2.0, "latch.P1", "latch.SAE_B", "VDDP"),
+    ("latch.M10", "pmos", 2.0, "latch.QN", "SAT", "latch.P1"),
+    ("latch.M13", "pmos", 2.0, "latch.P2", "latch.SAE_B", "VDDP"),
+    ("latch.M14", "pmos", 2.0, "latch.QT", "SAF", "latch.P2"),
+    ("latch.M5", "pmos", 0.6, "latch.SAE_B", "SAE", "VDDP"),
+    ("latch.M1", "pmos", 1.5, "latch.ONE", "SAF", "VDDP"),
+    ("latch.M3", "pmos", 1.5, "latch.ZERO", "SAT", "VDDP"),
+]
+SENSE_P = [
+    ("sense.M6", "pmos", 1.0, "SAT", "SAF", "VDDP"),
+    ("sense.M7", "pmos", 1.0, "SAF", "SAT", "VDDP"),
+    ("sense.M3", "pmos", 0.5, "SAT", "PCH_B", "VDDP"),
+    ("sense.M4", "pmos", 0.5, "SAF", "PCH_B", "VDDP"),
+    ("sense.M5", "pmos", 0.5, "SAF", "PCH_B", "SAT"),
+    ("sense.M1", "pmos", 1.0, "SAT", "ISO_B", "BL"),
+    ("sense.M2", "pmos", 1.0, "SAF", "ISO_B", "BLB"),
+]
+WRITE_P = [
+    ("write.M1", "pmos", 0.5, "write.D_B", "D", "VDDP"),
+    ("write.M7", "pmos", 0.5, "write.WDE_B", "WDE", "VDDP"),
+    ("write.M9", "pmos", 1.5, "write.P1", "write.D_B", "VDDP"),
+    ("write.M10", "pmos", 1.5, "BL", "write.WDE_B", "write.P1"),
+    ("write.M11", "pmos", 1.5, "write.P2", "D", "VDDP"),
+    ("write.M12", "pmos", 1.5, "BLB", "write.WDE_B", "write.P2"),
+]
+PRECHARGE = [
+    ("precharge.M1", "pmos", 1.0, "BL", "PCH_B", "VDDP"),
+    ("precharge.M2", "pmos", 1.0, "BLB", "PCH_B", "VDDP"),
+    ("precharge.M3", "pmos", 0.5, "BLB", "PCH_B", "BL"),
+]
+
+# ----------------------------------------------------------------------------
+# Floorplan, bottom to top
+# ----------------------------------------------------------------------------
+# Each block has its own pMOS in a well and its own nMOS, so that few nets
+# cross a block. ("port", NET) is a Metal3 line across the column.
+GROUPS = [
+    ("latch", False, [("port", "Q"), ("port", "QCLAMP"), *LATCH_N]),
+    ("latch", True, LATCH_P),
+    ("sense", False, [("port", "SAE"), *SENSE_N, ("latch",)]),
+    ("sense", True, [*SENSE_P, ("port", "ISO_B")]),
+    ("write", False, [("port", "D"), ("port", "WDE"), *WRITE_N]),
+    ("write", True, [*WRITE_P, ("port", "VDDP"), ("port", "PCH_B"), *PRECHARGE]),
+]
+
+
+def folding(w):
+    """Fingers and outer tracks of a device of width w."""
+    if w <= NARROW:
+        return 1, "narrow"
+    fingers = math.ceil(w / WIDE - 1e-9)
+    return fingers, "wide"
+
+
+class Floor:
+    """Places the periphery upward from a floor and records what it did."""
+
+    def __init__(self, drawing, grid, y):
+        self.drawing, self.grid, self.y = drawing, grid, y
+        self.narrow_left = True
+        self.blocks = []                     # (name, bottom, top)
+        self.ports = {}
+        self.taps = []
+
+    def place(self, item, well):
+        start = self.y
+        if item[0] == "tap":
+            top, y = devices.tap(self.drawing, self.grid, "VDDP" if well else "VSS", self.y, well)
+            self.taps.append((y, well))
+            self.y = top + 0.25
+        elif item[0] == "port":
+            j = devices.row_at_or_above(self.grid, self.y + 0.15)
+            y = self.grid.ys[j]
+            box = (self.grid.xs[0] - 0.27, y - 0.145, self.grid.xs[-1] + 0.27, y + 0.145)
+            self.drawing.box("metal3", *box)
+            self.grid.block(2, box, item[1])
+            for i in range(len(self.grid.xs)):
+                self.grid.pin(item[1], 2, i, j)
+            self.ports[item[1]] = y
+            self.y = y + 0.36
+            return
+        elif item[0] == "latch":
+            top, _ = devices.latch_pair(self.drawing, self.grid, "SAT", "SAF", "sense.TAIL", 0, 4, self.y)
+            self.y = top + 0.25
+        else:
+            name, kind, w, drain, gate, source = item
+            fingers, span = folding(w)
+            if span == "wide":
+                left, right = 0, 4
+            else:
+                left, right = (0, 3) if self.narrow_left else (1, 4)
+                self.narrow_left = not self.narrow_left
+            top, _ = devices.device(self.drawing, self.grid, kind, w, 0.13, fingers,
+                                    gate, source, drain, left, right, self.y)
+            self.y = top + 0.25
+
+
+def draw(drawing, grid, y_floor):
+    """The whole periphery from y_floor up; returns the floor and the top of
+    the last well."""
+    floor = Floor(drawing, grid, y_floor)
+    edge_left, edge_right = grid.xs[0] - 0.27, grid.xs[-1] + 0.27
+    for number, (block, well, items) in enumerate(GROUPS):
+        start = floor.y
+        if well:
+            # well edge 0.31 um from the n+ below and round the well ties
+            floor.y += 0.31
+            well_bottom = floor.y
+            floor.y += 0.31
+        first_tie = len(floor.taps)
+        floor.place(("tap",), well)
+        for item in items:
+            floor.place(item, well)
+        floor.place(("tap",), well)
+        if well:
+            drawing.box("nwell", edge_left, well_bottom, edge_right, floor.y)
+            ties = [y for y, _ in floor.taps[first_tie:]]
+            for low, high in zip(ties, ties[1:]):
+                drawing.box("psd", edge_left, low + 0.33, edge_right, high - 0.33)
+            floor.y += 0.31
+        floor.blocks.append((f"{block} {'pMOS' if well else 'nMOS'}", start, floor.y))
+    return floor, floor.y
