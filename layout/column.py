@@ -14,7 +14,7 @@ from router import Grid  # noqa: E402
 PERIPHERY_FLOOR = 0.0
 ROW_PITCH = 0.5
 TRACKS = [0.15 + 0.54 * i for i in range(5)]
-ROUTE_ORDER_FIRST = ["VSS", "VDDP", "BL", "BLB", "SAT", "SAF"]
+ROUTE_ORDER_FIRST = ["SAT", "SAF", "BL", "BLB", "VSS", "VDDP"]
 
 
 def build(path):
@@ -42,6 +42,8 @@ def build(path):
     order = [net for net in ROUTE_ORDER_FIRST if net in grid.pins]
     order += [net for net in nets if net not in order]
     order = [net for net in order if len(grid.pins[net]) > 1 or net not in floor.ports]
+    grid.quiet = {"SAT", "SAF"}
+    grid.calm = {"VSS", "VDDP", "VDD"}
     grid.prepare()
     grid.route(order)
     grid.draw(drawing, kit.METALS, kit.CUTS)

@@ -78,11 +78,23 @@ PRECHARGE = [
 # ----------------------------------------------------------------------------
 # Each block has its own pMOS in a well and its own nMOS, so that few nets
 # cross a block. ("port", NET) is a Metal3 line across the column.
+def pick(devices, *names):
+    return [item for item in devices if item[0] in names]
+
+
+def leave(devices, *names):
+    return [item for item in devices if item[0] not in names]
+
+
+# The output latch's devices gated by SAT and SAF sit in the sense amplifier's
+# own wells, so that the sense nodes stay short.
+SENSE_LOADS_N = pick(LATCH_N, "latch.M2", "latch.M4")
+SENSE_LOADS_P = pick(LATCH_P, "latch.M9", "latch.M10", "latch.M13", "latch.M14", "latch.M1", "latch.M3")
 GROUPS = [
-    ("latch", False, [("port", "Q"), ("port", "QCLAMP"), *LATCH_N]),
-    ("latch", True, LATCH_P),
-    ("sense", False, [("port", "SAE"), *SENSE_N, ("latch",)]),
-    ("sense", True, [*SENSE_P, ("port", "ISO_B")]),
+    ("latch", False, [("port", "Q"), ("port", "QCLAMP"), *leave(LATCH_N, "latch.M2", "latch.M4")]),
+    ("latch", True, leave(LATCH_P, *(item[0] for item in SENSE_LOADS_P))),
+    ("sense", False, [*SENSE_LOADS_N, ("port", "SAE"), *SENSE_N, ("latch",)]),
+    ("sense", True, [*SENSE_LOADS_P, *SENSE_P, ("port", "ISO_B")]),
     ("write", False, [("port", "D"), ("port", "WDE"), *WRITE_N]),
     ("write", True, [*WRITE_P, ("port", "VDDP"), ("port", "PCH_B"), *PRECHARGE]),
 ]
