@@ -64,5 +64,8 @@ def devices_row(grid, y):
 
 if __name__ == "__main__":
     floor, array_floor, array_top = build(sys.argv[1])
+    for name, bottom, top in floor.blocks:
+        print(f"{name:14s} {bottom:7.2f} to {top:7.2f} um, {top - bottom:6.2f} um")
+    print(f"{'array':14s} {array_floor:7.2f} to {array_top:7.2f} um, {array_top - array_floor:6.2f} um")
     print(f"column: width {bitcell.WIDTH:.2f} um, height {array_top + 0.2 - PERIPHERY_FLOOR:.2f} um, "
           f"array from {array_floor:.2f} um")

@@ -9,10 +9,11 @@ WIDE = 1.51          # widest finger between the outer tracks
 NARROW = 0.97        # widest finger between tracks three apart
 
 # ----------------------------------------------------------------------------
-# Devices, bottom to top: name, kind, w, l, drain, gate, source
+# Devices, bottom to top: name, kind, w, drain, gate, source
 # ----------------------------------------------------------------------------
-# Nets inside a block carry the block's prefix, so that the write driver's N1
-# and the output latch's N1 stay apart.
+# Widths are the cell schematics' own, all at L = 0.13 um, because LVS
+# compares them. Nets inside a block carry the block's prefix, so that the
+# write driver's N1 and the output latch's N1 stay apart.
 LATCH_N = [
     ("latch.M22", "nmos", 0.5, "Q", "QCLAMP", "VSS"),
     ("latch.M20", "nmos", 1.0, "Q", "latch.QN", "VSS"),

@@ -48,7 +48,7 @@ def main(source, output):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(output, 900, 1400)
+    view.save_image(output, 600, 940)
     os.remove(scratch)
 
 
