@@ -75,19 +75,19 @@ def draw_cell(drawing, x, y, mirror):
     cell.box("poly", 1.31, Y_B - 0.02, 1.61, Y_B + 0.28)
 
     # word line contacts, one at each access gate
-    for side in (1, -1):
-        def at(a, b):
-            a, b = (a, b) if side > 0 else (mirror_x(b), mirror_x(a))
-            return a, b
+    for flip in (False, True):
+        def span(a, b):
+            return (mirror_x(b), mirror_x(a)) if flip else (a, b)
 
-        cell.box("poly", *at(0.37, 0.50)[:1], Y_W, at(0.37, 0.50)[1], Y_N)
-        left, right = at(0.37, 0.67)
+        left, right = span(0.37, 0.50)
+        cell.box("poly", left, Y_W, right, Y_N)
+        left, right = span(0.37, 0.67)
         cell.box("poly", left, Y_W - 0.15, right, Y_W + 0.15)
-        left, right = at(0.44, 0.60)
+        left, right = span(0.44, 0.60)
         cell.box("cont", left, Y_W - 0.08, right, Y_W + 0.08)
-        left, right = at(0.40, 0.765)
+        left, right = span(0.40, 0.765)
         cell.box("metal1", left, Y_W - 0.13, right, Y_W + 0.13)
-        via = 0.62 if side > 0 else mirror_x(0.62)
+        via = mirror_x(0.62) if flip else 0.62
         cell.square("via1", via, Y_W, 0.19)
         # Metal2 pad grows away from the boundary to reach the minimum area
         cell.box("metal2", via - 0.145, Y_W - 0.145, via + 0.145, Y_W + 0.355)

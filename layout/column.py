@@ -23,7 +23,7 @@ def build(path):
 
     # periphery from the floor up, then the array above its well
     floor, well_top = periphery.draw(drawing, grid, PERIPHERY_FLOOR + 0.2)
-    top_row = devices_row(grid, well_top + 0.40 - ROW_PITCH)
+    top_row = first_row_above(grid, well_top + 0.40 - ROW_PITCH)
     array_floor = grid.ys[top_row] + ROW_PITCH
     grid.ys = grid.ys[:top_row + 1]
     array_top = bitcell.draw_array(drawing, 0.0, array_floor)
@@ -58,7 +58,7 @@ def build(path):
     return floor, array_floor, array_top
 
 
-def devices_row(grid, y):
+def first_row_above(grid, y):
     return min(j for j, row in enumerate(grid.ys) if row >= y)
 
 
