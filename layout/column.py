@@ -14,7 +14,7 @@ from router import Grid  # noqa: E402
 PERIPHERY_FLOOR = 0.0
 ROW_PITCH = 0.5
 TRACKS = [0.15 + 0.54 * i for i in range(5)]
-ROUTE_ORDER_FIRST = ["SAT", "SAF", "BL", "BLB", "VSS", "VDDP"]
+ROUTE_ORDER_FIRST = ["SAT", "SAF", "VSS", "VDDP"]
 
 
 def build(path):
@@ -28,13 +28,14 @@ def build(path):
     grid.ys = grid.ys[:top_row + 1]
     array_top = bitcell.draw_array(drawing, 0.0, array_floor)
 
-    # array lines reach down to the top routing row
+    # ground reaches down to the top routing row, the bitlines to their
+    # lowest device
     y_row = grid.ys[top_row]
-    for net, i in (("BL", 0), ("VSS", 2), ("BLB", 4)):
-        box = (TRACKS[i] - 0.10, y_row - 0.145, TRACKS[i] + 0.10, array_floor)
-        drawing.box("metal2", *box)
-        grid.block(1, (TRACKS[i] - 0.145, y_row - 0.145, TRACKS[i] + 0.145, array_floor + 1.0), net)
-        grid.pin(net, 1, i, top_row)
+    y_bitline = min(floor.bitline_vias) - 0.145
+    for net, i, bottom in (("BL", 0, y_bitline), ("VSS", 2, y_row - 0.145), ("BLB", 4, y_bitline)):
+        drawing.box("metal2", TRACKS[i] - 0.10, bottom, TRACKS[i] + 0.10, array_floor)
+        grid.block(1, (TRACKS[i] - 0.145, bottom, TRACKS[i] + 0.145, array_floor + 1.0), net)
+    grid.pin("VSS", 1, 2, top_row)
     grid.block(0, (0.98, array_floor - 0.145, 1.48, array_floor + 0.145), "VSS")
 
     # routing

@@ -179,13 +179,15 @@ def latch_pair(drawing, grid, true, false, tail, left, right, y_floor):
     return max(placed.top, y_high, true_rows[-1] + 0.08, grid.ys[j_true] + 0.145), placed
 
 
-def tap(drawing, grid, net, y_floor, well):
+def tap(drawing, grid, net, y_floor, well, inner=False):
     """A row of substrate (p+) or well (n+) contacts across the column. A well
     tie keeps clear of the pSD of the pMOS on either side of it."""
     j = row_at_or_above(grid, y_floor + (0.31 if well else 0.15))
     y = grid.ys[j]
     columns = range(1, len(grid.xs) - 1) if well else range(len(grid.xs))
     x_low, x_high = grid.xs[columns[0]] - 0.15, grid.xs[columns[-1]] + 0.15
+    if inner:
+        columns = range(1, len(grid.xs) - 1)
     drawing.box("activ", x_low, y - 0.15, x_high, y + 0.15)
     if not well:
         drawing.box("psd", grid.xs[0] - 0.27, y - 0.18, grid.xs[-1] + 0.27, y + 0.18)
@@ -194,3 +196,62 @@ def tap(drawing, grid, net, y_floor, well):
         grid.pin(net, 0, i, j)
     m1(drawing, grid, (grid.xs[0] - 0.15, y - 0.145, grid.xs[-1] + 0.15, y + 0.145), net)
     return y + (0.33 if well else 0.18), y
+
+
+def pair(drawing, grid, kind, w, fingers, gate, inner, y_floor, lines):
+    """Devices on the bitline pair, unturned and mirror images about the
+    column centre, with their outer contacts straight onto the bitlines.
+
+    fingers 1: two devices, bitline to inner[0] on the left and bitline bar to
+    inner[1] on the right. fingers 2: one device, BL, inner[0], BLB from left
+    to right (precharge). fingers 0: one device from BL to BLB (equalize)."""
+    centre = (grid.xs[0] + grid.xs[-1]) / 2
+    shape = native(drawing, drawing.device(kind, w, 0.13, max(fingers, 1)))
+    height = shape["width"]
+    y0 = nm(y_floor + shape["poly_reach"]) / 1000
+    y_mid = y0 + height / 2
+    placed = []
+    if fingers == 1:
+        left = grid.xs[0] - shape["stripes"][0]
+        drawing.place(drawing.device(kind, w, 0.13, 1), left, y0)
+        drawing.place(drawing.device(kind, w, 0.13, 1), 2 * centre - left, y0, rotation=2, mirror=True)
+        stripes = [left + c for c in shape["stripes"]]
+        gates = [(left + a, left + b) for a, b in shape["gates"]]
+        mirrored = [2 * centre - x for x in stripes]
+        nets = [(stripes[0], lines[0]), (stripes[1], inner[0]), (mirrored[1], inner[1]), (mirrored[0], lines[1])]
+        gates += [(2 * centre - b, 2 * centre - a) for a, b in gates]
+    else:
+        left = centre - (shape["stripes"][0] + shape["stripes"][-1]) / 2
+        drawing.place(drawing.device(kind, w, 0.13, max(fingers, 1)), left, y0)
+        stripes = [left + c for c in shape["stripes"]]
+        gates = [(left + a, left + b) for a, b in shape["gates"]]
+        nets = [(stripes[0], lines[0]), (stripes[-1], lines[1])]
+        if fingers == 2:
+            nets.insert(1, (stripes[1], inner[0]))
+
+    # stripes as drawn by the PCell, and stubs out to the bitlines
+    for x, net in nets:
+        grid.block(0, (x - 0.08, y0, x + 0.08, y0 + height), net)
+    for (x, net), line in zip((nets[0], nets[-1]), (grid.xs[0], grid.xs[-1])):
+        m1(drawing, grid, (min(x, line) - 0.105, y_mid - 0.105, max(x, line) + 0.105, y_mid + 0.105), net)
+        m1(drawing, grid, (line - 0.105, y_mid - 0.145, line + 0.105, y_mid + 0.145), net)
+        drawing.square("via1", line, y_mid, 0.19)
+        placed.append(y_mid)
+
+    # inner nets to the grid
+    j_inner = nearest_row(grid, y_mid)
+    if fingers == 1:
+        grid.pin(inner[0], 0, 1, j_inner)
+        grid.pin(inner[1], 0, len(grid.xs) - 2, j_inner)
+    elif fingers == 2:
+        grid.pin(inner[0], 0, 2, j_inner)
+
+    # gates joined above the diffusion, one contact on the centre track
+    top = y0 + height
+    drawing.box("poly", gates[0][0], top + 0.08, gates[-1][1], top + 0.21)
+    j_gate = row_at_or_above(grid, top + 0.36)
+    y_gate = grid.ys[j_gate]
+    drawing.box("poly", centre - 0.15, top + 0.08, centre + 0.15, y_gate)
+    gate_contact(drawing, grid, centre, y_gate, gate)
+    grid.pin(gate, 0, 2, j_gate)
+    return y_gate + 0.15, placed

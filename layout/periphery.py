@@ -7,6 +7,7 @@ import devices
 
 WIDE = 1.51          # widest finger between the outer tracks
 NARROW = 0.97        # widest finger between tracks three apart
+INNER = 0.43         # widest finger between the inner tracks
 
 # ----------------------------------------------------------------------------
 # Devices, bottom to top: name, kind, w, drain, gate, source
@@ -88,16 +89,34 @@ def leave(devices, *names):
 
 
 # The output latch's devices gated by SAT and SAF sit in the sense amplifier's
-# own wells, so that the sense nodes stay short.
+# own wells, so that the sense nodes stay short. Above the isolation devices
+# the bitlines run straight down the outer tracks, and every device between
+# them and the array hangs on them as a mirror pair or keeps to the inner
+# tracks.
 SENSE_LOADS_N = pick(LATCH_N, "latch.M2", "latch.M4")
 SENSE_LOADS_P = pick(LATCH_P, "latch.M9", "latch.M10", "latch.M13", "latch.M14", "latch.M1", "latch.M3")
+PAIRS = {
+    # name: kind, w, fingers, gate, inner nets
+    "isolation": ("pmos", 1.0, 1, "ISO_B", ("SAT", "SAF")),
+    "equalize":  ("pmos", 0.5, 0, "PCH_B", ()),
+    "precharge": ("pmos", 2.0, 2, "PCH_B", ("VDDP",)),
+    "write up":  ("pmos", 1.5, 1, "write.WDE_B", ("write.P1", "write.P2")),
+    "write down": ("nmos", 1.5, 1, "WDE", ("write.N1", "write.N2")),
+}
 GROUPS = [
     ("latch", False, [("port", "Q"), ("port", "QCLAMP"), *leave(LATCH_N, "latch.M2", "latch.M4")]),
     ("latch", True, leave(LATCH_P, *(item[0] for item in SENSE_LOADS_P))),
     ("sense", False, [*SENSE_LOADS_N, ("port", "SAE"), *SENSE_N, ("latch",)]),
-    ("sense", True, [*SENSE_LOADS_P, *SENSE_P, ("port", "ISO_B")]),
-    ("write", False, [("port", "D"), ("port", "WDE"), *WRITE_N]),
-    ("write", True, [*WRITE_P, ("port", "VDDP"), ("port", "PCH_B"), *PRECHARGE]),
+    ("sense and bitline", True, [
+        *SENSE_LOADS_P, *pick(SENSE_P, "sense.M6", "sense.M7", "sense.M3", "sense.M4", "sense.M5"),
+        ("pair", "isolation"), ("port", "ISO_B"), ("pair", "equalize"), ("pair", "precharge"),
+        ("port", "PCH_B"), ("port", "VDDP"), ("pair", "write up"),
+        *pick(WRITE_P, "write.M9", "write.M11", "write.M1", "write.M7"),
+    ]),
+    ("write", False, [
+        ("pair", "write down"), *pick(WRITE_N, "write.M4", "write.M6", "write.M2", "write.M8"),
+        ("port", "D"), ("port", "WDE"),
+    ]),
 ]
 
 
@@ -118,11 +137,14 @@ class Floor:
         self.blocks = []                     # (name, bottom, top)
         self.ports = {}
         self.taps = []
+        self.bitline_vias = []
+        self.corridor = False
 
     def place(self, item, well):
         start = self.y
         if item[0] == "tap":
-            top, y = devices.tap(self.drawing, self.grid, "VDDP" if well else "VSS", self.y, well)
+            top, y = devices.tap(self.drawing, self.grid, "VDDP" if well else "VSS", self.y,
+                                 well, inner=self.corridor)
             self.taps.append((y, well))
             self.y = top + 0.25
         elif item[0] == "port":
@@ -136,13 +158,21 @@ class Floor:
             self.ports[item[1]] = y
             self.y = y + 0.36
             return
+        elif item[0] == "pair":
+            kind, w, fingers, gate, inner = PAIRS[item[1]]
+            top, vias = devices.pair(self.drawing, self.grid, kind, w, fingers, gate, inner, self.y, ("BL", "BLB"))
+            self.bitline_vias += vias
+            self.corridor = True
+            self.y = top + 0.25
         elif item[0] == "latch":
             top, _ = devices.latch_pair(self.drawing, self.grid, "SAT", "SAF", "sense.TAIL", 0, 4, self.y)
             self.y = top + 0.25
         else:
             name, kind, w, drain, gate, source = item
             fingers, span = folding(w)
-            if span == "wide":
+            if self.corridor:
+                fingers, left, right = math.ceil(w / INNER - 1e-9), 1, 3
+            elif span == "wide":
                 left, right = 0, 4
             else:
                 left, right = (0, 3) if self.narrow_left else (1, 4)
