@@ -2,11 +2,13 @@
 
 ## 1 Design
 
-One bit column is drawn by a KLayout Python script (layout/column.py and its modules) from the kit's MOS PCells and its own wiring, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 146.96 um tall, which gives column.area_um2 = 395.87. The sixteen bitcells sit at the top and the periphery below them, so the column grows in height only.
+One bit column is drawn by a KLayout Python script (layout/column.py and its modules) from the kit's MOS PCells and its own wiring, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 147.46 um tall. The two pMOS pairs on the bitlines (isolation and write pull-up) reach 0.19 um past each column edge with their n-well, which merges with the neighbour's in the array of columns, so the bounding box is 3.08 um wide and column.area_um2 = 453.13. The sixteen bitcells sit at the top and the periphery below them, so the column grows in height only.
 
 The bitcell is 2.70 by 2.86 um (7.72 um2). Each cell holds one n-type diffusion strip (true access, true pull-down, complement pull-down, complement access) whose inner contacts are shared, and a pull-up pair above it in the n-well, with both gate pairs jogged by 30 nm across the well gap. Odd cells are mirrored in y, so that each pair shares its n-well, its VDD rail and its well tie, and each VSS boundary shares one substrate tie between the two cells that meet there. The bitlines run on Metal2 at x = 0.15 and 2.31 um, mirror images about the cell centre, with the ground line on Metal2 between them. Each word line is a Metal3 line across the column, fed through a contact at each access gate, and VDD is carried by two Metal4 straps.
 
-The periphery is built from the same PCells turned by 90 degrees, so that fingers run across the column. Every device has its gates joined in a poly bar and its drains in a Metal1 bar on the left, and its sources in a Metal1 bar on the right. Devices wider than 0.97 um use the two outer routing tracks and are folded into fingers of at most 1.51 um. A grid router on Metal1 to Metal5, at a pitch of 0.54 um across and 0.5 um along the column, joins all pins of the periphery and the array's bitlines and ground.
+Below the array the bitlines run straight down the outer tracks on Metal2, mirror images of each other, as far as the isolation devices. Every device with a terminal on a bitline (write pull-down and pull-up, precharge, equalize, isolation) is drawn unturned as a pair of mirror images, or as one device centred on the column, with its outer contacts tied straight onto the two lines and its gate contact on the centre track. The other devices between the array and the isolation devices keep to the three inner tracks.
+
+The rest of the periphery is built from the same PCells turned by 90 degrees, so that fingers run across the column. Every device has its gates joined in a poly bar and its drains in a Metal1 bar on the left, and its sources in a Metal1 bar on the right. Devices wider than 0.97 um use the two outer routing tracks and are folded into fingers of at most 1.51 um. A grid router on Metal1 to Metal5, at a pitch of 0.54 um across and 0.5 um along the column, joins all pins of the periphery and the array's ground.
 
 The sense amplifier's latch pair is one 10-finger device of 0.75/0.4 um fingers, interdigitated A B B A A B B A between two dummies. Each dummy has its gate, drain and source on SAT, so LVS drops it as a shorted device. Each node's fingers meet its cross-coupled gate bar on the far side, and the tail fingers are joined on Metal2 over the centre track.
 
@@ -19,10 +21,9 @@ The table gives the blocks from the bottom of the column upward, from the run of
 | latch nMOS | 0.20 | 18.93 | 18.73 | Q and QCLAMP ports, output latch nMOS except the ONE and ZERO inverters |
 | latch pMOS | 18.93 | 27.89 | 8.96 | keepers, Q driver, SAE_B inverter |
 | sense nMOS | 27.89 | 44.43 | 16.54 | ONE and ZERO inverter nMOS, SAE port, tail, latch pair |
-| sense pMOS | 44.43 | 68.89 | 24.46 | output latch set and reset stacks and inverters, latch pMOS, precharge of SAT and SAF, isolation devices, ISO_B port |
-| write nMOS | 68.89 | 81.93 | 13.04 | D and WDE ports, write driver nMOS |
-| write pMOS | 81.93 | 100.39 | 18.46 | write driver pMOS, VDDP and PCH_B ports, precharge and equalize |
-| array | 101.00 | 146.76 | 45.76 | 16 bitcells |
+| sense and bitline pMOS | 44.43 | 85.39 | 40.96 | output latch set and reset stacks and inverters, latch pMOS, precharge of SAT and SAF, isolation pair, ISO_B port, equalize, precharge, PCH_B and VDDP ports, write pull-up pair, write driver inverters and pull-up stacks |
+| write nMOS | 85.39 | 100.93 | 15.54 | write pull-down pair and stacks, write driver inverters, D and WDE ports |
+| array | 101.50 | 147.26 | 45.76 | 16 bitcells |
 
 The output latch devices gated by SAT and SAF are placed in the sense amplifier's own wells, so that the sense nodes stay within two blocks. Every port is a labelled Metal3 line across the column, except VSS (the Metal2 ground line) and VDD (a Metal4 strap).
 
@@ -44,9 +45,9 @@ The bench column_function drives the extracted column from kit buffers with 50 p
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
-| smallest split at SAE (mV) | 264 | 140 | 381 | 157 | 210 |
+| smallest split at SAE (mV) | 360 | 191 | 505 | 214 | 290 |
 
-Extraction gives 26.8 fF of wiring on BL, 23.5 fF on BLB, 16.5 fF on SAT and 16.8 fF on SAF. The bitlines are therefore heavier than the 10 fF wire estimate of the schematic, and the bitline pair is symmetric in the array only, because the router takes the two lines through the periphery by different paths.
+Extraction gives 15.2 fF of wiring on BL, 16.1 fF on BLB, 17.1 fF on SAT and 14.8 fF on SAF. When the router still took the bitlines through the periphery, BL carried 26.8 fF and BLB 23.5 fF, and the smallest split at ss was 140 mV.
 
 ## 5 Design failures
 
@@ -56,7 +57,7 @@ The first bitcell failed Gat.b (the two gate contact pads 0.146 um apart at thei
 
 ### 5.2 Routing capacity
 
-The first floorplan put every pMOS in one well and every nMOS below it. The router, net by net with rip-up, could not complete SAT and then the output latch's QN, because most signal nets of the periphery crossed the one boundary between the two regions, where Metal2 and Metal4 give only 10 vertical tracks. Each block now has its own pMOS and nMOS, Metal5 was added as a third vertical layer, and the router negotiates for shared nodes instead of routing once in order. It completes in 18 passes.
+The first floorplan put every pMOS in one well and every nMOS below it. The router, net by net with rip-up, could not complete SAT and then the output latch's QN, because most signal nets of the periphery crossed the one boundary between the two regions, where Metal2 and Metal4 give only 10 vertical tracks. Each block now has its own pMOS and nMOS, Metal5 was added as a third vertical layer, and the router negotiates for shared nodes instead of routing once in order. It now completes in 13 passes.
 
 ### 5.3 Metal1 after routing
 
@@ -64,4 +65,8 @@ The first routed column failed M1.d at 39 gate pads (0.29 um squares, 0.084 um2)
 
 ### 5.4 Read of a 1 at ss
 
-The first extracted column read both 1 values wrong at ss (errors = 2). The split at SAE was 99 mV for a 1 against 200 mV for a 0, and before SAE the sense nodes saw only 41 mV. SAT and SAF carried about 20 fF of wiring each, and ISO_B (1.6 fF to SAF) and SAE_B (2.4 fF to SAT) switch at SAE, so the two nodes were kicked by different amounts and the small input changed sign. The output latch devices gated by SAT and SAF were moved into the sense amplifier's wells, and the router now charges any switching net for each track it takes beside SAT or SAF. The coupling of either node to any other switching net fell below 1 fF, and the column reads correctly with at least 140 mV of split at every corner.
+The first extracted column read both 1 values wrong at ss (errors = 2). The split at SAE was 99 mV for a 1 against 200 mV for a 0, and before SAE the sense nodes saw only 41 mV. SAT and SAF carried about 20 fF of wiring each, and ISO_B (1.6 fF to SAF) and SAE_B (2.4 fF to SAT) switch at SAE, so the two nodes were kicked by different amounts and the small input changed sign. The output latch devices gated by SAT and SAF were moved into the sense amplifier's wells, and the router now charges any switching net for each track it takes beside SAT or SAF. The coupling of either node to any other switching net fell to 1.2 fF or less, and the column read correctly with at least 140 mV of split at every corner, 191 mV once the bitlines were drawn straight.
+
+### 5.5 Well of the bitline pairs
+
+The isolation and write pull-up pairs put their outer contacts on the bitline tracks, so their n-well reaches 0.19 um past the column edge. Moving the two devices inward by that much left the isolation pair's SAT and SAF pins 0.125 um from the bitline contacts, and the router could not reach SAT. The devices were left on the bitline tracks, and the overhang is kept, because it merges with the neighbouring column's well of the same net.
