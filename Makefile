@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists decks typical signoff pending test check clean
+.PHONY: all netlists layout rules decks typical signoff pending test check clean
 
 all: netlists
 
@@ -33,6 +33,27 @@ build/cells:
 	mkdir -p $@ $(HOME)/.xschem
 
 # ----------------------------------------------------------------------------
+# Drawn column
+# ----------------------------------------------------------------------------
+PYTHON_EXE ?= python3
+LAYOUT_PY  := $(wildcard layout/*.py)
+
+layout: build/layout/column.gds build/layout/column_schematic.spice
+
+build/layout/column.gds: $(LAYOUT_PY) | build/layout
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON_EXE) layout/column.py $@
+
+# LVS reference: the cell netlists and the column without its wire estimates
+build/layout/column_schematic.spice: layout/schematic.py macro/column.spice $(NETLISTS) | build/layout
+	python3 layout/schematic.py build/cells macro/column.spice $@
+
+doc/column_layout.png: build/layout/column.gds layout/picture.py
+	PYTHONPYCACHEPREFIX=/tmp $(PYTHON_EXE) layout/picture.py $< $@
+
+build/layout:
+	mkdir -p $@
+
+# ----------------------------------------------------------------------------
 # Benches and sign-off
 # ----------------------------------------------------------------------------
 decks:
@@ -50,8 +71,7 @@ pending:
 # ----------------------------------------------------------------------------
 # LU.b and wide-metal space, measured flat on the drawn column
 # ----------------------------------------------------------------------------
-.PHONY: rules
-rules:
+rules: build/layout/column.gds
 	python3 layout/rules.py build/layout/column.gds column
 
 clean:
@@ -62,7 +82,7 @@ test:
 
 # Everything CI runs after its installs. Every configuration is run whole
 # and the tests run even when one fails, so that a failure is seen in full.
-check: netlists
+check: netlists layout rules
 	python3 benches/make_decks.py
 	git diff --exit-code -- benches/*.sp || { echo "check: committed decks differ from make_decks.py" >&2; exit 1; }
 	status=0; \
