@@ -19,11 +19,13 @@ BITS, WORDS = stimulus.BITS, stimulus.WORDS
 CHECKER = [stimulus.checker(word) for word in range(WORDS)]
 INVERSE = [word ^ ((1 << BITS) - 1) for word in CHECKER]
 
-# Inner nets of the macro, as named in macro/*.spice
+# Inner nets of the macro, as named in macro/*.spice. The column is
+# simulated from its extracted netlist, which is flat, so a net inside one
+# of its cells is named xcell0_q where the schematic says xcell0.q.
 BITLINE = "xdut.xcol{bit}.bl"
 BITLINE_BAR = "xdut.xcol{bit}.blb"
-STORED = "xdut.xcol{bit}.xcell{word}.q"
-STORED_BAR = "xdut.xcol{bit}.xcell{word}.qb"
+STORED = "xdut.xcol{bit}.xcell{word}_q"
+STORED_BAR = "xdut.xcol{bit}.xcell{word}_qb"
 
 PINS = ("CLK CE WE A0 A1 A2 A3 B0 B1 B2 B3 " + " ".join(f"D{bit}" for bit in range(BITS))
         + " TRIM0 TRIM1 TRIM2 SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)))

@@ -19,3 +19,16 @@ word line of the previous pair had not fallen below 20% of VDDP 0.5 ns into
 the next pair (it crossed 0.6 V at 0.48 ns), because WLE to WL falling is
 0.32 ns at ss behind a bench buffer of about 0.15 ns. A line still high as a
 pair begins is now given 0.6 ns to fall, and ss gives 0 errors.
+
+## Static sweep, tried and dropped
+
+A static proof of the 256 pairs was tried to cut the bench's CPU time, and
+each form was slower than the transient. One operating point a pair, with
+the inputs set by `alter`, took about 1 s each, because ngspice fell back
+to gmin stepping at nearly every pair (rshunt=1e12 did not help). A nested
+DC sweep of two sources decoded into bits took 380 s at tt for the same
+reason, and a DC sweep with the bits ramped between pairs took 395 s. A
+transient with WLE held high and 0.8 ns pairs took 152 s at ss and counted
+398 errors, because the decode from an address edge to the word line takes
+about 0.75 ns at ss behind the bench buffers, so the pairs would need the
+1.2 ns of the present bench again. The bench was therefore kept as it is.

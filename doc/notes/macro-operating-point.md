@@ -62,3 +62,28 @@ fed through 1 ohm and 1 pF.
 The bench supply is fed like the macro's, through 1 ohm with 1 pF at the
 node. Its current is still read at its source, so the bench power beside the
 macro's is unchanged in kind.
+
+## 9 What failed next: CPU time
+
+The whole-macro benches took about 13,000 CPU seconds of a CI run, and the
+20 ps step limit set nearly every step, though only the power-up at ff
+needed it. With a 100 ps limit and 4 ns cycles the typical checkerboard
+stopped at 48.6 ns with "Timestep too small ... trouble with node vdd_m".
+With a 40 ps limit it ran through at tt in 655 s of CPU against 1,193 s for
+the 20 ps deck at 5 ns cycles on the same loaded machine, and moved access
+by 0.9% (1.437 against 1.425 ns), but at ff it stopped at power-up again,
+0.98 ns into the run. Tighter abstol and chgtol (1e-11 A, 1e-15 C) with a
+100 ps limit ran through at tt but took 1,204 s.
+
+## 10 Cause and fix
+
+The power-up ramp is the only event that needs the short step. Every
+whole-macro deck now starts with its supplies up and SLEEP high, as the
+leakage deck always did, with the array preset by .ic, so the periphery
+comes up through its header exactly as in a wake-up, two 4 ns cycles
+later. The checkerboard and power decks preset the inverse checkerboard,
+so every write flips its cell. The wake deck presets the checkerboard and
+writes its two woken words to their complements before power-down. With
+the 40 ps limit the new wake deck ran through at ff in 185 s of CPU and at
+tt in 191 s (660 s before). These runs were made with `signoff sim` on the
+schematic column.
