@@ -30,12 +30,14 @@ xctl     clk ce we a0 a1 a2 a3 b0 b1 b2 b3
 xlpch    vddp pch_b vddp vddp sg13_lv_pmos w=88u l=0.13u ng=8
 * isolation, 16 x 5 fF of pMOS gates
 xliso    vddp iso_b vddp vddp sg13_lv_pmos w=56u l=0.13u ng=8
-* sense amplifier tails, 16 x 5 fF
-xlsae    vss  sae   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+* sense amplifier tails and output latch gates, 16 x (8 um nMOS, 0.6 um pMOS)
+xlsae    vss  sae   vss  vss  sg13_lv_nmos w=128u l=0.13u ng=16
+xlsaep   vddp sae   vddp vddp sg13_lv_pmos w=9.6u l=0.13u ng=2
 * write drivers, 16 x 3 fF
 xlwde    vss  wde   vss  vss  sg13_lv_nmos w=28u l=0.13u ng=4
-* row match gates, 37 fF beside the replica row inside the control
-xlwle    vss  wle   vss  vss  sg13_lv_nmos w=22u l=0.13u ng=4
+* row match gates, 16 x (1.6 um nMOS, 0.6 um pMOS), beside the replica row
+xlwle    vss  wle   vss  vss  sg13_lv_nmos w=25.6u l=0.13u ng=4
+xlwlep   vddp wle   vddp vddp sg13_lv_pmos w=9.6u l=0.13u ng=2
 * predecode inputs, 10 fF each
 xlar0    vss  ar0   vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2
 xlar1    vss  ar1   vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # make_decks.py  writes the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes checkerboard.sp, power.sp, wake.sp and leakage.sp beside this file.
+"""Writes checkerboard.sp, power.sp, wake.sp, leakage.sp and slice.sp beside this file.
 
 The decks are generated because their PWL sources follow the cycle lists of
 stimulus.py, which readout.py reads back. Run `python3 benches/make_decks.py`
@@ -12,10 +12,12 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
+import readout  # noqa: E402
 import stimulus  # noqa: E402
 
 HERE = pathlib.Path(__file__).parent
 BITS, WORDS = stimulus.BITS, stimulus.WORDS
+LOAD_COLUMNS = BITS - 1
 
 # Inner nets of the macro, as named in macro/*.spice
 BITLINE = "xdut.xcol{bit}.bl"
@@ -181,23 +183,120 @@ def leakage():
     return lines
 
 
-def delay():
-    cycles = stimulus.delay()
-    period = stimulus.PERIODS["delay"]
-    lines = banner("delay.sp", "split at sense enable for each trim code",
-                   "toksum sense-enable delay line on the loaded array")
-    lines += frame(cycles, period)
-    lines += [".save v(xdut.xctl.rwl)"]
-    body = control("delay.txt", stimulus.edge_time(len(cycles), period))
-    write = next(index for index, line in enumerate(body) if line.startswith("wrdata"))
-    body[write] += " rwl"
-    body.insert(write, "let rwl = v(xdut.xctl.rwl)")
-    return lines + body
+def parallel(cell, count):
+    """A copy of a leaf cell whose MOS devices each stand for count in parallel."""
+    path = HERE.parent / "build" / "cells" / f"{cell}.spice"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing; run make netlists first")
+    lines = path.read_text().splitlines()
+    ports = next(line for line in lines if line.startswith("**.subckt")).split()[2:]
+    devices = [line for line in lines if line.startswith("XM")]
+    if not devices or any(" m=1" not in line for line in devices):
+        raise SystemExit(f"{path}: devices without m=1")
+    return ([f".subckt {cell}_m{count} " + " ".join(ports)]
+            + [line.replace(" m=1", f" m={count}") for line in devices] + [".ends", ""])
+
+
+def slice_deck():
+    cycles = readout.slice_cycles()
+    period = readout.SLICE_PERIOD
+    # The last read ends within its own cycle; no idle cycle follows it.
+    stop = stimulus.edge_time(len(cycles), period) - 0.05e-9
+    lines = banner("slice.sp", "control, delay line and one column at each code",
+                   "toksum column slice at the macro pins")
+    lines += [".include ../macro/control.spice", ".include ../macro/column.spice", "",
+              "* " + "-" * 76,
+              "* Loads",
+              "* " + "-" * 76,
+              "* Columns 1 to 15 are one column whose devices carry m=15, which the",
+              "* kit's MOS models take as fifteen devices in parallel; they act as",
+              "* fifteen columns that hold the same data. The copies are made from",
+              "* build/cells by make_decks.py."]
+    for cell in ("bitcell_half", "precharge", "write_driver", "sense_amp", "output_latch"):
+        lines += parallel(cell, LOAD_COLUMNS)
+    lines += parallel("bitcell_half", LOAD_COLUMNS * (WORDS - 1))
+    for count in (LOAD_COLUMNS, LOAD_COLUMNS * (WORDS - 1)):
+        lines += [f".subckt bitcell_m{count} WL BL BLB VDD VSS",
+                  f"xtrue QB Q WL BL VDD VSS bitcell_half_m{count}",
+                  f"xcomp Q QB WL BLB VDD VSS bitcell_half_m{count}",
+                  ".ends", ""]
+    lines += [".subckt column_load WL PCH_B ISO_B SAE WDE D QCLAMP Q VDD VDDP VSS",
+              f"xcell      WL  BL BLB VDD VSS                      bitcell_m{LOAD_COLUMNS}",
+              f"xunused    VSS BL BLB VDD VSS                      bitcell_m{LOAD_COLUMNS * (WORDS - 1)}",
+              f"cwire_bl   BL  VSS {10 * LOAD_COLUMNS}f",
+              f"cwire_blb  BLB VSS {10 * LOAD_COLUMNS}f",
+              f"xprecharge PCH_B BL BLB VDDP                       precharge_m{LOAD_COLUMNS}",
+              f"xwrite     WDE D BL BLB VDDP VSS                   write_driver_m{LOAD_COLUMNS}",
+              f"xsense     SAE ISO_B PCH_B BL BLB SAT SAF VDDP VSS sense_amp_m{LOAD_COLUMNS}",
+              f"xlatch     SAE SAT SAF QCLAMP Q VDDP VDD VSS       output_latch_m{LOAD_COLUMNS}",
+              ".ends column_load", "",
+              "* The word-line gate of the unselected rows, exactly as in row_match;",
+              "* their match is low, so WLB stays at VDDP and the drivers are idle.",
+              ".subckt row_load WLE VDDP VSS",
+              f"xm27 wlb WLE VDDP  VDDP sg13_lv_pmos w=0.60u l=0.13u m={WORDS - 1}",
+              f"xm28 wlb VSS VDDP  VDDP sg13_lv_pmos w=0.40u l=0.13u m={WORDS - 1}",
+              f"xm29 wlb WLE stack VSS  sg13_lv_nmos w=1.60u l=0.13u m={WORDS - 1}",
+              f"xm30 stack VSS VSS VSS  sg13_lv_nmos w=1.60u l=0.13u m={WORDS - 1}",
+              ".ends row_load", "",
+              "* " + "-" * 76,
+              "* Supplies",
+              "* " + "-" * 76,
+              "* The macro's supply feeds VDDP and the array directly; the header is",
+              "* left out, so CLAMP and QCLAMP come from the bench.",
+              "vsup   vsup  0 pwl(0 0 0.5n {vdd})",
+              "rsup   vsup  vdd_m 1",
+              "cpin   vdd_m 0 1p",
+              "vbench vbsrc 0 pwl(0 0 0.5n {vdd})",
+              "rbench vbsrc vddb 1",
+              "cbench vddb  0 1p", "",
+              "* inputs through kit buffers on the bench supply"]
+    lines += stimulus.sources(cycles, period, trim=stimulus.TRIM)
+    lines += ["vCLAMP CLAMP_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+              "xbCLAMP CLAMP CLAMP_src vddb 0 sg13g2_buf_2",
+              "vQCLAMP QCLAMP_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)",
+              "xbQCLAMP QCLAMP QCLAMP_src vddb 0 sg13g2_buf_2", "",
+              "* " + "-" * 76,
+              "* Slice",
+              "* " + "-" * 76,
+              "xctl CLK CE WE A0 A1 A2 A3 B0 B1 B2 B3",
+              "+    " + " ".join(f"D{bit}" for bit in range(BITS)),
+              "+    TRIM0 TRIM1 TRIM2 CLAMP AR0 AR1 AR2 AR3 BR0 BR1 BR2 BR3",
+              "+    " + " ".join(f"DR{bit}" for bit in range(BITS)),
+              "+    WLE PCH_B ISO_B SAE WDE vdd_m vdd_m 0 control", "",
+              "* row 0 selected by static compare inputs, the other rows as loads",
+              "*    M0    X1    X1B Y1    Y1B X2    X2B Y2    Y2B X3    X3B Y3    Y3B",
+              "xrow vdd_m vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0"
+              "   WLE CLAMP WL0 vdd_m 0 row_match",
+              "cwl  WL0 0 6f"]
+    lines += ["xrowload WLE vdd_m 0 row_load"]
+    lines += ["", "* bit 0 in full, bits 1 to 15 as loads",
+              "xcol0 WL0 " + " ".join(["0"] * (WORDS - 1))
+              + " PCH_B ISO_B SAE WDE DR0 QCLAMP Q0 vdd_m vdd_m 0 column"]
+    lines += ["xload WL0 PCH_B ISO_B SAE WDE DR1 QCLAMP Q1 vdd_m vdd_m 0 column_load"]
+    lines += ["", "* control lines across the 16 columns, as in the macro",
+              "cpch PCH_B 0 10f", "ciso ISO_B 0 10f", "csae SAE 0 10f", "cwde WDE 0 10f", "",
+              "* output load, kit flip-flop input and 10 fF of wire",
+              "xload0 load0 0 Q0 vddb vddb 0 sg13g2_dfrbpq_1", "cq0 Q0 0 10f",
+              f"cq1 Q1 0 {10 * LOAD_COLUMNS}f"]
+    pairs = [("clk", "clk"), ("act", "xctl.act"), ("wle", "wle"), ("rwl", "xctl.rwl"),
+             ("wl0", "wl0"), ("sae", "sae"), ("bl0", "xcol0.bl"), ("blb0", "xcol0.blb"),
+             ("q0", "q0"), ("pch_b", "pch_b"), ("iso_b", "iso_b")]
+    lines += ["", "* " + "-" * 76, "* Run", "* " + "-" * 76,
+              "* reltol=1e-3 and no step cap keep a corner near a minute.",
+              ".option reltol=1e-3",
+              ".save " + " ".join(f"v({node})" for _, node in pairs),
+              f".tran 50p {stop * 1e9:.3f}n uic", "",
+              ".control", "run"]
+    lines += [f"let {name} = v({node})" for name, node in pairs if name != node]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              "wrdata slice.txt " + " ".join(name for name, _ in pairs),
+              ".endc", ".end", ""]
+    return lines
 
 
 def main():
     decks = (("checkerboard", checkerboard), ("power", power), ("wake", wake), ("leakage", leakage),
-             ("delay", delay))
+             ("slice", slice_deck))
     for name, make in decks:
         (HERE / f"{name}.sp").write_text("\n".join(make()))
 

@@ -229,45 +229,135 @@ def wake_figures(table, cycles, period, vdd):
     return result
 
 
-def delay_figures(table, cycles, period, vdd):
-    """Split at SAE, replica word line to SAE and bits wrong at each code read."""
+# ----------------------------------------------------------------------------
+# Column slice
+# ----------------------------------------------------------------------------
+SLICE_PERIOD = 4e-9
+CODES = range(8)
+
+
+def slice_cycles(code=None):
+    """Bit 0 written 1 and read at every code, then written 0 and read again.
+
+    The reads right after the writes run at the benches' code and change Q,
+    so they give SAE to Q in both directions. Every code, that one included,
+    is also read right after a read, because a read after a write selects
+    its stage later.
+    """
+    code = stimulus.TRIM if code is None else code
+    ones, zeros = stimulus.checker(1), stimulus.checker(0)
+    cycles = [stimulus.Cycle("write", 0, 0, ones), stimulus.Cycle("read", 0, 0, ones, trim=code)]
+    cycles += [stimulus.Cycle("read", 0, 0, ones, trim=other) for other in CODES]
+    return cycles + [stimulus.Cycle("write", 0, 0, zeros), stimulus.Cycle("read", 0, 0, zeros, trim=code)]
+
+
+def slice_read(table, index, cycle, period, vdd, previous):
+    """One read of bit 0: split at SAE and the edges of the read path."""
     time = vector(table, "time")
     half = vdd / 2
-    replica = vector(table, "rwl")
-    sae = vector(table, "sae")
-    result = {}
-    previous = 0
+    edge = stimulus.edge_time(index, period)
+    start = crossing(time, vector(table, "clk"), half, True, edge - period / 4, edge + period / 4)
+    if start is None:
+        raise ReadoutError(f"no clock edge near {edge * 1e9:.2f} ns")
+    end = edge + period - 0.1e-9
+
+    moments = {"clk": start}
+    for name in ("act", "wle", "wl0", "sae"):
+        moments[name] = crossing(time, vector(table, name), half, True, start, end)
+    fire = moments["sae"]
+    wanted = bool(cycle.data & 1)
+    line, line_bar = vector(table, "bl0"), vector(table, "blb0")
+    read = {"split": 0.0, "moments": moments, "wrong": False}
+    if fire is not None:
+        sign = 1 if wanted else -1
+        read["split"] = sign * (value_at(time, line, fire) - value_at(time, line_bar, fire))
+        low = line_bar if wanted else line
+        read["lowest"] = min(value for moment, value in zip(time, low) if start <= moment <= end)
+        word_line_off = crossing(time, vector(table, "wl0"), half, False, fire, end)
+        if word_line_off is not None:
+            read["wl_after_sae"] = word_line_off - fire
+
+    output = vector(table, "q0")
+    read["wrong"] = (value_at(time, output, end) > half) != wanted
+    if fire is not None and not read["wrong"] and wanted != previous:
+        settled = crossing(time, output, half, wanted, fire, end)
+        if settled is not None:
+            read["sae_to_q"] = settled - fire
+    return read
+
+
+def slice_figures(table, cycles, period, vdd):
+    """Split and WL to SAE at each code, SAE to Q and the read path stages.
+
+    A code whose read has no SAE gets a split of zero.
+    """
+    splits, to_sense, to_output, late, lowest = {}, {}, [], [], []
+    stages = {"clk_to_act_ps": [], "act_to_wle_ps": [], "wle_to_wl_ps": []}
+    errors, previous, read_index = 0, False, -1
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
-        edge = stimulus.edge_time(index, period)
-        split, _, _, wrong = read_cycle(table, index, cycle, period, vdd, previous)
-        start = crossing(time, replica, half, True, edge, edge + period)
-        fire = crossing(time, sae, half, True, edge, edge + period)
-        if start is None or fire is None:
-            raise ReadoutError(f"no replica word line or SAE in the read at code {cycle.trim}")
-        result[f"split_code{cycle.trim}_mv"] = min(split) * 1e3
-        result[f"rwl_to_sae_code{cycle.trim}_ps"] = (fire - start) * 1e12
-        result[f"errors_code{cycle.trim}"] = wrong
-        previous = cycle.data
+        read_index += 1
+        read = slice_read(table, index, cycle, period, vdd, previous)
+        code = cycle.trim
+        splits[code] = min(splits.get(code, read["split"]), read["split"])
+        moments = read["moments"]
+        if moments["wl0"] is not None and moments["sae"] is not None:
+            to_sense.setdefault(code, []).append(moments["sae"] - moments["wl0"])
+        if "sae_to_q" in read:
+            to_output.append(read["sae_to_q"])
+        if "wl_after_sae" in read:
+            late.append(read["wl_after_sae"])
+        if "lowest" in read:
+            lowest.append(read["lowest"])
+        if read_index == 0:
+            for name, first, second in (("clk_to_act_ps", "clk", "act"), ("act_to_wle_ps", "act", "wle"),
+                                        ("wle_to_wl_ps", "wle", "wl0")):
+                if moments[first] is not None and moments[second] is not None:
+                    stages[name].append(moments[second] - moments[first])
+        errors += read["wrong"]
+        previous = bool(cycle.data & 1) if not read["wrong"] else not bool(cycle.data & 1)
+
+    missing = [code for code in CODES if code not in splits]
+    if missing:
+        raise ReadoutError(f"the cycle list reads no code {missing[0]}")
+    result = {}
+    for code in CODES:
+        result[f"split_code{code}_mv"] = splits[code] * 1e3
+    for code in CODES:
+        if code in to_sense:
+            result[f"wl_to_sae_code{code}_ps"] = max(to_sense[code]) * 1e12
+    if to_output:
+        result["sae_to_q_ps"] = max(to_output) * 1e12
+    for name, values in stages.items():
+        if values:
+            result[name] = max(values) * 1e12
+    if late:
+        result["wl_after_sae_ps"] = max(late) * 1e12
+    if lowest:
+        result["bitline_low_mv"] = min(lowest) * 1e3
+    result["errors"] = errors
     return result
 
 
 def main(argv):
-    if len(argv) != 2 or not hasattr(stimulus, argv[1]):
-        raise ReadoutError("usage: readout.py BENCH, with BENCH a cycle list of stimulus.py")
+    if len(argv) != 2 or not (hasattr(stimulus, argv[1]) or argv[1] == "slice"):
+        raise ReadoutError("usage: readout.py BENCH, with BENCH a cycle list of stimulus.py or slice")
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise ReadoutError("SIGNOFF_VDD is not set to a number") from None
-    cycles = getattr(stimulus, bench)()
     table = load(pathlib.Path(folder) / f"{bench}.txt")
+    if bench == "slice":
+        result = slice_figures(table, slice_cycles(), SLICE_PERIOD, vdd)
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        return
+    cycles = getattr(stimulus, bench)()
     period = stimulus.PERIODS[bench]
-    if bench == "delay":
-        result = delay_figures(table, cycles, period, vdd)
-    elif bench == "wake":
+    if bench == "wake":
         result = wake_figures(table, cycles, period, vdd)
         words = [stimulus.checker(word) for word in range(stimulus.WORDS)]
         result["retention_errors"] = retention(pathlib.Path(folder) / "retention.txt", words, vdd)

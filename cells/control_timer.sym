@@ -16,7 +16,6 @@ B 5 -102.5 -92.5 -97.5 -87.5 {name=WER dir=in}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=EARLY dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=LATE dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=LAST dir=in}
-B 5 -102.5 67.5 -97.5 72.5 {name=RWL dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=CLAMP dir=in}
 B 5 97.5 -132.5 102.5 -127.5 {name=RSTB dir=out}
 B 5 97.5 -92.5 102.5 -87.5 {name=WLE dir=out}
@@ -24,6 +23,7 @@ B 5 97.5 -52.5 102.5 -47.5 {name=PCH_B dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=ISO_B dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=SAE dir=out}
 B 5 97.5 67.5 102.5 72.5 {name=WDE dir=out}
+B 5 97.5 107.5 102.5 112.5 {name=START dir=out}
 B 5 -2.5 -182.5 2.5 -177.5 {name=VDDP dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=VSS dir=inout}
 L 4 -100 -130 -80 -130 {}
@@ -36,8 +36,6 @@ L 4 -100 -10 -80 -10 {}
 T {LATE} -75 -15 0 0 0.15 0.15 {}
 L 4 -100 30 -80 30 {}
 T {LAST} -75 25 0 0 0.15 0.15 {}
-L 4 -100 70 -80 70 {}
-T {RWL} -75 65 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
 T {CLAMP} -75 105 0 0 0.15 0.15 {}
 L 4 80 -130 100 -130 {}
@@ -52,6 +50,8 @@ L 4 80 30 100 30 {}
 T {SAE} 75 25 0 1 0.15 0.15 {}
 L 4 80 70 100 70 {}
 T {WDE} 75 65 0 1 0.15 0.15 {}
+L 4 80 110 100 110 {}
+T {START} 75 105 0 1 0.15 0.15 {}
 L 4 0 -180 0 -160 {}
 T {VDDP} 3 -157 0 0 0.15 0.15 {}
 L 4 0 160 0 180 {}

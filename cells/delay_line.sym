@@ -12,6 +12,7 @@ L 4 -80 120 80 120 {}
 L 4 -80 -120 -80 120 {}
 L 4 80 -120 80 120 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=RWL dir=in}
+B 5 -102.5 -112.5 -97.5 -107.5 {name=START dir=in}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=WRITE dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=TRIM0 dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=TRIM1 dir=in}
@@ -23,6 +24,8 @@ B 5 -2.5 -142.5 2.5 -137.5 {name=VDDP dir=inout}
 B 5 -2.5 137.5 2.5 142.5 {name=VSS dir=inout}
 L 4 -100 -90 -80 -90 {}
 T {RWL} -75 -95 0 0 0.15 0.15 {}
+L 4 -100 -110 -80 -110 {}
+T {START} -75 -115 0 0 0.15 0.15 {}
 L 4 -100 -50 -80 -50 {}
 T {WRITE} -75 -55 0 0 0.15 0.15 {}
 L 4 -100 -10 -80 -10 {}

@@ -38,13 +38,14 @@ xd14    CLK  D14  DR14  VDDP  VSS  dff
 xd15    CLK  D15  DR15  VDDP  VSS  dff
 
 * sequencer and drivers
-xtimer  ACT WER EARLY LATE LAST RWL CLAMP RSTB WLE PCH_B ISO_B SAE WDE VDDP VSS control_timer
+xtimer  ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START VDDP VSS control_timer
 
 * replica word line
 xrep    WLE CLAMP RWL VDDP VDD VSS control_replica
 * Wire across the 16 columns, estimated until the array is drawn.
 crwl    RWL VSS 6f
 
-* sense-enable delay line
-xline   RWL WER TRIM0 TRIM1 TRIM2 EARLY LATE LAST VDDP VSS delay_line
+* sense-enable delay line; the read stages start from START, the write
+* stage from the replica word line
+xline   RWL START WER TRIM0 TRIM1 TRIM2 EARLY LATE LAST VDDP VSS delay_line
 .ends control

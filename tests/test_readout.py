@@ -204,44 +204,145 @@ def test_no_wakeup_time_when_a_read_is_wrong():
 
 
 # ----------------------------------------------------------------------------
-# Split for each code
+# Column slice
 # ----------------------------------------------------------------------------
-def delay_table(split):
-    cycles = [stimulus.Cycle("idle"),
-              stimulus.Cycle("read", 3, 13, stimulus.checker(0), trim=0),
-              stimulus.Cycle("read", 9, 8, stimulus.checker(1), trim=1)]
-    table = build(cycles, [1.2e-9, 1.2e-9], split)
-    # The replica word line crosses 50% 300 ps before SAE in each read.
-    points = [(0.0, 0.0)]
-    for index in (1, 2):
-        fire = stimulus.edge_time(index, PERIOD) + 0.8e-9
-        edge(points, fire - 0.3e-9 - 25e-12, VDD)
-        edge(points, fire + 0.5e-9, 0.0)
-    table["rwl"] = [ramp(points, t) for t in table["time"]]
-    return table, cycles
+SLICE = readout.SLICE_PERIOD
 
 
-def test_delay_known_answer():
-    table, cycles = delay_table([0.08, 0.14])
-    result = readout.delay_figures(table, cycles, PERIOD, VDD)
-    assert result["split_code0_mv"] == pytest.approx(80, abs=2)
-    assert result["split_code1_mv"] == pytest.approx(140, abs=2)
-    assert result["rwl_to_sae_code0_ps"] == pytest.approx(300, abs=5)
-    assert result["errors_code1"] == 0
+def slice_table(cycles, split, to_sense, to_output, fire_at=None):
+    """Read r has split[r] at SAE, SAE to_sense[r] after WL0 and Q to_output[r]
+    after SAE. fire_at=None fires SAE in every read; a set fires only those reads."""
+    stop = stimulus.edge_time(len(cycles), SLICE)
+    names = ("clk", "act", "wle", "wl0", "sae", "q0")
+    waves = {name: [(0.0, 0.0)] for name in names}
+    waves["bl0"], waves["blb0"] = [(0.0, VDD)], [(0.0, VDD)]
+    read, held = 0, 0.0
+    for index, cycle in enumerate(cycles):
+        start = stimulus.edge_time(index, SLICE)
+        edge(waves["clk"], start, VDD)
+        edge(waves["clk"], start + SLICE / 2, 0.0)
+        if cycle.op != "read":
+            continue
+        # 50% points: ACT at +0.2 ns, WLE at +0.5 ns, WL0 at +0.6 ns
+        for name, moment in (("act", 0.2e-9), ("wle", 0.5e-9), ("wl0", 0.6e-9)):
+            edge(waves[name], start + moment - 25e-12, VDD)
+            edge(waves[name], start + 1.5e-9, 0.0)
+        fire = start + 0.6e-9 + to_sense[read]
+        falling = "blb0" if cycle.data & 1 else "bl0"
+        edge(waves[falling], fire - 0.4e-9, VDD - split[read], rise=0.4e-9)
+        edge(waves[falling], fire + 0.5e-9, VDD)
+        if fire_at is None or read in fire_at:
+            edge(waves["sae"], fire - 25e-12, VDD)
+            edge(waves["sae"], fire + 0.4e-9, 0.0)
+            level = VDD * (cycle.data & 1)
+            if level != held:
+                edge(waves["q0"], fire + to_output[read] - 25e-12, level)
+                held = level
+        read += 1
+    table = {"time": []}
+    moment = 0.0
+    while moment <= stop:
+        table["time"].append(moment)
+        moment += STEP
+    for name, points in waves.items():
+        table[name] = [ramp(points, t) for t in table["time"]]
+    return table
 
 
-def test_delay_without_replica_fails():
-    table, cycles = delay_table([0.08, 0.14])
-    table["rwl"] = [0.0] * len(table["time"])
+def slice_known(split=None, to_sense=None, to_output=None, fire_at=None):
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    split = split or [0.05 + 0.04 * cycle.trim for cycle in cycles if cycle.op == "read"]
+    to_sense = to_sense or [(20 + 25 * cycle.trim) * 1e-12 for cycle in cycles if cycle.op == "read"]
+    to_output = to_output or [150e-12] * reads
+    table = slice_table(cycles, split, to_sense, to_output, fire_at)
+    return readout.slice_figures(table, cycles, SLICE, VDD), cycles
+
+
+def test_slice_cycles_read_every_code():
+    cycles = readout.slice_cycles(code=3)
+    codes = [cycle.trim for cycle in cycles if cycle.op == "read"]
+    assert sorted(set(codes)) == list(range(8))
+    # Q changes in the first and last reads, both at the benches' code.
+    assert codes[0] == codes[-1] == 3
+    assert cycles[0].op == "write" and cycles[0].data & 1 == 1
+
+
+def test_slice_known_answer():
+    result, _ = slice_known()
+    for code in range(8):
+        assert result[f"split_code{code}_mv"] == pytest.approx(50 + 40 * code, abs=2)
+        assert result[f"wl_to_sae_code{code}_ps"] == pytest.approx(20 + 25 * code, abs=3)
+    assert result["sae_to_q_ps"] == pytest.approx(150, abs=3)
+    assert result["clk_to_act_ps"] == pytest.approx(175, abs=3)
+    assert result["act_to_wle_ps"] == pytest.approx(300, abs=3)
+    assert result["wle_to_wl_ps"] == pytest.approx(100, abs=3)
+    assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(120e-12, 200e-12), (200e-12, 120e-12)])
+def test_slice_worst_of_two_reads_in_both_orders(first, last):
+    # Code 3 is read twice, first with a 1 and last with a 0.
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    split = [0.15] * reads
+    split[0], split[-1] = (0.12, 0.18) if first < last else (0.18, 0.12)
+    to_output = [150e-12] * reads
+    to_output[0], to_output[-1] = first, last
+    to_sense = [100e-12] * reads
+    to_sense[0], to_sense[-1] = first, last
+    result, _ = slice_known(split, to_sense, to_output)
+    assert result["sae_to_q_ps"] == pytest.approx(200, abs=3)
+    assert result["wl_to_sae_code3_ps"] == pytest.approx(200, abs=3)
+    assert result["split_code3_mv"] == pytest.approx(120, abs=2)
+
+
+def test_slice_split_of_wrong_sign_is_negative():
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    split = [0.15] * reads
+    split[1] = -0.03
+    result, cycles = slice_known(split)
+    code = [cycle.trim for cycle in cycles if cycle.op == "read"][1]
+    assert result[f"split_code{code}_mv"] == pytest.approx(-30, abs=2)
+
+
+def test_slice_code_without_sae_gives_zero_split():
+    # The read at code 0 (the second read) never fires SAE.
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    result, _ = slice_known(fire_at=set(range(reads)) - {1})
+    assert result["split_code0_mv"] == 0
+    assert "wl_to_sae_code0_ps" not in result
+    assert result["split_code1_mv"] == pytest.approx(90, abs=2)
+
+
+def test_slice_without_any_sae_runs():
+    result, _ = slice_known(fire_at=set())
+    assert all(result[f"split_code{code}_mv"] == 0 for code in range(8))
+    assert "sae_to_q_ps" not in result
+    assert result["errors"] >= 1
+
+
+def test_slice_missing_vector_fails():
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    table = slice_table(cycles, [0.1] * reads, [1e-10] * reads, [1.5e-10] * reads)
+    del table["wl0"]
     with pytest.raises(readout.ReadoutError):
-        readout.delay_figures(table, cycles, PERIOD, VDD)
+        readout.slice_figures(table, cycles, SLICE, VDD)
 
 
-def test_delay_counts_a_failed_read_without_stopping():
-    table, cycles = delay_table([0.08, 0.14])
-    # Word 0 comes back all zero at code 0: its eight ones are wrong.
-    for bit in range(1, stimulus.BITS, 2):
-        table[f"q{bit}"] = [0.0] * len(table["time"])
-    result = readout.delay_figures(table, cycles, PERIOD, VDD)
-    assert result["errors_code0"] == 8
-    assert result["errors_code1"] == 0
+def test_slice_missing_code_fails():
+    cycles = [cycle for cycle in readout.slice_cycles(code=3) if cycle.trim != 5]
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    table = slice_table(cycles, [0.1] * reads, [1e-10] * reads, [1.5e-10] * reads)
+    with pytest.raises(readout.ReadoutError):
+        readout.slice_figures(table, cycles, SLICE, VDD)
+
+
+def test_slice_garbled_table_fails(tmp_path):
+    path = tmp_path / "slice.txt"
+    path.write_text("time clk sae\n0 0 0\n1e-9 1.2 nan?\n2e-9 1.2 1.2\n")
+    with pytest.raises(readout.ReadoutError):
+        readout.load(path)
