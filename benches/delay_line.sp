@@ -1,6 +1,6 @@
 delay line bench, one read at every trim code
 * ----------------------------------------------------------------------------
-* delay_line.sp  sense-enable delay from the replica word line
+* delay_line.sp  sense-enable delay from START
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -151,7 +151,7 @@ vsd15    sd15    0 pwl(0 0)
 * starts from the return of the one before.
 vref     ref     0 {vdd/2}
 
-.save v(ref) v(clk) v(ar0) v(wle) v(sae) v(xctl.rwl)
+.save v(ref) v(clk) v(ar0) v(wle) v(sae) v(xctl.rwl) v(xctl.start)
 .tran 20p 43n
 
 .control
@@ -163,14 +163,14 @@ let code     = 0
 while code < 8
   let start = 3e-9 + 5e-9 * code - 1e-9
   meas tran wlerwl trig v(wle) val=$&half rise=1 td=$&start targ v(xctl.rwl) val=$&half rise=1 td=$&start > /dev/null
-  meas tran rwlsae trig v(xctl.rwl) val=$&half rise=1 td=$&start targ v(sae) val=$&half rise=1 td=$&start > /dev/null
-  meas tran back trig v(xctl.rwl) val=$&half fall=1 td=$&start targ v(sae) val=$&half fall=1 td=$&start > /dev/null
-  let rwl_to_sae = rwlsae * 1e12
+  meas tran startsae trig v(xctl.start) val=$&half rise=1 td=$&start targ v(sae) val=$&half rise=1 td=$&start > /dev/null
+  meas tran back trig v(xctl.start) val=$&half fall=1 td=$&start targ v(sae) val=$&half fall=1 td=$&start > /dev/null
+  let start_to_sae = startsae * 1e12
   let line_return = back * 1e12
-  echo "rwl_to_sae_ps_code$&code = $&rwl_to_sae"
+  echo "start_to_sae_ps_code$&code = $&start_to_sae"
   echo "line_return_ps_code$&code = $&line_return"
   if code > 0
-    let step = rwl_to_sae - previous
+    let step = start_to_sae - previous
     if step < step_min
       let step_min = step
     end
@@ -180,7 +180,7 @@ while code < 8
   else
     let wle_to_rwl = wlerwl * 1e12
   end
-  let previous = rwl_to_sae
+  let previous = start_to_sae
   let code = code + 1
 end
 * registers, AR0 rises at the second edge and falls at the third

@@ -11,3 +11,5 @@ After RWL falls, the selected stage recharges its step load through a small pull
 ## 3 Fix
 
 The SAE gate now also takes a buffered copy of RWL in series with the taps, so SAE falls a few gates after the replica word line, whatever the state of the line. SAE still lasts several hundred picoseconds at ss, which the output latch needs. The isolation gate takes the same term and holds until SAE has fallen.
+
+The SAE gate and the isolation gate now take START in place of the buffered RWL, so SAE falls once START has fallen after ACT is cleared, again whatever the state of the line (Delay line: trim started from the decode replica, section 3).

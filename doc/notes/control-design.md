@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The control registers the inputs on the rising edge of CLK and runs one self-timed access when CE was high. An access flip-flop (control_start) sets ACT, and a copy of the decode path (an input inverter, the predecode sum gate, the row compare gate, a five-input AND and a driver) turns ACT into WLE, so WLE rises once the address has settled through gates of the same kind. WLE drives a replica row (control_replica), built like a row of the decoder and loaded like a word line, and the replica word line RWL starts the delay line. In a read, the stage selected by TRIM fires SAE, SAE ends WLE through a stop latch, and the stop latch clears ACT. In a write, a fixed stage of the same line ends WLE instead. Nothing acts on the low phase of CLK, so the duty cycle does not matter.
+The control registers the inputs on the rising edge of CLK and runs one self-timed access when CE was high. An access flip-flop (control_start) sets ACT, and a copy of the decode path (an input inverter, the predecode sum gate, the row compare gate, a five-input AND and a driver) turns ACT into WLE, so WLE rises once the address has settled through gates of the same kind. Two inverters after X2 of that copy make START, four gates ahead of WLE, and START starts the eight read stages of the delay line, so that their fixed gates run while the word line rises. WLE drives a replica row (control_replica), built like a row of the decoder and loaded like a word line, and the replica word line RWL starts the write stage of the line. In a read, the stage selected by TRIM fires SAE, SAEB ends WLE directly in the WLE gate, a stop latch holds WLE low and clears ACT, and SAE falls once START has fallen. In a write, the write stage ends WLE instead. Nothing acts on the low phase of CLK, so the duty cycle does not matter.
 
 The header connects VDDP to VDD through two lv pMOS headers of L = 0.25 um, a small one first and a large one once VDDP is half up. An nMOS empties VDDP while SLEEP is high. CLAMP and QCLAMP are generated on VDD and are released in that order once VDDP is up.
 
@@ -16,17 +16,18 @@ The control takes the shared port order (macro/control.spice). The ports of its 
 |---|---|
 | dff | CLK D Q VDDP VSS |
 | control_start | CLK D RSTB Q VDDP VSS |
-| control_timer | ACT WER EARLY LATE LAST RWL CLAMP RSTB WLE PCH_B ISO_B SAE WDE VDDP VSS |
+| control_timer | ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START VDDP VSS |
 | control_replica | WLE CLAMP RWL VDDP VDD VSS |
 | delay_stage | IN SEL OUT VDDP VSS |
-| delay_line | RWL WRITE TRIM0 TRIM1 TRIM2 EARLY LATE LAST VDDP VSS |
+| delay_line | RWL START WRITE TRIM0 TRIM1 TRIM2 EARLY LATE LAST VDDP VSS |
 | header | SLEEP VDDP CLAMP QCLAMP VDD VSS |
 
 The delay line ports are described in the next table.
 
 | Port | Direction | Function |
 |---|---|---|
-| RWL | input | replica word line, starts every stage |
+| RWL | input | replica word line, starts the write stage |
+| START | input | from the decode replica, starts the eight read stages |
 | WRITE | input | registered WE; high disables the eight trimmed stages |
 | TRIM0..TRIM2 | input | static code, selects one stage (0 shortest) |
 | EARLY | output | rises when the selected stage among 0 to 3 has fallen |
@@ -41,19 +42,19 @@ The events of a read and a write are listed below in their order.
 | Signal | Read | Write |
 |---|---|---|
 | ACT | set by the CLK edge, cleared by the stop latch | as in a read |
-| WLE | rises after the decode replica, falls on SAE | rises as in a read, falls when LAST fires |
-| PCH_B | rises with WLE, falls after SAE has fallen | rises with WLE, falls after the decode replica has emptied |
-| ISO_B | rises with the firing tap, falls after SAE | high from ACT until the decode replica has emptied |
-| SAE | rises on the selected tap, falls a few gates after RWL | stays low |
+| WLE | rises after the decode replica, falls two gates after SAEB | rises as in a read, falls when LAST fires |
+| PCH_B | rises with the decode replica, 148 ps ahead of WLE at tt in the slice, falls after SAE has fallen | rises as in a read, falls after the decode replica has emptied |
+| ISO_B | rises with the firing tap while START is high, falls after SAE | high from ACT until the decode replica has emptied |
+| SAE | rises on the selected tap while START is high, falls once START has fallen | stays low |
 | WDE | stays low | WLE and WE, from the WLE driver output |
 
 CLAMP resets ACT and gates WLE and the replica word line, so while it is high WLE is low and the precharge is on. PCH_B and ISO_B are not gated by CLAMP directly, because the signals that raise them all stay low while ACT is held.
 
 ## 4 Delay line
 
-The line holds eight stages in parallel, all started by RWL. Each stage is an inverter whose pull-down is a wide switch on RWL, a wide select device and two copies of the cell read stack (an access device 0.20/0.13 um in series with a pull-down 0.40/0.13 um, gates at VDDP) in parallel. Only the selected stage is enabled, and the others are held high by a small keeper. Stage k carries k units of gate capacitance (0.7/0.3 um each) on its starved node, so one step is the time the cell copies take to discharge one unit and it scales with the cell current. Stages 4 to 7 carry an extra offset unit that evens the step across the two tap gates. A ninth stage with four units is always enabled and, through two inverters in the control, ends the write pulse.
+The line holds eight read stages in parallel, all started by START. Each stage is an inverter whose pull-down is a wide switch on its input, a wide select device and two copies of the cell read stack (an access device 0.20/0.13 um in series with a pull-down 0.40/0.13 um, gates at VDDP) in parallel. Only the selected stage is enabled, and the others are held high by a small keeper. Stage k carries k units of gate capacitance (0.55/0.3 um each) on its starved node, so one step is the time the cell copies take to discharge one unit and it scales with the cell current. Stages 4 to 7 carry an extra offset unit that evens the step across the two tap gates. A ninth stage with four units of 0.7/0.3 um, started by RWL, is always enabled and, through two inverters in the control, ends the write pulse.
 
-The nine stage inputs add about 19 fF of gate to RWL beside its 32 access gates and 6 fF of wire, so RWL rises later than a word line of the array. WLE to RWL must be compared with WLE to WL from the decoder bench.
+The write stage adds about 2 fF of gate to RWL beside its 32 access gates and 6 fF of wire. The codes and their split on a loaded column are given in Delay line: trim started from the decode replica, section 5.
 
 ## 5 Header
 
@@ -63,7 +64,7 @@ On SLEEP falling, the discharge nMOS turns off first, then the small header turn
 
 ## 6 Results
 
-The control and delay line figures come from benches/control.sp and benches/delay_line.sp on the schematics, at 5 ns cycles with the clock high for 1 ns at even codes and 4 ns at odd codes. The delay from RWL to SAE at each code is given below in picoseconds.
+The figures of this section are those of the first design, before the read stages were started from START. The split and timing of the present design are in Delay line: trim started from the decode replica and Control: where the read time goes. They come from benches/control.sp and benches/delay_line.sp on the schematics, at 5 ns cycles with the clock high for 1 ns at even codes and 4 ns at odd codes. The delay from RWL to SAE at each code is given below in picoseconds.
 
 | Code | tt | ss | ff |
 |---|---|---|---|
@@ -116,6 +117,24 @@ The CPU time of each run (ngspice, one thread) is given below in seconds.
 | delay_line | 104 | 98 | 108 |
 | header | 12 | 11 | 11 |
 
+The control bench was run once at tt on the present design, with SAE and WLE loaded by the gates of the sixteen columns and rows. Its orderings are listed below.
+
+| Figure at tt | Value |
+|---|---|
+| write pulse, WLE high (ps) | 680 |
+| SAE width, smallest (ps) | 978 |
+| CLK to PCH_B falling, latest (ns) | 2.25 |
+| PCH_B rising after WLE, least (ps) | -146 |
+| PCH_B falling after SAE, least (ps) | 234 |
+| ISO_B rising after SAE, most (ps) | 40 |
+| ISO_B rising before WDE in a write, least (ps) | 341 |
+| ISO_B falling after WDE in a write, least (ps) | 755 |
+| WDE rising after WLE, least (ps) | 134 |
+| WDE in any read, highest (mV) | 1.1 |
+| SAE in any write, highest (mV) | 2.8 |
+
+PCH_B rises with X2P of the decode replica, ahead of WLE. The first design did the same on the column slice (124 ps ahead at tt), and the bitlines then float at VDDP until the word line rises.
+
 ## 7 Open items
 
-RWL to SAE at code 0, the clock to Q of the flip-flop and CLK to WLE are longer than planned (control-sense-enable.md, control-clock-to-wle.md). The replica row copies the row match of the decoder as it stands (a NAND2 with WLE, a 5/1.5 um driver and a 0.5 um clamp) and must follow it if it changes. The 16 row gates present about 35 um of gate to WLE (near 57 fF), more than the 37 fF in the bench. The netlist of delay_line needs the Makefile change in control-netlist.md.
+The clock to Q of the flip-flop and CLK to WLE are longer than planned (Control: clock to Q and clock to WLE). The replica row copies the row match of the decoder as it stands (a NAND2 with WLE, a 5/1.5 um driver and a 0.5 um clamp) and must follow it if it changes. The control bench now carries the 16 row gates on WLE and the sixteen columns' gates on SAE. The netlist of delay_line needs the Makefile change in Netlist of delay_line.
