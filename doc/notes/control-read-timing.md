@@ -13,7 +13,7 @@ The read path is listed below stage by stage, from the 50% point of each edge, a
 | SAE to Q | 185 | 303 | sense amplifier and output latch |
 | total | 1090 | 1738 | |
 
-CLK to WL is 782 ps at tt and 1237 ps at ss, 72% of the access at tt, as in the first run. The first run read at code 3 in 1.42 ns at tt and 2.26 ns at ss (checkerboard), of which WL to SAE was 0.46 and 0.68 ns. The sum above at code 2 is 1.09 and 1.74 ns, and nearly all of the gain is in WL to SAE.
+CLK to WL is 782 ps at tt and 1237 ps at ss, 72% of the access at tt, as in the first run. The first run read at code 3 in 1.42 ns at tt and 2.26 ns at ss (checkerboard), of which WL to SAE was 0.46 and 0.68 ns. The sum above at code 2 is 1.09 and 1.74 ns, and nearly all of the gain is in WL to SAE. The whole macro at tt, still at code 3 (checkerboard, schematic), now reads in 1.18 ns with a smallest split of 256 mV, no bit wrong and CLK to WL of 0.80 ns.
 
 ## 2 What would shorten it
 

@@ -65,6 +65,8 @@ The time from the word line at 50% to SAE at 50% is listed below in picoseconds,
 | 6 | 239 | 369 | 184 | 321 | 288 |
 | 7 | 265 | 408 | 203 | 358 | 320 |
 
+On the delay-line bench (tt, plain ngspice, control alone) START to SAE is 256 ps at code 0 and the steps are 25 to 34 ps, the largest again between codes 3 and 4.
+
 Code 3 is also the code read right after each write, which selects late, so its time is 11 to 19 ps longer than its neighbours suggest.
 
 ## 6 Code for the benches
