@@ -1,6 +1,6 @@
 delay line bench, one read at every trim code
 * ----------------------------------------------------------------------------
-* delay_line.sp  sense-enable delay from the replica word line
+* delay_line.sp  sense-enable delay from START
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -30,12 +30,14 @@ xctl     clk ce we a0 a1 a2 a3 b0 b1 b2 b3
 xlpch    vddp pch_b vddp vddp sg13_lv_pmos w=88u l=0.13u ng=8
 * isolation, 16 x 5 fF of pMOS gates
 xliso    vddp iso_b vddp vddp sg13_lv_pmos w=56u l=0.13u ng=8
-* sense amplifier tails, 16 x 5 fF
-xlsae    vss  sae   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+* sense amplifier tails and output latch gates, 16 x (8 um nMOS, 0.6 um pMOS)
+xlsae    vss  sae   vss  vss  sg13_lv_nmos w=128u l=0.13u ng=16
+xlsaep   vddp sae   vddp vddp sg13_lv_pmos w=9.6u l=0.13u ng=2
 * write drivers, 16 x 3 fF
 xlwde    vss  wde   vss  vss  sg13_lv_nmos w=28u l=0.13u ng=4
-* row match gates, 37 fF beside the replica row inside the control
-xlwle    vss  wle   vss  vss  sg13_lv_nmos w=22u l=0.13u ng=4
+* row match gates, 16 x (1.6 um nMOS, 0.6 um pMOS), beside the replica row
+xlwle    vss  wle   vss  vss  sg13_lv_nmos w=25.6u l=0.13u ng=4
+xlwlep   vddp wle   vddp vddp sg13_lv_pmos w=9.6u l=0.13u ng=2
 * predecode inputs, 10 fF each
 xlar0    vss  ar0   vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2
 xlar1    vss  ar1   vss  vss  sg13_lv_nmos w=6u l=0.13u ng=2
@@ -149,7 +151,7 @@ vsd15    sd15    0 pwl(0 0)
 * starts from the return of the one before.
 vref     ref     0 {vdd/2}
 
-.save v(ref) v(clk) v(ar0) v(wle) v(sae) v(xctl.rwl)
+.save v(ref) v(clk) v(ar0) v(wle) v(sae) v(xctl.rwl) v(xctl.start)
 .tran 20p 43n
 
 .control
@@ -161,14 +163,14 @@ let code     = 0
 while code < 8
   let start = 3e-9 + 5e-9 * code - 1e-9
   meas tran wlerwl trig v(wle) val=$&half rise=1 td=$&start targ v(xctl.rwl) val=$&half rise=1 td=$&start > /dev/null
-  meas tran rwlsae trig v(xctl.rwl) val=$&half rise=1 td=$&start targ v(sae) val=$&half rise=1 td=$&start > /dev/null
-  meas tran back trig v(xctl.rwl) val=$&half fall=1 td=$&start targ v(sae) val=$&half fall=1 td=$&start > /dev/null
-  let rwl_to_sae = rwlsae * 1e12
+  meas tran startsae trig v(xctl.start) val=$&half rise=1 td=$&start targ v(sae) val=$&half rise=1 td=$&start > /dev/null
+  meas tran back trig v(xctl.start) val=$&half fall=1 td=$&start targ v(sae) val=$&half fall=1 td=$&start > /dev/null
+  let start_to_sae = startsae * 1e12
   let line_return = back * 1e12
-  echo "rwl_to_sae_ps_code$&code = $&rwl_to_sae"
+  echo "start_to_sae_ps_code$&code = $&start_to_sae"
   echo "line_return_ps_code$&code = $&line_return"
   if code > 0
-    let step = rwl_to_sae - previous
+    let step = start_to_sae - previous
     if step < step_min
       let step_min = step
     end
@@ -178,7 +180,7 @@ while code < 8
   else
     let wle_to_rwl = wlerwl * 1e12
   end
-  let previous = rwl_to_sae
+  let previous = start_to_sae
   let code = code + 1
 end
 * registers, AR0 rises at the second edge and falls at the third

@@ -125,16 +125,6 @@ def sleep_times(cycles, period):
     return changes
 
 
-def delay():
-    """Two complementary words written, then read at each code from 0 to 7."""
-    cycles = [Cycle("idle"), Cycle("idle")]
-    cycles += [Cycle("write", *write_pair(word), checker(word)) for word in (0, 1)]
-    for code in range(8):
-        word = code % 2
-        cycles.append(Cycle("read", *read_pair(word), checker(word), trim=code))
-    return cycles + [Cycle("idle")]
-
-
 def leakage():
     return [Cycle("sleep")] * 8
 
@@ -201,15 +191,15 @@ def sources(cycles, period, sleep=None, trim=0):
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-# The delay-line code used until the self-test fuses one.
-TRIM = 3
+# The delay-line code used until the self-test fuses one: the largest that
+# the self-test could fuse, first pass plus one step at the worst corner.
+TRIM = 2
 
 PERIODS = {
     "checkerboard": 4e-9,
     "alternating": 10e-9,
     "wake": 4e-9,
     "leakage": 5e-9,
-    "delay": 5e-9,
 }
 
 # Every whole-macro bench starts asleep with its supplies up, for two
