@@ -295,7 +295,7 @@ def slice_deck():
               f"cq1 Q1 0 {10 * LOAD_COLUMNS}f"]
     pairs = [("clk", "clk"), ("act", "xctl.act"), ("wle", "wle"), ("rwl", "xctl.rwl"),
              ("wl0", "wl0"), ("sae", "sae"), ("bl0", "xcol0.bl"), ("blb0", "xcol0.blb"),
-             ("q0", "q0"), ("pch_b", "pch_b"), ("iso_b", "iso_b")]
+             ("q0", "q0"), ("pch_b", "pch_b"), ("iso_b", "iso_b"), ("wde", "wde")]
     lines += ["", "* " + "-" * 76, "* Run", "* " + "-" * 76,
               "* reltol=1e-3 and no step cap keep a corner near a minute.",
               ".option reltol=1e-3",

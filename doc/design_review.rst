@@ -102,15 +102,84 @@ present tree.
      - The fixed part of the delay is sized so that code 1 already gives at
        least 100 mV at every corner; any code the search can fuse then
        meets the limit.
-     - Delay bench, project row split_code1 at every corner: TRIM = 1 gave
-       at least 501 mV (sf) on the schematic in the CI run of 2026-12-24.
+     - Column slice bench, project row split_code1 at every corner (see
+       DR12).
    * - R2-2
      - The wake-up figure needs only one correct word, so a row destroyed
        during power-down or wake-up passes, and zeros read correctly even
        from columns that never sensed.
      - serious
-     - The array is filled before power-down, all 256 storage nodes are
-       compared with the written data after waking, and two complementary
-       words are read.
+     - The array holds a checkerboard before power-down (preset at
+       power-up, with the two woken words written to their complements),
+       all 256 storage nodes are compared with it after waking, and the two
+       complementary words are read.
      - Wake bench: retention_errors, and no wake-up time is printed (the
        run fails) while any bit or read is wrong.
+   * - DR10
+     - The word line stays high 0.58 ns after SAE at tt, so the low
+       bitline of every read falls to 0 V.
+     - serious
+     - SAEB, the input of the SAE driver, ends WLE through the WLE gate, so
+       the word line falls two gates after SAE.
+     - Checkerboard prints read_swing_mv, the largest bitline swing of any
+       read, at every corner; the column slice prints the lowest bitline.
+   * - DR11
+     - The undriven bitline of a write sags to 0.41 to 0.58 V while the
+       cell flips, so both bitlines of the row are low.
+     - serious
+     - The write driver holds the undriven bitline at VDDP through a pMOS
+       pair, and WDE is formed one gate after WLEB, so the drivers act
+       before the word line rises.
+     - Checkerboard prints write_hold_mv, the lowest undriven bitline of
+       any write, at every corner (aim above 0.9 VDD).
+   * - DR12
+     - Code 0 gives 478 to 776 mV and the first step -3 to 25 mV, so the
+       trim never trims.
+     - serious
+     - The read stages of the delay line start from the decode replica,
+       four gates ahead of WLE, so the fixed gates overlap the word line's
+       rise, and the step unit is 0.55/0.3 um.
+     - Column slice prints the split and WL to SAE at each code at every
+       corner; project row split_code1.
+   * - DR13
+     - CI took about 13,000 CPU seconds before the layout, the model and
+       the flow.
+     - serious
+     - Whole-macro decks start asleep with the array preset and a 40 ps
+       step limit, cycles are 4 ns, the wake bench writes two words, and
+       the code sweep runs on the column slice.
+     - .ci/run prints its total CPU seconds and wall time. The check of
+       the faster decks against reltol=1e-4 with a 5 ps limit is not run
+       yet (pending).
+   * - DR14
+     - No short bench catches a planted fault that moves the model, and a
+       sense path with no SAE crashes the search.
+     - serious
+     - The slice prints a split of 0 for a code with no SAE; the model
+       fault aims at split_code1.
+     - Column slice (split 0 without SAE, in its readout tests); the model
+       and its fault are not built yet (pending).
+   * - DR15
+     - A first pass at code 7 would be fused with FAIL low.
+     - minor
+     - A first pass at 7 and no pass both raise FAIL with the fuse at 7.
+     - Logic bench, not built yet (pending).
+   * - DR16
+     - The power bench at code 7 reads with up to 1 V of split.
+     - minor
+     - The power bench runs at the fused code.
+     - Power bench at code 2, the largest code the search can fuse, until
+       the self-test fuses one (pending).
+   * - DR17
+     - The wake-up figure is a fixed T_WAKE plus one read.
+     - minor
+     - t_WAKE is found by a sweep at every corner.
+     - Not run yet (pending).
+   * - DR18
+     - At ss with 4 ns cycles an access one cycle after a read is ignored,
+       because the word line stayed high 0.9 ns after SAE.
+     - serious
+     - The word line now ends at SAE (DR10); the minimum cycle is to be
+       found by a sweep and the model is to flag a sooner access.
+     - Checkerboard and wake benches at 4 ns cycles at every corner; the
+       sweep and the model check are not built yet (pending).
