@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings clean
 
 all: netlists
 
@@ -67,6 +67,26 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# Shortest bench of each block at the crossings of the specification's ranges
+# (process:temperature:supply), outside CI. Each run's figures go to
+# build/crossings/BENCH.txt.
+CROSSINGS       ?= ss:85:1.08 ss:0:1.32 ff:85:1.08 ff:0:1.32
+CROSSING_BENCHES ?= snm offset decoder slice wake
+crossings: netlists layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr : ' '); \
+	    signoff sim -j 2 $(CONFIG) $$bench --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	      --out build/crossings/$$bench-$$1-$$2-$$3 | grep "^$$bench " ; \
+	  done > build/crossings/$$bench.txt; \
+	done
+	for crossing in $(CROSSINGS); do \
+	  set -- $$(echo $$crossing | tr : ' '); \
+	  signoff sim -j 2 signoff/column.toml column --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	    --out build/crossings/column-$$1-$$2-$$3 | grep "^column " ; \
+	done > build/crossings/column.txt
 
 # ----------------------------------------------------------------------------
 # LU.b and wide-metal space, measured flat on the drawn column

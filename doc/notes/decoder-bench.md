@@ -31,4 +31,7 @@ reason, and a DC sweep with the bits ramped between pairs took 395 s. A
 transient with WLE held high and 0.8 ns pairs took 152 s at ss and counted
 398 errors, because the decode from an address edge to the word line takes
 about 0.75 ns at ss behind the bench buffers, so the pairs would need the
-1.2 ns of the present bench again. The bench was therefore kept as it is.
+1.2 ns of the present bench again. A transient that applied the pairs in
+Gray code, one input bit changing a pair, with WLE held high and 1.0 ns
+pairs, took 166 s at ss and counted 259 errors, so the decode at ss needs
+the longer pairs there too. The bench was therefore kept as it is.
