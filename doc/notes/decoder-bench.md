@@ -33,5 +33,6 @@ transient with WLE held high and 0.8 ns pairs took 152 s at ss and counted
 about 0.75 ns at ss behind the bench buffers, so the pairs would need the
 1.2 ns of the present bench again. A transient that applied the pairs in
 Gray code, one input bit changing a pair, with WLE held high and 1.0 ns
-pairs, took 166 s at ss and counted 259 errors, so the decode at ss needs
-the longer pairs there too. The bench was therefore kept as it is.
+pairs, took 166 s at ss, so it saved no time either. It also counted 259
+errors, whose cause was not traced (pairs too short at ss, or a fault in the
+bench's own Gray-code bookkeeping). The bench was therefore kept as it is.
