@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch clean
 
 all: netlists
 
@@ -67,6 +67,12 @@ signoff: netlists
 
 pending:
 	@cat signoff/pending
+
+# Column slice at code 1 with 30 fixed-seed mismatch samples at ss and sf,
+# outside CI; the smallest split goes beside three sense offset sigmas.
+read-mismatch: netlists layout
+	mkdir -p build/mismatch
+	signoff sim -j 4 benches/mismatch.toml slice --out build/mismatch/run | tee build/mismatch/slice.txt
 
 # Shortest bench of each block at the crossings of the specification's ranges
 # (process:temperature:supply), outside CI. Each run's figures go to
