@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bitcell  # noqa: E402
+import devices  # noqa: E402
 import kit  # noqa: E402
 import periphery  # noqa: E402
 from router import Grid  # noqa: E402
@@ -14,7 +15,8 @@ from router import Grid  # noqa: E402
 PERIPHERY_FLOOR = 0.0
 ROW_PITCH = 0.5
 TRACKS = [0.15 + 0.54 * i for i in range(5)]
-ROUTE_ORDER_FIRST = ["SAT", "SAF", "VSS", "VDDP"]
+ROUTE_ORDER_FIRST = ["VSS", "VDDP"]
+SPINES = {"SAT": 0, "SAF": 4}       # sense node: its track
 
 
 def build(path):
@@ -38,12 +40,22 @@ def build(path):
     grid.pin("VSS", 1, 2, top_row)
     grid.block(0, (0.98, array_floor - 0.145, 1.48, array_floor + 0.145), "VSS")
 
+    # sense node spines between ground shields on Metal4, and nothing on
+    # Metal5 above them
+    span = spines(drawing, grid, floor)
+    low, high = (devices.row_at_or_above(grid, y) for y in span)
+    for j in range(max(low - 1, 0), high + 2):
+        for i in (0, 4):
+            grid.quiet_out.add((4, i, j))
+        for i in (1, 3):
+            grid.quiet_out.add((3, i, j))
+
     # routing
     nets = sorted(grid.pins)
     order = [net for net in ROUTE_ORDER_FIRST if net in grid.pins]
     order += [net for net in nets if net not in order]
     order = [net for net in order if len(grid.pins[net]) > 1 or net not in floor.ports]
-    grid.quiet = {"SAT", "SAF"}
+    order = [net for net in order if net not in SPINES]
     grid.calm = {"VSS", "VDDP", "VDD"}
     grid.prepare()
     grid.route(order)
@@ -57,6 +69,44 @@ def build(path):
 
     drawing.write(path)
     return floor, array_floor, array_top
+
+
+def spines(drawing, grid, floor):
+    """Each sense node joined on Metal4 down its own track. Every pin on that
+    track and every sense pair's cut climbs to it through pads that reach
+    inward, clear of the next column; returns the span in y."""
+    rows = {net: sorted(grid.ys[j] for layer, i, j in grid.pins.get(net, ()) if layer == 0 and i == track)
+            for net, track in SPINES.items()}
+    for net, track in SPINES.items():
+        strays = [pin for pin in grid.pins.get(net, ()) if pin[1] != track]
+        if not rows[net] or strays:
+            raise RuntimeError(f"spines: {net} needs every pin on track {track}")
+    ends = [y for found in rows.values() for y in found] + floor.sense_vias
+    bottom, top = min(ends), max(ends)
+    for net, track in SPINES.items():
+        x = grid.xs[track]
+        inward = 1 if track == 0 else -1
+        spine = (x - 0.10, bottom - 0.145, x + 0.10, top + 0.145)
+        drawing.box("metal4", *spine)
+        grid.block(3, spine, net)
+        # ground shields beside the spines above the sense nMOS, where the
+        # supplies would otherwise take either side
+        split = grid.ys[devices.nearest_row(grid, floor.blocks[2][2])]
+        for supply, low, high in (("VSS", split + 0.25, top + 0.145),):
+            shield = (grid.xs[track + inward] - 0.10, low, grid.xs[track + inward] + 0.10, high)
+            drawing.box("metal4", *shield)
+            grid.block(3, shield, supply)
+            grid.pin(supply, 3, track + inward, devices.nearest_row(grid, (low + high) / 2))
+        for y in rows[net] + floor.sense_vias:
+            if y in rows[net]:
+                drawing.square("via1", x, y, 0.19)
+            near, far = sorted((x - 0.145 * inward, x + 0.355 * inward))
+            pad = (near, y - 0.145, far, y + 0.145)
+            for layer, cut in ((1, "via2"), (2, "via3")):
+                drawing.box(kit.METALS[layer], *pad)
+                grid.block(layer, pad, net)
+                drawing.square(cut, x, y, 0.19)
+    return bottom, top
 
 
 def first_row_above(grid, y):

@@ -53,6 +53,45 @@ class Placed:
         self.poly_right = self.x1 + self.shape["poly_reach"]
 
 
+class Mirrored:
+    """A drawing and a grid seen through a mirror about the column centre, so
+    that any device can be drawn as the mirror image of its twin."""
+
+    def __init__(self, drawing, grid):
+        self.drawing, self.grid = drawing, grid
+        self.centre = (grid.xs[0] + grid.xs[-1]) / 2
+        self.xs, self.ys = grid.xs, grid.ys
+
+    def flip(self, x):
+        return 2 * self.centre - x
+
+    # drawing
+    def box(self, layer, x0, y0, x1, y1):
+        self.drawing.box(layer, self.flip(x0), y0, self.flip(x1), y1)
+
+    def square(self, layer, x, y, side):
+        self.drawing.square(layer, self.flip(x), y, side)
+
+    def device(self, kind, w, l, ng):
+        return self.drawing.device(kind, w, l, ng)
+
+    def shapes_of(self, cell, layer):
+        return self.drawing.shapes_of(cell, layer)
+
+    def place(self, cell, x, y, rotation=0, mirror=False):
+        if rotation != 1 or mirror:
+            raise ValueError("mirrored placement is only for turned devices")
+        return self.drawing.place(cell, self.flip(x), y, rotation=1, mirror=True)
+
+    # grid
+    def block(self, layer, box, net=None):
+        x0, y0, x1, y1 = box
+        self.grid.block(layer, (self.flip(x1), y0, self.flip(x0), y1), net)
+
+    def pin(self, net, layer, i, j):
+        self.grid.pin(net, layer, len(self.xs) - 1 - i, j)
+
+
 def row_at_or_above(grid, y):
     for j, row in enumerate(grid.ys):
         if row >= y - 1e-6:
@@ -115,21 +154,22 @@ def device(drawing, grid, kind, w, l, ng, gate, source, drain, left, right, y_fl
     return max(tops), placed
 
 
-def latch_pair(drawing, grid, true, false, tail, left, right, y_floor):
-    """The sense amplifier's cross-coupled nMOS pair, interdigitated A B B A
-    A B B A with a dummy at each end. Each dummy has its gate, drain and
-    source on the true node, so that it is dropped as a shorted device."""
-    l, fingers = 0.4, 10
-    wf = 0.75                                     # 3u/0.4u per side in four fingers
+def latch_pair(drawing, grid, kind, l, wf, stripe_nets, gate_nets, true, false, common, y_floor):
+    """A cross-coupled pair interdigitated in one turned PCell. The true node's
+    bar is on the right and gates the fingers whose poly runs right, the
+    false node's is on the left, and the common net is joined on Metal2 over
+    the centre track. A finger gated by the common net is a dummy, tied off
+    through a contact at the left end for the first and the right end for the
+    last."""
+    fingers = len(gate_nets)
+    left, right = 0, len(grid.xs) - 1
     x_left, x_right = grid.xs[left], grid.xs[right]
-    placed = Placed(drawing, "nmos", wf * fingers, l, fingers, x_left + 0.19, x_right - 0.19,
+    placed = Placed(drawing, kind, wf * fingers, l, fingers, x_left + 0.19, x_right - 0.19,
                     y_floor, -1000.0)
     if placed.x0 - 0.36 < x_left + 0.15 or placed.x1 + 0.36 > x_right - 0.15:
         raise ValueError("latch pair: fingers too wide for the gate bars")
 
-    # A drives true and is gated by false; B the reverse
-    stripe_nets = [true, true, tail, false, tail, true, tail, false, tail, true, true]
-    gate_nets = [true, false, true, true, false, false, true, true, false, true]
+    # stripes to their bars or to the centre
     for y, net in zip(placed.stripes, stripe_nets):
         if net == true:
             m1(drawing, grid, (placed.x0, y - 0.08, x_right, y + 0.08), net)
@@ -138,45 +178,63 @@ def latch_pair(drawing, grid, true, false, tail, left, right, y_floor):
         else:
             m1(drawing, grid, (placed.x0, y - 0.105, placed.x1, y + 0.105), net)
             drawing.square("via1", grid.xs[2], y, 0.19)
+
+    # gates to the bar on their side; both bars span every working finger
+    working = [gate for gate, net in zip(placed.gates, gate_nets) if net != common]
     for (bottom, top), net in zip(placed.gates, gate_nets):
         if net == true:
             drawing.box("poly", placed.x1 + 0.10, bottom, x_right + 0.15, top)
-        else:
+        elif net == false:
             drawing.box("poly", x_left - 0.15, bottom, placed.x0 - 0.10, top)
-
-    y_low, y_high = placed.gates[0][0], placed.gates[-1][1]
+    y_low, y_high = working[0][0], working[-1][1]
     drawing.box("poly", x_right - 0.15, y_low, x_right + 0.15, y_high)
-    drawing.box("poly", x_left - 0.15, placed.gates[1][0], x_left + 0.15, placed.gates[-2][1])
+    drawing.box("poly", x_left - 0.15, y_low, x_left + 0.15, y_high)
+
+    # dummies tied to the common net beside the nearest common stripe
+    dummies = [index for index, net in enumerate(gate_nets) if net == common]
+    for index in dummies:
+        bottom, top = placed.gates[index]
+        y_gate = (bottom + top) / 2
+        first = index < fingers / 2
+        x_pad = x_left if first else x_right
+        y_stripe = placed.stripes[index] if first else placed.stripes[index + 1]
+        if first:
+            drawing.box("poly", x_left - 0.15, bottom, placed.x0 - 0.10, top)
+        else:
+            drawing.box("poly", placed.x1 + 0.10, bottom, x_right + 0.15, top)
+        gate_contact(drawing, grid, x_pad, y_gate, common)
+        m1(drawing, grid, (x_pad - 0.145, min(y_gate, y_stripe) - 0.105, x_pad + 0.145, max(y_gate, y_stripe) + 0.105), common)
+        m1(drawing, grid, (min(x_pad, placed.x0) - 0.145, y_stripe - 0.105, max(x_pad, placed.x1) + 0.145, y_stripe + 0.105), common)
+
+    # cross-coupling contacts where each node's stripes meet its gate bar
     true_rows = [y for y, net in zip(placed.stripes, stripe_nets) if net == true]
     false_rows = [y for y, net in zip(placed.stripes, stripe_nets) if net == false]
-    tail_rows = [y for y, net in zip(placed.stripes, stripe_nets) if net == tail]
-
-    # cross-coupling contacts where each node's fingers meet its gate bar
-    for y in true_rows[1:-1]:
+    common_rows = [y for y, net in zip(placed.stripes, stripe_nets) if net == common]
+    for y in true_rows:
         drawing.square("cont", x_right, y, 0.16)
     for y in false_rows:
         drawing.square("cont", x_left, y, 0.16)
-    j_true = nearest_row(grid, (true_rows[0] + true_rows[-1]) / 2)
-    j_false = nearest_row(grid, (false_rows[0] + false_rows[-1]) / 2)
-    bar(drawing, grid, x_right, min(true_rows[0] - 0.08, grid.ys[j_true] - 0.145),
-        max(true_rows[-1] + 0.08, grid.ys[j_true] + 0.145), true)
-    bar(drawing, grid, x_left, min(false_rows[0] - 0.08, grid.ys[j_false] - 0.145),
-        max(false_rows[-1] + 0.08, grid.ys[j_false] + 0.145), false)
+    rows = true_rows + false_rows
+    j_pin = nearest_row(grid, (min(rows) + max(rows)) / 2)
+    bar_low = min(min(rows) - 0.08, grid.ys[j_pin] - 0.145)
+    bar_high = max(max(rows) + 0.08, grid.ys[j_pin] + 0.145)
+    bar(drawing, grid, x_right, bar_low, bar_high, true)
+    bar(drawing, grid, x_left, bar_low, bar_high, false)
 
-    # tail fingers joined on Metal2 over the middle track
-    j_tail_low = row_at_or_above(grid, tail_rows[0])
-    j_tail_high = max(j for j, y in enumerate(grid.ys) if y <= tail_rows[-1] + 1e-6)
-    box = (grid.xs[2] - 0.145, tail_rows[0] - 0.145, grid.xs[2] + 0.145, tail_rows[-1] + 0.145)
+    # common stripes joined on Metal2 over the middle track
+    j_low = row_at_or_above(grid, common_rows[0])
+    j_high = max(j for j, y in enumerate(grid.ys) if y <= common_rows[-1] + 1e-6)
+    box = (grid.xs[2] - 0.145, common_rows[0] - 0.145, grid.xs[2] + 0.145, common_rows[-1] + 0.145)
     drawing.box("metal2", *box)
-    grid.block(1, box, tail)
-    for y in tail_rows:
-        drawing.box("metal1", grid.xs[2] - 0.145, y - 0.105, grid.xs[2] + 0.145, y + 0.105)
-    for j in range(j_tail_low, j_tail_high + 1):
-        grid.pin(tail, 1, 2, j)
+    grid.block(1, box, common)
+    for y in common_rows:
+        drawing.box("metal1", grid.xs[2] - 0.145, y - 0.16, grid.xs[2] + 0.145, y + 0.16)
+    for j in range(j_low, j_high + 1):
+        grid.pin(common, 1, 2, j)
 
-    grid.pin(true, 0, right, j_true)
-    grid.pin(false, 0, left, j_false)
-    return max(placed.top, y_high, true_rows[-1] + 0.08, grid.ys[j_true] + 0.145), placed
+    grid.pin(true, 0, right, j_pin)
+    grid.pin(false, 0, left, j_pin)
+    return max(placed.top, y_high, bar_high, max(common_rows) + 0.145), placed
 
 
 def tap(drawing, grid, net, y_floor, well, inner=False):
@@ -198,13 +256,15 @@ def tap(drawing, grid, net, y_floor, well, inner=False):
     return y + (0.33 if well else 0.18), y
 
 
-def pair(drawing, grid, kind, w, fingers, gate, inner, y_floor, lines):
+def pair(drawing, grid, kind, w, fingers, gate, inner, y_floor, lines, link=None):
     """Devices on the bitline pair, unturned and mirror images about the
     column centre, with their outer contacts straight onto the bitlines.
 
     fingers 1: two devices, bitline to inner[0] on the left and bitline bar to
     inner[1] on the right. fingers 2: one device, BL, inner[0], BLB from left
-    to right (precharge). fingers 0: one device from BL to BLB (equalize)."""
+    to right (precharge). fingers 0: one device from BL to BLB (equalize).
+    With link, the inner stripes of two devices run down to that height and
+    out to a cut onto the outer tracks, where the sense nodes' spines end."""
     centre = (grid.xs[0] + grid.xs[-1]) / 2
     shape = native(drawing, drawing.device(kind, w, 0.13, max(fingers, 1)))
     height = shape["width"]
@@ -238,9 +298,15 @@ def pair(drawing, grid, kind, w, fingers, gate, inner, y_floor, lines):
         drawing.square("via1", line, y_mid, 0.19)
         placed.append(y_mid)
 
-    # inner nets to the grid
+    # inner nets down to the spines, or to the grid
     j_inner = nearest_row(grid, y_mid)
-    if fingers == 1:
+    if link is not None:
+        for x, net, line in ((stripes[1], inner[0], grid.xs[0]), (mirrored[1], inner[1], grid.xs[-1])):
+            m1(drawing, grid, (x - 0.105, link - 0.105, x + 0.105, y0 + 0.3), net)
+            m1(drawing, grid, (min(x, line) - 0.105, link - 0.105, max(x, line) + 0.105, link + 0.105), net)
+            m1(drawing, grid, (line - 0.105, link - 0.145, line + 0.105, link + 0.145), net)
+            drawing.square("via1", line, link, 0.19)
+    elif fingers == 1:
         grid.pin(inner[0], 0, 1, j_inner)
         grid.pin(inner[1], 0, len(grid.xs) - 2, j_inner)
     elif fingers == 2:

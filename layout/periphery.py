@@ -88,13 +88,30 @@ def leave(devices, *names):
     return [item for item in devices if item[0] not in names]
 
 
-# The output latch's devices gated by SAT and SAF sit in the sense amplifier's
-# own wells, so that the sense nodes stay short. Above the isolation devices
-# the bitlines run straight down the outer tracks, and every device between
-# them and the array hangs on them as a mirror pair or keeps to the inner
-# tracks.
-SENSE_LOADS_N = pick(LATCH_N, "latch.M2", "latch.M4")
-SENSE_LOADS_P = pick(LATCH_P, "latch.M9", "latch.M10", "latch.M13", "latch.M14", "latch.M1", "latch.M3")
+# The sense amplifier and the output latch devices gated by SAT and SAF are
+# drawn as mirror images about the column centre, so that the two sense
+# nodes see the same wiring. SAT is joined on the left track and SAF on the
+# right, each by one Metal2 spine that column.py draws. A device with no twin
+# is split into two mirrored halves, which LVS merges again. Above the
+# isolation devices the bitlines run straight down the outer tracks, and
+# every device between them and the array hangs on them as a mirror pair or
+# keeps to the inner tracks.
+def swapped(item):
+    """The same device with its drain and source bars exchanged."""
+    name, kind, w, drain, gate, source = item
+    return (name, kind, w, source, gate, drain)
+
+
+def halves(item):
+    name, kind, w, drain, gate, source = item
+    return ("twin", (name, kind, w / 2, drain, gate, source), (name, kind, w / 2, drain, gate, source))
+
+
+def twin(left, right):
+    return ("twin", *pick(LATCH_N + LATCH_P + SENSE_N + SENSE_P, left), *pick(LATCH_N + LATCH_P + SENSE_N + SENSE_P, right))
+
+
+SENSE_LOADS = ("latch.M1", "latch.M2", "latch.M3", "latch.M4", "latch.M9", "latch.M10", "latch.M13", "latch.M14")
 PAIRS = {
     # name: kind, w, fingers, gate, inner nets
     "isolation": ("pmos", 1.0, 1, "ISO_B", ("SAT", "SAF")),
@@ -102,14 +119,30 @@ PAIRS = {
     "precharge": ("pmos", 2.0, 2, "PCH_B", ("VDDP",)),
     "write up":  ("pmos", 1.5, 1, "write.WDE_B", ("write.P1", "write.P2")),
     "write down": ("nmos", 1.5, 1, "WDE", ("write.N1", "write.N2")),
+    "sense precharge": ("pmos", 1.0, 2, "PCH_B", ("VDDP",)),
+    "sense equalize":  ("pmos", 0.5, 0, "PCH_B", ()),
 }
+
+# Cross-coupled pairs: kind, l, finger width, stripe nets, gate nets, with T
+# the true node (SAF, right), F the false node (SAT, left) and C the common
+# net. Each node's fingers lie A A B B B B A A about the centre.
+CROSS = {
+    "sense latch": ("nmos", 0.4, 0.75, "CCTCFCFCTCC", "CFFTTTTFFC", "sense.TAIL"),   # 3u/0.4u a side in four fingers, a dummy at each end
+    "sense load":  ("pmos", 0.13, 0.25, "CTCFCFCTC", "FFTTTTFF", "VDDP"),           # 1u a side in four fingers
+}
+
 GROUPS = [
     ("latch", False, [("port", "Q"), ("port", "QCLAMP"), *leave(LATCH_N, "latch.M2", "latch.M4")]),
-    ("latch", True, leave(LATCH_P, *(item[0] for item in SENSE_LOADS_P))),
-    ("sense", False, [*SENSE_LOADS_N, ("port", "SAE"), *SENSE_N, ("latch",)]),
+    ("latch", True, leave(LATCH_P, *SENSE_LOADS)),
+    ("sense", False, [
+        twin("latch.M4", "latch.M2"), ("port", "SAE"), halves(SENSE_N[0]), ("cross", "sense latch"),
+    ]),
     ("sense and bitline", True, [
-        *SENSE_LOADS_P, *pick(SENSE_P, "sense.M6", "sense.M7", "sense.M3", "sense.M4", "sense.M5"),
-        ("pair", "isolation"), ("port", "ISO_B"), ("pair", "equalize"), ("pair", "precharge"),
+        twin("latch.M3", "latch.M1"),
+        ("twin", swapped(pick(LATCH_P, "latch.M9")[0]), swapped(pick(LATCH_P, "latch.M13")[0])),
+        twin("latch.M10", "latch.M14"),
+        ("cross", "sense load"), ("sense pair", "sense precharge"), ("sense pair", "sense equalize"),
+        ("tap",), ("pair", "isolation"), ("port", "ISO_B"), ("pair", "equalize"), ("pair", "precharge"),
         ("port", "PCH_B"), ("port", "VDDP"), ("pair", "write up"),
         *pick(WRITE_P, "write.M9", "write.M11", "write.M1", "write.M7"),
     ]),
@@ -118,6 +151,7 @@ GROUPS = [
         ("port", "D"), ("port", "WDE"),
     ]),
 ]
+SENSE_NODES = ("SAT", "SAF")
 
 
 def folding(w):
@@ -138,6 +172,7 @@ class Floor:
         self.ports = {}
         self.taps = []
         self.bitline_vias = []
+        self.sense_vias = []                 # rows where the sense pairs meet the spines
         self.corridor = False
 
     def place(self, item, well):
@@ -158,15 +193,42 @@ class Floor:
             self.ports[item[1]] = y
             self.y = y + 0.36
             return
+        elif item[0] == "pair" and item[1] == "isolation":
+            # room below for the links from the inner stripes down to the spines
+            link = self.y + 0.2
+            kind, w, fingers, gate, inner = PAIRS[item[1]]
+            top, vias = devices.pair(self.drawing, self.grid, kind, w, fingers, gate, inner, self.y + 0.55,
+                                     ("BL", "BLB"), link=link)
+            self.bitline_vias += vias
+            self.sense_vias.append(link)
+            self.corridor = True
+            self.y = top + 0.25
         elif item[0] == "pair":
             kind, w, fingers, gate, inner = PAIRS[item[1]]
             top, vias = devices.pair(self.drawing, self.grid, kind, w, fingers, gate, inner, self.y, ("BL", "BLB"))
             self.bitline_vias += vias
             self.corridor = True
             self.y = top + 0.25
-        elif item[0] == "latch":
-            top, _ = devices.latch_pair(self.drawing, self.grid, "SAT", "SAF", "sense.TAIL", 0, 4, self.y)
+        elif item[0] == "sense pair":
+            kind, w, fingers, gate, inner = PAIRS[item[1]]
+            top, vias = devices.pair(self.drawing, self.grid, kind, w, fingers, gate, inner, self.y, SENSE_NODES)
+            self.sense_vias += vias
             self.y = top + 0.25
+        elif item[0] == "cross":
+            kind, l, wf, stripes, gates, common = CROSS[item[1]]
+            names = {"T": SENSE_NODES[1], "F": SENSE_NODES[0], "C": common}
+            top, _ = devices.latch_pair(self.drawing, self.grid, kind, l, wf, [names[c] for c in stripes],
+                                        [names[c] for c in gates], names["T"], names["F"], common, self.y)
+            self.y = top + 0.25
+        elif item[0] == "twin":
+            # the first as drawn, with its gate on the left track, the second mirrored
+            for device, drawing in ((item[1], self.drawing), (item[2], devices.Mirrored(self.drawing, self.grid))):
+                name, kind, w, drain, gate, source = device
+                fingers, span = folding(w)
+                right = 4 if span == "wide" else 3
+                top, _ = devices.device(drawing, drawing if drawing is not self.drawing else self.grid, kind, w, 0.13,
+                                        fingers, gate, source, drain, 0, right, self.y)
+                self.y = top + 0.25
         else:
             name, kind, w, drain, gate, source = item
             fingers, span = folding(w)

@@ -29,6 +29,8 @@ class Grid:
         self.pins = {}                                   # net -> set of nodes
         self.paths = {}                                  # net -> (nodes, edges, cuts)
         self.quiet, self.calm = set(), set()             # sensitive nets, supplies
+        self.keep_out = set()                            # nodes that no net may take
+        self.quiet_out = set()                           # nodes left to the supplies
 
     # ------------------------------------------------------------------------
     # Set-up
@@ -71,6 +73,8 @@ class Grid:
     # Nets negotiate for nodes: a shared node costs more on every pass, and
     # more again for each pass it stayed shared, until no node is shared.
     def _free(self, net, node):
+        if node in self.keep_out or (node in self.quiet_out and net not in self.calm):
+            return False
         return not (self.node_nets[node] - {net}) and self.pinned.get(node, net) == net
 
     def _step_free(self, net, layer, i, j, di, dj):
@@ -147,7 +151,7 @@ class Grid:
         while remaining:
             path = self._route(net, tree, remaining)
             if path is None:
-                raise RuntimeError(f"router: net {net} has a pin that can't be reached")
+                raise RuntimeError(f"router: net {net} has a pin that can't be reached, one of {sorted(remaining)[:4]}")
             for a, b in zip(path, path[1:]):
                 if a[0] == b[0]:
                     edges.add((a, b) if a < b else (b, a))
