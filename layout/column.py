@@ -40,13 +40,15 @@ def build(path):
     grid.pin("VSS", 1, 2, top_row)
     grid.block(0, (0.98, array_floor - 0.145, 1.48, array_floor + 0.145), "VSS")
 
-    # sense node spines between ground shields on Metal4, and nothing on
-    # Metal5 above them
+    # sense node spines between ground shields on Metal4; no switching net
+    # below them but for a cut onto its own pin, or beside or above them
     span = spines(drawing, grid, floor)
     low, high = (devices.row_at_or_above(grid, y) for y in span)
     for j in range(max(low - 1, 0), high + 2):
         for i in (0, 4):
             grid.quiet_out.add((4, i, j))
+            grid.quiet_out.add((2, i, j))
+            grid.quiet_out.add((1, i, j))
         for i in (1, 3):
             grid.quiet_out.add((3, i, j))
 

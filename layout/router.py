@@ -73,7 +73,11 @@ class Grid:
     # Nets negotiate for nodes: a shared node costs more on every pass, and
     # more again for each pass it stayed shared, until no node is shared.
     def _free(self, net, node):
-        if node in self.keep_out or (node in self.quiet_out and net not in self.calm):
+        layer, i, j = node
+        if node in self.keep_out:
+            return False
+        own = self.pins.get(net, ())
+        if node in self.quiet_out and net not in self.calm and node not in own and (layer - 1, i, j) not in own:
             return False
         return not (self.node_nets[node] - {net}) and self.pinned.get(node, net) == net
 
