@@ -52,6 +52,12 @@ def build(path):
         for i in (1, 3):
             grid.quiet_out.add((3, i, j))
 
+    # beside the bitlines only the pins' own cuts, so that the two lines see
+    # the same wiring
+    for j in range(devices.row_at_or_above(grid, y_bitline), top_row + 1):
+        for i in (1, 3):
+            grid.keep_out.add((1, i, j))
+
     # routing
     nets = sorted(grid.pins)
     order = [net for net in ROUTE_ORDER_FIRST if net in grid.pins]

@@ -29,7 +29,7 @@ class Grid:
         self.pins = {}                                   # net -> set of nodes
         self.paths = {}                                  # net -> (nodes, edges, cuts)
         self.quiet, self.calm = set(), set()             # sensitive nets, supplies
-        self.keep_out = set()                            # nodes that no net may take
+        self.keep_out = set()                            # nodes that no net may take but near its own pin
         self.quiet_out = set()                           # nodes left to the supplies
 
     # ------------------------------------------------------------------------
@@ -74,9 +74,9 @@ class Grid:
     # more again for each pass it stayed shared, until no node is shared.
     def _free(self, net, node):
         layer, i, j = node
-        if node in self.keep_out:
-            return False
         own = self.pins.get(net, ())
+        if node in self.keep_out and node not in own and not any((layer - 1, i, j + step) in own for step in (-1, 0, 1)):
+            return False
         if node in self.quiet_out and net not in self.calm and node not in own and (layer - 1, i, j) not in own:
             return False
         return not (self.node_nets[node] - {net}) and self.pinned.get(node, net) == net
