@@ -18,7 +18,6 @@ PREFERRED = ("x", "y", "x", "y", "y")       # direction of each layer
 STEP_COST = (4.0, 1.0, 1.0, 1.2, 1.4)
 WRONG_WAY = 3.0
 CUT_COST = 2.0
-COUPLING = 4.0                              # each track beside a quiet net
 
 
 class Grid:
@@ -28,7 +27,7 @@ class Grid:
         self.owner = {}                                  # (layer, i, j) -> net
         self.pins = {}                                   # net -> set of nodes
         self.paths = {}                                  # net -> (nodes, edges, cuts)
-        self.quiet, self.calm = set(), set()             # sensitive nets, supplies
+        self.calm = set()                                # supplies
         self.keep_out = set()                            # nodes that no net may take but near its own pin
         self.quiet_out = set()                           # nodes left to the supplies
 
@@ -88,21 +87,7 @@ class Grid:
 
     def _node_cost(self, net, node):
         users = self.users.get(node, set()) - {net}
-        cost = (1.0 + self.history.get(node, 0.0)) * (1.0 + self.pressure * len(users))
-        return cost + self._coupling(net, node)
-
-    def _coupling(self, net, node):
-        """Nets that switch keep a track away from the quiet ones, both ways."""
-        if net in self.calm or not self.quiet:
-            return 0.0
-        layer, i, j = node
-        count = 0
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            beside = self.users.get((layer, i + di, j + dj), ())
-            for other in beside:
-                if other != net and other not in self.calm and (other in self.quiet or net in self.quiet):
-                    count += 1
-        return COUPLING * count
+        return (1.0 + self.history.get(node, 0.0)) * (1.0 + self.pressure * len(users))
 
     def _neighbours(self, net, node, climbed):
         layer, i, j = node
