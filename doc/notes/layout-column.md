@@ -98,7 +98,7 @@ The first bitcell failed Gat.b (the two gate contact pads 0.146 um apart at thei
 
 ### 5.2 Routing capacity
 
-The first floorplan put every pMOS in one well and every nMOS below it. The router, net by net with rip-up, could not complete SAT and then the output latch's QN, because most signal nets of the periphery crossed the one boundary between the two regions, where Metal2 and Metal4 give only 10 vertical tracks. Each block now has its own pMOS and nMOS, Metal5 was added as a third vertical layer, and the router negotiates for shared nodes instead of routing once in order. It now completes in 13 passes.
+The first floorplan put every pMOS in one well and every nMOS below it. The router, net by net with rip-up, could not complete SAT and then the output latch's QN, because most signal nets of the periphery crossed the one boundary between the two regions, where Metal2 and Metal4 give only 10 vertical tracks. Each block now has its own pMOS and nMOS, Metal5 was added as a third vertical layer, and the router negotiates for shared nodes instead of routing once in order. It now completes in 7 passes.
 
 ### 5.3 Metal1 after routing
 
@@ -106,7 +106,7 @@ The first routed column failed M1.d at 39 gate pads (0.29 um squares, 0.084 um2)
 
 ### 5.4 Read of a 1 at ss
 
-The first extracted column read both 1 values wrong at ss (errors = 2). The split at SAE was 99 mV for a 1 against 200 mV for a 0, and before SAE the sense nodes saw only 41 mV. SAT and SAF carried about 20 fF of wiring each, and ISO_B (1.6 fF to SAF) and SAE_B (2.4 fF to SAT) switch at SAE, so the two nodes were kicked by different amounts and the small input changed sign. The output latch devices gated by SAT and SAF were moved into the sense amplifier's wells, and the router now charges any switching net for each track it takes beside SAT or SAF. The coupling of either node to any other switching net fell to 1.2 fF or less, and the column read correctly with at least 140 mV of split at every corner, 191 mV once the bitlines were drawn straight.
+The first extracted column read both 1 values wrong at ss (errors = 2). The split at SAE was 99 mV for a 1 against 200 mV for a 0, and before SAE the sense nodes saw only 41 mV. SAT and SAF carried about 20 fF of wiring each, and ISO_B (1.6 fF to SAF) and SAE_B (2.4 fF to SAT) switch at SAE, so the two nodes were kicked by different amounts and the small input changed sign. The output latch devices gated by SAT and SAF were moved into the sense amplifier's wells, and the router was made to charge any switching net for each track it took beside SAT or SAF. The rules of section 1 for the spines' neighbours have since replaced that charge (section 5.6). The coupling of either node to any other switching net fell to 1.2 fF or less, and the column read correctly with at least 140 mV of split at every corner, 191 mV once the bitlines were drawn straight.
 
 ### 5.5 Well of the bitline pairs
 
