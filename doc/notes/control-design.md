@@ -44,15 +44,15 @@ The events of a read and a write are listed below in their order.
 | ACT | set by the CLK edge, cleared by the stop latch | as in a read |
 | WLE | rises after the decode replica, falls two gates after SAEB | rises as in a read, falls when LAST fires |
 | PCH_B | rises with the decode replica, 148 ps ahead of WLE at tt in the slice, falls after SAE has fallen | rises as in a read, falls after the decode replica has emptied |
-| ISO_B | rises with the firing tap while START is high, falls after SAE | high from ACT until the decode replica has emptied |
-| SAE | rises on the selected tap while START is high, falls once START has fallen | stays low |
-| WDE | stays low | WLE and WE, from the WLE driver output |
+| ISO_B | rises with the firing tap while START is high, ahead of SAE, falls after SAE | high from ACT until the decode replica has emptied |
+| SAE | rises on the selected tap while START is high, after ISO_B, falls once START has fallen | stays low |
+| WDE | stays low | READY and WE, with the stop latch through its own inverter, so it rises about one gate ahead of WLE and falls after WLE |
 
 CLAMP resets ACT and gates WLE and the replica word line, so while it is high WLE is low and the precharge is on. PCH_B and ISO_B are not gated by CLAMP directly, because the signals that raise them all stay low while ACT is held.
 
 ## 4 Delay line
 
-The line holds eight read stages in parallel, all started by START. Each stage is an inverter whose pull-down is a wide switch on its input, a wide select device and two copies of the cell read stack (an access device 0.20/0.13 um in series with a pull-down 0.40/0.13 um, gates at VDDP) in parallel. Only the selected stage is enabled, and the others are held high by a small keeper. Stage k carries k units of gate capacitance (0.55/0.3 um each) on its starved node, so one step is the time the cell copies take to discharge one unit and it scales with the cell current. Stages 4 to 7 carry an extra offset unit that evens the step across the two tap gates. A ninth stage with four units of 0.7/0.3 um, started by RWL, is always enabled and, through two inverters in the control, ends the write pulse.
+The line holds eight read stages in parallel, all started by START. Each stage is an inverter whose pull-down is a wide switch on its input, a wide select device and two copies of the cell read stack (an access device 0.20/0.13 um in series with a pull-down 0.40/0.13 um, gates at VDDP) in parallel. Only the selected stage is enabled, and the others are held high by a small keeper. Stage k carries k units of gate capacitance (0.75/0.3 um each, sized for the drawn bitline) on its starved node, so one step is the time the cell copies take to discharge one unit and it scales with the cell current. Stages 4 to 7 carry an extra offset unit that evens the step across the two tap gates. A ninth stage with four units of 0.7/0.3 um, started by RWL, is always enabled and, through two inverters in the control, ends the write pulse.
 
 The write stage adds about 2 fF of gate to RWL beside its 32 access gates and 6 fF of wire. The codes and their split on a loaded column are given in Delay line: trim started from the decode replica, section 5.
 

@@ -71,4 +71,86 @@ Code 3 is also the code read right after each write, which selects late, so its 
 
 ## 6 Code for the benches
 
-Code 0 fails the 100 mV split at sf and fs, so the first passing code is 1 at those corners and 0 at tt, ss and ff. The self-test adds one step, so the largest code it can fuse is code 2. Until the self-test exists, benches that read at a fixed code should run at code 2. The extracted bitline is expected to lower every split by about 12%, which would move ss to a first pass at code 1 as well, and still gives code 2.
+Code 0 fails the 100 mV split at sf and fs, so the first passing code is 1 at those corners and 0 at tt, ss and ff. The self-test adds one step, so the largest code it can fuse is code 2. Until the self-test exists, benches that read at a fixed code should run at code 2. The extracted bitline is expected to lower every split by about 12%, which would move ss to a first pass at code 1 as well, and still gives code 2. Section 7 replaces this on the extracted column.
+
+## 7 Extracted column
+
+### 7.1 What failed
+
+Once the slice simulated the drawn column, every split fell by 35 to 45% (column slice, extracted column, `signoff sim`, design of sections 3 to 5). Code 0 gave 46 mV at tt and 32 mV at sf, code 1 gave 88 and 65 mV, so split_code1 failed at both, and the steps at sf were 25 to 34 mV. At SAE the sense nodes carried only 19 mV at code 1 at tt (plain ngspice on the same slice deck with SAT and SAF saved), and the read of a 0 after the write of a 0 came out as a 1 at tt with 171 mV on the bitlines.
+
+### 7.2 Cause
+
+The drawn bitline carries about 15 fF of wiring and the junctions of its devices, against the 10 fF estimate, so the slope and every step fell with it. The sense nodes follow the bitlines through the isolation devices about 80 ps late at tt, so their split is the bitline split of about 80 ps earlier. SAE and ISO_B were both raised by START and the firing tap, and ISO_B, driven by a 6/3 um inverter into 80 fF, crossed half supply 15 to 35 ps after SAE. The latch therefore fired while the isolation devices still conducted, and pulled both bitlines with its sense nodes.
+
+### 7.3 Fix
+
+The isolation devices now turn off before the latch fires, as in the classic isolated latch. The series pair of the isolation gate is 3 um (was 1.5 um) and the isolation driver 16/4 um (was 6/3 um), so ISO_B crosses half supply 14 to 37 ps ahead of SAE, and the sense nodes are held from then on with the split they had followed. The SAE gate and driver and the start of the read stages are as before, so the code 0 point stays on the word line's rise. The step unit is 0.75/0.3 um (was 0.55/0.3 um) and the offset unit of stages 4 to 7 0.37/0.3 um, so the step keeps up with the heavier bitline. The stages are still starved by two copies of the cell read stack each.
+
+The longer codes lengthened the end of a read at ss, and the fix for that is in Control: end of a read at ss, section 4. The write enable changed at the same time (Control: write enable ahead of the word line).
+
+### 7.4 Attempts
+
+Every attempt ran on the column slice with the extracted column. Attempts 2 to 6 ran in plain ngspice on the slice deck with the cell netlists of the attempt and SAT and SAF saved; attempts 1 and 7 are `signoff sim` runs. The table gives code 0 and code 1 in millivolts and the sense-node split at code 1 when the isolation devices turn off (ISO_B at half supply).
+
+| Attempt | Change | Code 0, 1 at tt | Code 0, 1 at sf | Sense nodes, code 1, tt and sf |
+|---|---|---|---|---|
+| 1 | design of sections 3 to 5 | 46, 88 | 32, 65 | 19, 18 at SAE |
+| 2 | ISO_B as a third series input of the SAE gate, unit 0.75 um | 488, 541 | 379, 418 | 40, 41 |
+| 3 | as 2, isolation driver 12/4 um, isolation gate 3 um, weak ISO_B pull-up on SAEB | 437, 490 | 339, 380 | 35, 40 |
+| 4 | as 3, SAE gate stack 10 and 12 um | 418, 465 | 312, 350 | 64, 60 |
+| 5 | SAE gate back on START and the taps, isolation driver 16/4 um | 127, 183 | 93, 132 | 30, 37 |
+| 6 | as 5, wider STARTB pull-up, SAEB pull-up 6 um and SAE pull-down 12 um for a shorter read end | not run | 122, 159 | not run, 42 |
+| 7 | as 5, read end shortened in the stop latch and the write enable instead | 127, 181 | 94, 132 | 30, 37 |
+
+In attempts 2 to 4 SAE came 120 to 190 ps after ISO_B, because ISO_B rises slowly into its 80 fF and the three-high stack then discharges the 24 um gate of the SAE driver, so every code moved about 150 ps later. In attempt 6 the wider pull-up on STARTB fought its 0.15 um pull-down and the SAEB pull-up loaded START, which moved code 0 at sf to 122 mV, so no corner had code 0 below 100 mV. At ss attempt 5 ignored the access after a read at code 5, which attempt 7 cured (Control: end of a read at ss, section 4).
+
+### 7.5 Results
+
+The split at SAE is listed below in millivolts for each code (column slice, extracted column, design of attempt 7, `signoff sim` at each corner). Each code is read right after a read, and the smaller split of its reads is given.
+
+| Code | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 0 | 127 | 107 | 158 | 94 | 115 |
+| 1 | 181 | 148 | 220 | 132 | 178 |
+| 2 | 230 | 189 | 271 | 171 | 228 |
+| 3 | 274 | 227 | 320 | 207 | 271 |
+| 4 | 332 | 270 | 375 | 256 | 326 |
+| 5 | 370 | 304 | 421 | 291 | 367 |
+| 6 | 414 | 336 | 466 | 328 | 407 |
+| 7 | 455 | 372 | 510 | 361 | 450 |
+
+Every step lies between 33 and 62 mV. The smallest is 33 mV at sf and ss and the largest 62 mV at ff and fs, both from code 0 to 1. Code 0 lies below 100 mV at sf, and code 1 gives at least 132 mV at every corner.
+
+The time from the word line at 50% to SAE at 50% is listed below in picoseconds, the longest of the reads at each code, from the same runs.
+
+| Code | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 0 | 79 | 126 | 64 | 104 | 88 |
+| 1 | 116 | 184 | 93 | 153 | 136 |
+| 2 | 170 | 269 | 135 | 221 | 207 |
+| 3 | 191 | 300 | 150 | 254 | 230 |
+| 4 | 240 | 369 | 183 | 321 | 289 |
+| 5 | 273 | 416 | 210 | 368 | 334 |
+| 6 | 309 | 462 | 235 | 418 | 379 |
+| 7 | 344 | 510 | 261 | 462 | 423 |
+
+The same runs read no bit wrong at tt, ss, ff and sf, and one at fs, the read of a 0 after the write of a 0 (section 7.6).
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| bits read wrong | 0 | 0 | 0 | 0 | 1 |
+| SAE to Q, longest (ps) | 583 | 870 | 432 | 633 | 482 |
+| SAE to the word line falling, longest (ps) | 207 | 331 | 139 | 254 | 259 |
+
+SENSE_TABLE
+
+### 7.6 Sense nodes of the drawn column
+
+The read of a 0 depends on the sense nodes being equal. In the extracted column SAT carries 2.4 fF more wiring than SAF and two dummy latch devices whose terminals all join SAT, one of them with 4.7 um² of source diffusion. Once the isolation devices are off, the latch starts from the two sense nodes alone, the heavier SAT falls more slowly, and a 0 is read late (SAE to Q of 870 ps at ss against 589 ps for a 1) or as a 1 (fs). The layout of the column is being corrected. With the two dummies moved to VSS and the wiring of SAT to VSS set equal to that of SAF (plain ngspice on the slice deck at fs, extracted column so edited), every read came out right, and the 0 was read 528 ps after SAE against 511 ps for the 1.
+
+The delay line is not tuned to this imbalance. Note also that the split at SAE on the bitlines runs 70 to 110 mV ahead of the split the latch sees, so code 0, at 94 to 158 mV on the bitlines, gives the latch only a few millivolts.
+
+### 7.7 Code for the benches
+
+Code 0 gives 94 mV at sf, so the first code with at least 100 mV at the worst corner is code 1, and the self-test, which adds one step, could fuse at most code 2. Until the self-test exists, benches that read at a fixed code run at code 2 (TRIM in benches/stimulus.py), which gives 171 to 271 mV on the bitlines and about 60 to 75 mV on the sense nodes.
