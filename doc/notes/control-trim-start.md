@@ -85,7 +85,7 @@ The drawn bitline carries about 15 fF of wiring and the junctions of its devices
 
 ### 7.3 Fix
 
-The isolation devices now turn off before the latch fires, as in the classic isolated latch. The series pair of the isolation gate is 3 um (was 1.5 um) and the isolation driver 16/4 um (was 6/3 um), so ISO_B crosses half supply 14 to 37 ps ahead of SAE, and the sense nodes are held from then on with the split they had followed. The SAE gate and driver and the start of the read stages are as before, so the code 0 point stays on the word line's rise. The step unit is 0.75/0.3 um (was 0.55/0.3 um) and the offset unit of stages 4 to 7 0.37/0.3 um, so the step keeps up with the heavier bitline. The stages are still starved by two copies of the cell read stack each.
+The isolation devices now turn off before the latch fires, as in the classic isolated latch. The series pair of the isolation gate is 3 um (was 1.5 um) and the isolation driver 16/4 um (was 6/3 um), so ISO_B crosses half supply 14 to 38 ps ahead of SAE, and the sense nodes are held from then on with the split they had followed. The SAE gate and driver and the start of the read stages are as before, so the code 0 point stays on the word line's rise. The step unit is 0.75/0.3 um (was 0.55/0.3 um) and the offset unit of stages 4 to 7 0.37/0.3 um, so the step keeps up with the heavier bitline. The stages are still starved by two copies of the cell read stack each.
 
 The longer codes lengthened the end of a read at ss, and the fix for that is in Control: end of a read at ss, section 4. The write enable changed at the same time (Control: write enable ahead of the word line).
 
@@ -107,50 +107,58 @@ In attempts 2 to 4 SAE came 120 to 190 ps after ISO_B, because ISO_B rises slowl
 
 ### 7.5 Results
 
-The split at SAE is listed below in millivolts for each code (column slice, extracted column, design of attempt 7, `signoff sim` at each corner). Each code is read right after a read, and the smaller split of its reads is given.
+The split at SAE is listed below in millivolts for each code (column slice, extracted column, design as committed, `signoff sim` at each corner). Each code is read right after a read, and the smaller split of its reads is given.
 
 | Code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 127 | 107 | 158 | 94 | 115 |
+| 0 | 127 | 107 | 158 | 93 | 115 |
 | 1 | 181 | 148 | 220 | 132 | 178 |
-| 2 | 230 | 189 | 271 | 171 | 228 |
+| 2 | 230 | 189 | 271 | 171 | 227 |
 | 3 | 274 | 227 | 320 | 207 | 271 |
-| 4 | 332 | 270 | 375 | 256 | 326 |
-| 5 | 370 | 304 | 421 | 291 | 367 |
-| 6 | 414 | 336 | 466 | 328 | 407 |
-| 7 | 455 | 372 | 510 | 361 | 450 |
+| 4 | 330 | 269 | 375 | 256 | 326 |
+| 5 | 373 | 304 | 421 | 292 | 366 |
+| 6 | 414 | 336 | 466 | 326 | 407 |
+| 7 | 455 | 372 | 510 | 362 | 450 |
 
-Every step lies between 33 and 62 mV. The smallest is 33 mV at sf and ss and the largest 62 mV at ff and fs, both from code 0 to 1. Code 0 lies below 100 mV at sf, and code 1 gives at least 132 mV at every corner.
+Every step lies between 33 and 62 mV. The smallest is 33 mV at ss, from code 5 to 6, and the largest 62 mV at ff and fs, from code 0 to 1. Code 0 lies below 100 mV at sf, and code 1 gives at least 132 mV at every corner.
 
 The time from the word line at 50% to SAE at 50% is listed below in picoseconds, the longest of the reads at each code, from the same runs.
 
 | Code | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0 | 79 | 126 | 64 | 104 | 88 |
+| 0 | 79 | 125 | 64 | 103 | 88 |
 | 1 | 116 | 184 | 93 | 153 | 136 |
-| 2 | 170 | 269 | 135 | 221 | 207 |
-| 3 | 191 | 300 | 150 | 254 | 230 |
+| 2 | 171 | 268 | 134 | 221 | 206 |
+| 3 | 190 | 300 | 150 | 253 | 230 |
 | 4 | 240 | 369 | 183 | 321 | 289 |
-| 5 | 273 | 416 | 210 | 368 | 334 |
-| 6 | 309 | 462 | 235 | 418 | 379 |
-| 7 | 344 | 510 | 261 | 462 | 423 |
+| 5 | 274 | 415 | 210 | 370 | 334 |
+| 6 | 309 | 462 | 235 | 416 | 379 |
+| 7 | 344 | 510 | 261 | 465 | 423 |
 
 The same runs read no bit wrong at tt, ss, ff and sf, and one at fs, the read of a 0 after the write of a 0 (section 7.6).
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | bits read wrong | 0 | 0 | 0 | 0 | 1 |
-| SAE to Q, longest (ps) | 583 | 870 | 432 | 633 | 482 |
-| SAE to the word line falling, longest (ps) | 207 | 331 | 139 | 254 | 259 |
+| SAE to Q, longest (ps) | 568 | 899 | 522 | 635 | 483 |
+| SAE to the word line falling, longest (ps) | 206 | 331 | 139 | 254 | 259 |
 
-SENSE_TABLE
+The split the latch sees is that of the sense nodes when ISO_B crosses half supply, listed below in millivolts (plain ngspice on the slice deck with SAT and SAF saved, extracted column, read path as committed; the runs at tt, ss and sf predate the wait of a write's word line for WDE, which does not touch a read).
+
+| Code | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 0 | 0 | -4 | 6 | 6 | -7 |
+| 1 | 30 | 26 | 41 | 37 | 14 |
+| 2 | 65 | 58 | 80 | 69 | 45 |
+
+ISO_B crosses half supply 14 to 38 ps ahead of SAE (22 to 23 at tt and ff, 14 to 15 at sf, 27 to 33 at ss, 37 to 38 at fs), and the sense nodes hold their split from then until SAE (the same runs).
 
 ### 7.6 Sense nodes of the drawn column
 
-The read of a 0 depends on the sense nodes being equal. In the extracted column SAT carries 2.4 fF more wiring than SAF and two dummy latch devices whose terminals all join SAT, one of them with 4.7 um² of source diffusion. Once the isolation devices are off, the latch starts from the two sense nodes alone, the heavier SAT falls more slowly, and a 0 is read late (SAE to Q of 870 ps at ss against 589 ps for a 1) or as a 1 (fs). The layout of the column is being corrected. With the two dummies moved to VSS and the wiring of SAT to VSS set equal to that of SAF (plain ngspice on the slice deck at fs, extracted column so edited), every read came out right, and the 0 was read 528 ps after SAE against 511 ps for the 1.
+The read of a 0 depends on the sense nodes being equal. In the extracted column SAT carries 2.4 fF more wiring than SAF and two dummy latch devices whose terminals all join SAT, one of them with 4.7 um² of source diffusion. Once the isolation devices are off, the latch starts from the two sense nodes alone, the heavier SAT falls more slowly, and a 0 is read late (SAE to Q of 899 ps at ss, against about 590 ps for a 1) or as a 1 (fs). The layout of the column is being corrected. With the two dummies moved to VSS and the wiring of SAT to VSS set equal to that of SAF (plain ngspice on the slice deck at fs, extracted column so edited), every read came out right, and the 0 was read 528 ps after SAE against 511 ps for the 1.
 
-The delay line is not tuned to this imbalance. Note also that the split at SAE on the bitlines runs 70 to 110 mV ahead of the split the latch sees, so code 0, at 94 to 158 mV on the bitlines, gives the latch only a few millivolts.
+The delay line is not tuned to this imbalance. Note also that the split at SAE on the bitlines runs 90 to 190 mV ahead of the split the latch sees, so code 0, at 93 to 158 mV on the bitlines, gives the latch only a few millivolts, and the 100 mV criterion on the bitlines says little about the latch on the drawn column.
 
 ### 7.7 Code for the benches
 
-Code 0 gives 94 mV at sf, so the first code with at least 100 mV at the worst corner is code 1, and the self-test, which adds one step, could fuse at most code 2. Until the self-test exists, benches that read at a fixed code run at code 2 (TRIM in benches/stimulus.py), which gives 171 to 271 mV on the bitlines and about 60 to 75 mV on the sense nodes.
+Code 0 gives 93 mV at sf, so the first code with at least 100 mV at the worst corner is code 1, and the self-test, which adds one step, could fuse at most code 2. Until the self-test exists, benches that read at a fixed code run at code 2 (TRIM in benches/stimulus.py), which gives 171 to 271 mV on the bitlines and 45 to 80 mV on the sense nodes.
