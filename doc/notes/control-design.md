@@ -42,11 +42,11 @@ The events of a read and a write are listed below in their order.
 | Signal | Read | Write |
 |---|---|---|
 | ACT | set by the CLK edge, cleared by the stop latch | as in a read |
-| WLE | rises after the decode replica, falls two gates after SAEB | rises as in a read, falls when LAST fires |
+| WLE | rises after the decode replica, falls two gates after SAEB | rises as in a read but not before WDE, falls when LAST fires |
 | PCH_B | rises with the decode replica, 148 ps ahead of WLE at tt in the slice, falls after SAE has fallen | rises as in a read, falls after the decode replica has emptied |
 | ISO_B | rises with the firing tap while START is high, ahead of SAE, falls after SAE | high from ACT until the decode replica has emptied |
 | SAE | rises on the selected tap while START is high, after ISO_B, falls once START has fallen | stays low |
-| WDE | stays low | READY and WE, with the stop latch through its own inverter, so it rises about one gate ahead of WLE and falls after WLE |
+| WDE | stays low | rises with READY and WE, falls after WLE through the stop latch and its own inverter |
 
 CLAMP resets ACT and gates WLE and the replica word line, so while it is high WLE is low and the precharge is on. PCH_B and ISO_B are not gated by CLAMP directly, because the signals that raise them all stay low while ACT is held.
 

@@ -81,7 +81,7 @@ Once the slice simulated the drawn column, every split fell by 35 to 45% (column
 
 ### 7.2 Cause
 
-The drawn bitline carries about 15 fF of wiring and the junctions of its devices, against the 10 fF estimate, so the slope and every step fell with it. The sense nodes follow the bitlines through the isolation devices about 80 ps late at tt, so their split is the bitline split of about 80 ps earlier. SAE and ISO_B were both raised by START and the firing tap, and ISO_B, driven by a 6/3 um inverter into 80 fF, crossed half supply 15 to 35 ps after SAE. The latch therefore fired while the isolation devices still conducted, and pulled both bitlines with its sense nodes.
+The drawn bitline carries about 15 fF of wiring and the junctions of its devices, against the 10 fF estimate, so the slope and every step fell with it. The sense nodes follow the bitlines through the isolation devices about 80 ps late at tt, so their split is the bitline split of about 80 ps earlier. SAE and ISO_B were both raised by START and the firing tap, and ISO_B, driven by a 6/3 um inverter into 80 fF, crossed half supply 13 to 35 ps after SAE. The latch therefore fired while the isolation devices still conducted, and pulled both bitlines with its sense nodes.
 
 ### 7.3 Fix
 
@@ -91,7 +91,7 @@ The longer codes lengthened the end of a read at ss, and the fix for that is in 
 
 ### 7.4 Attempts
 
-Every attempt ran on the column slice with the extracted column. Attempts 2 to 6 ran in plain ngspice on the slice deck with the cell netlists of the attempt and SAT and SAF saved; attempts 1 and 7 are `signoff sim` runs. The table gives code 0 and code 1 in millivolts and the sense-node split at code 1 when the isolation devices turn off (ISO_B at half supply).
+Every attempt ran on the column slice with the extracted column. Attempts 2 to 6 ran in plain ngspice on the slice deck with the cell netlists of the attempt and SAT and SAF saved; attempts 1, 5 and 7 are `signoff sim` runs, with the sense nodes of 5 and 7 from plain ngspice. The table gives code 0 and code 1 in millivolts and the sense-node split at code 1 when the isolation devices turn off (ISO_B at half supply).
 
 | Attempt | Change | Code 0, 1 at tt | Code 0, 1 at sf | Sense nodes, code 1, tt and sf |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ Every attempt ran on the column slice with the extracted column. Attempts 2 to 6
 | 4 | as 3, SAE gate stack 10 and 12 um | 418, 465 | 312, 350 | 64, 60 |
 | 5 | SAE gate back on START and the taps, isolation driver 16/4 um | 127, 183 | 93, 132 | 30, 37 |
 | 6 | as 5, wider STARTB pull-up, SAEB pull-up 6 um and SAE pull-down 12 um for a shorter read end | not run | 122, 159 | not run, 42 |
-| 7 | as 5, read end shortened in the stop latch and the write enable instead | 127, 181 | 94, 132 | 30, 37 |
+| 7 | as 5, read end shortened in the stop latch and the write enable instead (as committed) | 127, 181 | 93, 132 | 30, 37 |
 
 In attempts 2 to 4 SAE came 120 to 190 ps after ISO_B, because ISO_B rises slowly into its 80 fF and the three-high stack then discharges the 24 um gate of the SAE driver, so every code moved about 150 ps later. In attempt 6 the wider pull-up on STARTB fought its 0.15 um pull-down and the SAEB pull-up loaded START, which moved code 0 at sf to 122 mV, so no corner had code 0 below 100 mV. At ss attempt 5 ignored the access after a read at code 5, which attempt 7 cured (Control: end of a read at ss, section 4).
 
