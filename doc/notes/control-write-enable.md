@@ -38,4 +38,4 @@ The figures below come from the column slice at each corner (extracted column, `
 | WDE 50% before the word line 50%, least (ps) | 209 | 351 | 150 | 280 | 268 |
 | PCH_B 90% to WDE 10%, least (ps) | 45 | 99 | 27 | 70 | 57 |
 
-In the whole macro at tt (checkerboard, extracted column, `signoff sim`) the undriven bitlines stayed at or above 1084 mV (90.3% of VDD) from the clock edge until the word line fell, 50 mV below the slice. The bench prints write_hold_mv = 1056 mV, because it takes the lowest level over the whole cycle, and that level comes about 1.5 ns after the word line has risen, when the precharge returns and the equalizer shares charge between the written-low line and the undriven one.
+In the whole macro at tt (checkerboard, extracted column, `signoff sim`) the undriven bitlines stayed at or above 1084 mV (90.3% of VDD) from the clock edge until the word line fell, 50 mV below the slice. The bench prints write_hold_mv = 1056 mV, because it takes the lowest level over the whole cycle, and that level comes about 1.5 ns after the word line has risen, when the precharge returns and the equalizer shares charge between the written-low line and the undriven one. At ss (the same deck and netlists in plain ngspice with the ss models at 1.08 V and 0 C) the undriven bitlines stayed at or above 1096 mV while the word line was up, and the bench's figure was 1065 mV.
