@@ -161,18 +161,26 @@ def read_swing(table, index, period):
     return swing
 
 
-def write_hold(table, index, cycle, period):
+def write_hold(table, index, cycle, period, vdd):
     """Lowest level of the bitline that a write leaves undriven, over all bits.
 
     Writing a 1 pulls BLB low, so BL is the undriven line, and the other way
-    round for a 0.
+    round for a 0. The window is the written row's word line above half
+    supply, because the equalize dip once precharge returns is no hazard. A
+    write whose word line never rises holds nothing and counts as 0 V.
     """
     time = vector(table, "time")
     edge = stimulus.edge_time(index, period)
+    word_line = vector(table, f"wl{cycle.word}")
+    rise = crossing(time, word_line, vdd / 2, True, edge, edge + period)
+    if rise is None:
+        return 0.0
+    fall = crossing(time, word_line, vdd / 2, False, rise, edge + period)
+    fall = edge + period if fall is None else fall
     levels = []
     for bit in range(stimulus.BITS):
         side = "bl" if cycle.data >> bit & 1 else "blb"
-        levels.append(lowest(time, vector(table, f"{side}{bit}"), edge, edge + period))
+        levels.append(lowest(time, vector(table, f"{side}{bit}"), rise, fall))
     return min(levels)
 
 
@@ -187,7 +195,7 @@ def figures(table, cycles, period, vdd):
     previous = 0
     for index, cycle in enumerate(cycles):
         if cycle.op == "write":
-            holds.append(write_hold(table, index, cycle, period))
+            holds.append(write_hold(table, index, cycle, period, vdd))
         if cycle.op != "read":
             continue
         reads += 1

@@ -55,6 +55,12 @@ def build(cycles, access, split, wrong_bit=None, sag=()):
                 edge(waves[driven], start + 1.6e-9, VDD, rise=0.2e-9)
                 edge(waves[undriven], start + 0.8e-9, VDD - sag[write], rise=0.2e-9)
                 edge(waves[undriven], start + 1.6e-9, VDD, rise=0.2e-9)
+                # equalize dip after the word line has fallen, not counted
+                edge(waves[undriven], start + 2.0e-9, VDD / 2, rise=0.1e-9)
+                edge(waves[undriven], start + 2.2e-9, VDD, rise=0.1e-9)
+            line = waves.setdefault(f"wl{cycle.word}", [(0.0, 0.0)])
+            edge(line, start + 0.7e-9, VDD)
+            edge(line, start + 1.8e-9, 0.0)
             write += 1
         if cycle.op != "read":
             continue
@@ -127,6 +133,14 @@ def test_write_hold_is_the_lowest_undriven_line(sag):
     # The driven lines fall to 0 V, so the figure must come from the others.
     assert result["write_hold_mv"] == pytest.approx(900, abs=2)
     assert result["read_swing_mv"] == pytest.approx(180, abs=2)
+
+
+def test_write_without_word_line_holds_nothing():
+    cycles = write_then_reads()
+    table = build(cycles, [1.2e-9, 1.3e-9], [0.15, 0.18], sag=(0.05, 0.05))
+    table["wl1"] = [0.0] * len(table["time"])
+    result = readout.figures(table, cycles, PERIOD, VDD)
+    assert result["write_hold_mv"] == pytest.approx(0, abs=1)
 
 
 def test_wrong_bit_counted():
