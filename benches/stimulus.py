@@ -193,17 +193,19 @@ def sources(cycles, period, sleep=None, trim=0):
 # ----------------------------------------------------------------------------
 # The delay-line code used until the self-test fuses one: the largest that
 # the self-test could fuse, first pass plus one step at the worst corner.
-TRIM = 2
+# Code 0 passes at every corner on the drawn column, so that is code 1.
+TRIM = 1
 
 PERIODS = {
-    "checkerboard": 4e-9,
+    "checkerboard": 5e-9,
     "alternating": 10e-9,
-    "wake": 4e-9,
+    "wake": 5e-9,
     "leakage": 5e-9,
 }
 
 # Every whole-macro bench starts asleep with its supplies up, for two
 # cycles. The wake bench sleeps again for four cycles after its writes.
+# 4 ns cycles drop accesses at ss, so the benches run at 5 ns.
 # The first clock edge comes 5 ns after SLEEP falls.
 START_CYCLES = 2
 SLEEP_CYCLES = 4

@@ -128,10 +128,11 @@ present tree.
        cell flips, so both bitlines of the row are low.
      - serious
      - The write driver holds the undriven bitline at VDDP through a pMOS
-       pair, and WDE is formed one gate after WLEB, so the drivers act
-       before the word line rises.
+       pair, WDE rises once precharge is off, and a write's word line
+       waits for WDE.
      - Checkerboard prints write_hold_mv, the lowest undriven bitline of
-       any write, at every corner (aim above 0.9 VDD).
+       any write while its word line is up, at every corner (aim above
+       0.9 VDD).
    * - DR12
      - Code 0 gives 478 to 776 mV and the first step -3 to 25 mV, so the
        trim never trims.
@@ -140,14 +141,16 @@ present tree.
        four gates ahead of WLE, so the fixed gates overlap the word line's
        rise, and the step unit is 0.55/0.3 um.
      - Column slice prints the split and WL to SAE at each code at every
-       corner; project row split_code1.
+       corner; project row split_code1. Steps of 35 to 66 mV, code 1 at
+       154 mV or more; code 0 still passes at every corner (112 mV at sf),
+       which stays pending.
    * - DR13
      - CI took about 13,000 CPU seconds before the layout, the model and
        the flow.
      - serious
      - Whole-macro decks start asleep with the array preset and a 40 ps
-       step limit, cycles are 4 ns, the wake bench writes two words, and
-       the code sweep runs on the column slice.
+       step limit, the wake bench writes two words, and the code sweep
+       runs on the column slice.
      - .ci/run prints its total CPU seconds and wall time. The check of
        the faster decks against reltol=1e-4 with a 5 ps limit is not run
        yet (pending).
@@ -168,7 +171,7 @@ present tree.
      - The power bench at code 7 reads with up to 1 V of split.
      - minor
      - The power bench runs at the fused code.
-     - Power bench at code 2, the largest code the search can fuse, until
+     - Power bench at code 1, the largest code the search can fuse, until
        the self-test fuses one (pending).
    * - DR17
      - The wake-up figure is a fixed T_WAKE plus one read.
@@ -181,5 +184,5 @@ present tree.
      - serious
      - The word line now ends at SAE (DR10); the minimum cycle is to be
        found by a sweep and the model is to flag a sooner access.
-     - Checkerboard and wake benches at 4 ns cycles at every corner; the
-       sweep and the model check are not built yet (pending).
+     - Not met: 4 ns cycles still drop accesses at ss, so the benches run
+       at 5 ns; the sweep and the model check are not built yet (pending).
