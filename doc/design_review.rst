@@ -186,3 +186,15 @@ present tree.
        found by a sweep and the model is to flag a sooner access.
      - Not met: 4 ns cycles still drop accesses at ss, so the benches run
        at 5 ns; the sweep and the model check are not built yet (pending).
+   * - R3-1
+     - Under mismatch at ss, three of 30 samples of the column slice read a
+       1 wrong at code 0, two of them with 110 and 120 mV of split on the
+       bitlines, because the sense nodes have followed the bitlines by only
+       a few millivolts when the isolation devices turn off.
+     - serious
+     - None in the circuit yet. The search fuses one step above the first
+       pass, and code 1 read right in all 60 samples at ss and sf; the
+       model is to judge a read by the split of the sense nodes at
+       isolation.
+     - `make read-mismatch`, recorded in its note; the model is not built
+       yet (pending).
