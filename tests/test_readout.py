@@ -25,6 +25,18 @@ def ramp(points, moment):
     return points[-1][1]
 
 
+def sample(waves, stop):
+    """A table of every wave on a STEP grid up to stop."""
+    table = {"time": []}
+    moment = 0.0
+    while moment <= stop:
+        table["time"].append(moment)
+        moment += STEP
+    for name, points in waves.items():
+        table[name] = [ramp(points, t) for t in table["time"]]
+    return table
+
+
 def edge(points, moment, level, rise=50e-12):
     """Append a move to level, starting at moment."""
     points += [(moment, points[-1][1]), (moment + rise, level)]
@@ -76,14 +88,7 @@ def build(cycles, access, split, wrong_bit=None, sag=()):
         edge(waves["sae"], fire - 25e-12, VDD)
         edge(waves["sae"], fire + 0.4e-9, 0.0)
         read += 1
-    table = {"time": []}
-    moment = 0.0
-    while moment <= stop:
-        table["time"].append(moment)
-        moment += STEP
-    for name, points in waves.items():
-        table[name] = [ramp(points, t) for t in table["time"]]
-    return table
+    return sample(waves, stop)
 
 
 def two_reads():
@@ -306,14 +311,7 @@ def slice_table(cycles, split, to_sense, to_output, fire_at=None):
                 edge(waves["q0"], fire + to_output[read] - 25e-12, level)
                 held = level
         read += 1
-    table = {"time": []}
-    moment = 0.0
-    while moment <= stop:
-        table["time"].append(moment)
-        moment += STEP
-    for name, points in waves.items():
-        table[name] = [ramp(points, t) for t in table["time"]]
-    return table
+    return sample(waves, stop)
 
 
 def slice_known(split=None, to_sense=None, to_output=None, fire_at=None):
