@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle clean
 
 all: netlists
 
@@ -23,7 +23,9 @@ netlists: $(NETLISTS)
 
 # The project's cells go ahead of xschem's own devices, one of which is also
 # called delay_line. A missing symbol is caught by its mark in the netlist.
-build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym) | build/cells
+# A parent's netlist holds its children's schematics, so every cell depends
+# on every schematic.
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | build/cells
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set XSCHEM_LIBRARY_PATH "$(CURDIR)/cells:$$XSCHEM_LIBRARY_PATH"' \
 	  -o $(CURDIR)/build/cells -N $*.spice $<
@@ -73,6 +75,19 @@ pending:
 read-mismatch: netlists layout
 	mkdir -p build/mismatch
 	signoff sim -j 4 benches/mismatch.toml slice --out build/mismatch/run | tee build/mismatch/slice.txt
+
+# Shortest time from SLEEP falling to the first clock edge, and the shortest
+# cycle, at each corner, outside CI. Each bench's figures at every corner go
+# to build/sweeps/KIND/BENCH.txt, failures too.
+SWEEP_JOBS ?= 3
+t-wake min-cycle: netlists layout
+	python3 benches/sweeps.py write $(subst -,_,$(subst min-,,$@)) build/sweeps/$@
+	for deck in build/sweeps/$@/*.sp; do \
+	  bench=$$(basename $$deck .sp); \
+	  signoff sim -j $(SWEEP_JOBS) build/sweeps/$@/sweep.toml $$bench --out build/sweeps/$@/$$bench \
+	    | grep "^$$bench " > build/sweeps/$@/$$bench.txt; \
+	done
+	cat build/sweeps/$@/*.txt
 
 # Shortest bench of each block at the crossings of the specification's ranges
 # (process:temperature:supply), outside CI. Each run's figures go to

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # make_decks.py  writes the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes checkerboard.sp, power.sp, wake.sp, leakage.sp and slice.sp beside this file.
+"""Writes wake.sp, leakage.sp and slice.sp beside this file.
 
 The decks are generated because their PWL sources follow the cycle lists of
 stimulus.py, which readout.py reads back. Run `python3 benches/make_decks.py`
@@ -29,6 +29,10 @@ BITLINE_BAR = "xdut.xcol{bit}.blb"
 STORED = "xdut.xcol{bit}.xcell{word}_q"
 STORED_BAR = "xdut.xcol{bit}.xcell{word}_qb"
 
+# Committed decks include the macro's own netlists; decks written at run
+# time by a command bench include what signoff hands over.
+COMMITTED = (".include ../macro/toksum.spice",)
+
 PINS = ("CLK CE WE A0 A1 A2 A3 B0 B1 B2 B3 " + " ".join(f"D{bit}" for bit in range(BITS))
         + " TRIM0 TRIM1 TRIM2 SLEEP " + " ".join(f"Q{bit}" for bit in range(BITS)))
 
@@ -42,14 +46,14 @@ def banner(name, what, title):
             ""]
 
 
-def frame(cycles, period, sleep):
+def frame(cycles, period, sleep, trim, includes=None):
     # The whole macro has no operating point that ngspice finds (256 latches
     # and a gated supply), so each run starts from zero with uic. The
     # supplies are up from the start and the periphery asleep, so the array
     # can be preset, and the periphery then powers up through its header as
     # in a wake-up. A supply ramp at power-on instead failed to converge at
     # ff where the header turned on, unless the step was held to 20 ps.
-    lines = [".include ../macro/toksum.spice", "",
+    lines = list(includes or COMMITTED) + ["",
              "* supplies, the macro's through 1 ohm",
              "vsup   vsup  0 {vdd}",
              "rsup   vsup  vdd_m 1",
@@ -62,7 +66,7 @@ def frame(cycles, period, sleep):
              "rbench vbsrc vddb 1",
              "cbench vddb  0 1p", "",
              "* inputs through kit buffers on the bench supply"]
-    lines += stimulus.sources(cycles, period, sleep=sleep, trim=stimulus.TRIM)
+    lines += stimulus.sources(cycles, period, sleep=sleep, trim=trim)
     lines += ["", "* macro", f"xdut {PINS} vdd_m 0 toksum", "",
               "* output loads, kit flip-flop input and 10 fF of wire"]
     for bit in range(BITS):
@@ -99,19 +103,30 @@ def control(table, stop, extra=()):
     return lines + [".endc", ".end", ""]
 
 
-def checkerboard():
+def checkerboard(trim, includes=None):
     cycles = stimulus.checkerboard()
     period = stimulus.PERIODS["checkerboard"]
     stop = stimulus.edge_time(len(cycles), period)
     lines = banner("checkerboard.sp", "whole macro writes and reads a checkerboard",
                    "toksum checkerboard at the macro pins")
     # Preset to the inverse, so that every write flips its cell.
-    lines += frame(cycles, period, stimulus.sleep_times(cycles, period))
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
     lines += preset(INVERSE, "the inverse checkerboard") + [""] + control("checkerboard.txt", stop)
     return lines
 
 
-def power():
+def model_read(trim, includes=None):
+    cycles = stimulus.model_read()
+    period = stimulus.PERIODS["model_read"]
+    stop = stimulus.edge_time(len(cycles), period)
+    lines = banner("model_read.sp", "two complementary words written and read",
+                   "toksum short read at the macro pins")
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
+    lines += preset(INVERSE, "the inverse checkerboard") + [""] + control("model_read.txt", stop)
+    return lines
+
+
+def power(trim, includes=None):
     cycles = stimulus.alternating()
     period = stimulus.PERIODS["alternating"]
     first = next(index for index, cycle in enumerate(cycles) if cycle.op != "idle")
@@ -119,7 +134,7 @@ def power():
     start, end = stimulus.edge_time(first, period), stimulus.edge_time(last + 1, period)
     lines = banner("power.sp", "active power at 100 MHz, writes and reads",
                    "toksum active power at the macro pins")
-    lines += frame(cycles, period, stimulus.sleep_times(cycles, period))
+    lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
     lines += preset(INVERSE, "the inverse checkerboard") + [""]
     # Measured in .control, since a deck-level .meas param is evaluated a
     # second time after the run and then fails.
@@ -165,7 +180,7 @@ def wake():
     release = sleep[-1][0]
     lines = banner("wake.sp", "retention through power-down and wake-up",
                    "toksum wake-up from power-down at the macro pins")
-    lines += frame(cycles, period, sleep) + preset(CHECKER, "a checkerboard") + [""]
+    lines += frame(cycles, period, sleep, stimulus.LONGEST) + preset(CHECKER, "a checkerboard") + [""]
     inrush = ["* inrush from the macro supply in the first 5 ns of wake-up",
               f"meas tran ipeak min i(vsup) from={release * 1e9:.3f}n to={release * 1e9 + 5:.3f}n",
               "let inrush_ma = -ipeak * 1e3",
@@ -186,7 +201,7 @@ def leakage():
     stop = stimulus.edge_time(len(cycles), period)
     lines = banner("leakage.sp", "supply current asleep, array retained",
                    "toksum power-down leakage at the macro pins")
-    lines += frame(cycles, period, [(0.0, True)]) + preset(CHECKER, "a checkerboard")
+    lines += frame(cycles, period, [(0.0, True)], stimulus.LONGEST) + preset(CHECKER, "a checkerboard")
     window = f"from={(stop - 10e-9) * 1e9:.3f}n to={stop * 1e9:.3f}n"
     lines += ["", "* steady state over the last 10 ns, from a transient",
               f".meas tran ileak avg i(vsup) {window}",
@@ -265,7 +280,7 @@ def slice_deck():
               "rbench vbsrc vddb 1",
               "cbench vddb  0 1p", "",
               "* inputs through kit buffers on the bench supply"]
-    lines += stimulus.sources(cycles, period, trim=stimulus.TRIM)
+    lines += stimulus.sources(cycles, period, trim=readout.SLICE_CODE)
     lines += ["vCLAMP CLAMP_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
               "xbCLAMP CLAMP CLAMP_src vddb 0 sg13g2_buf_2",
               "vQCLAMP QCLAMP_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)",
@@ -310,8 +325,7 @@ def slice_deck():
 
 
 def main():
-    decks = (("checkerboard", checkerboard), ("power", power), ("wake", wake), ("leakage", leakage),
-             ("slice", slice_deck))
+    decks = (("wake", wake), ("leakage", leakage), ("slice", slice_deck))
     for name, make in decks:
         (HERE / f"{name}.sp").write_text("\n".join(make()))
 

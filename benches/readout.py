@@ -290,6 +290,7 @@ def wake_figures(table, cycles, period, vdd):
 # Column slice
 # ----------------------------------------------------------------------------
 SLICE_PERIOD = 4e-9
+SLICE_CODE = 1
 CODES = range(8)
 
 
@@ -301,7 +302,7 @@ def slice_cycles(code=None):
     is also read right after a read, because a read after a write selects
     its stage later.
     """
-    code = stimulus.TRIM if code is None else code
+    code = SLICE_CODE if code is None else code
     ones, zeros = stimulus.checker(1), stimulus.checker(0)
     cycles = [stimulus.Cycle("write", 0, 0, ones), stimulus.Cycle("read", 0, 0, ones, trim=code)]
     cycles += [stimulus.Cycle("read", 0, 0, ones, trim=other) for other in CODES]
@@ -420,7 +421,6 @@ def main(argv):
                                                stimulus.wake_words(), vdd)
     else:
         result = figures(table, cycles, period, vdd)
-    result["trim_code"] = stimulus.TRIM
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if bench == "wake" and (result["retention_errors"] or "wakeup_ns" not in result):

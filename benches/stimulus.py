@@ -75,6 +75,19 @@ def alternating(count=8):
     return cycles + [Cycle("idle")]
 
 
+def model_read():
+    """Two complementary words written, then read, for the model's access.
+
+    Q starts at 0, so the first read raises half the bits and the second
+    flips all sixteen.
+    """
+    words = MODEL_WORDS
+    cycles = waking()
+    cycles += [Cycle("write", *write_pair(word), checker(word)) for word in words]
+    cycles += [Cycle("read", *read_pair(word), checker(word)) for word in words]
+    return cycles + [Cycle("idle")]
+
+
 def wake_words():
     """Words held at the end of the wake bench.
 
@@ -191,15 +204,15 @@ def sources(cycles, period, sleep=None, trim=0):
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-# The delay-line code used until the self-test fuses one: the largest that
-# the self-test could fuse, first pass plus one step at the worst corner.
-# Code 0 passes at every corner on the drawn column, so that is code 1.
-TRIM = 1
+# The wake and leakage benches run at the longest code, so that the wake-up
+# figure bounds every code; the reading benches run at the fused code.
+LONGEST = 7
 
 PERIODS = {
     "checkerboard": 5e-9,
     "alternating": 10e-9,
     "wake": 5e-9,
+    "model_read": 5e-9,
     "leakage": 5e-9,
 }
 
@@ -211,3 +224,4 @@ START_CYCLES = 2
 SLEEP_CYCLES = 4
 T_WAKE = 5e-9
 WAKE_WORDS = (4, 5)
+MODEL_WORDS = (6, 7)
