@@ -1,6 +1,8 @@
 // ----------------------------------------------------------------------------
 // selftest.sv  trim search and fuse of the toksum macro
 // ----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
 module selftest (
   input  logic        CLK,
   input  logic        RST_N,
@@ -46,6 +48,11 @@ module selftest (
   function automatic logic [15:0] pattern(input logic [3:0] w, input logic p);
     pattern = (w[0] ^ p) ? 16'h5555 : 16'hAAAA;
   endfunction
+
+  // The second phase runs the words downward, so that every read of the
+  // search, across phases and codes, changes Q.
+  logic [3:0] address;
+  assign address = word ^ {4{phase}};
 
   // --------------------------------------------------------------------------
   // Search
@@ -107,9 +114,9 @@ module selftest (
         WRITE: begin
           CE   <= 1'b1;
           WE   <= 1'b1;
-          A    <= word;
+          A    <= address;
           B    <= 4'd0;
-          D    <= pattern(word, phase);
+          D    <= pattern(address, phase);
           word <= word + 4'd1;
           if (word == 4'd15)
             state <= READ;
@@ -121,8 +128,8 @@ module selftest (
           CE   <= 1'b1;
           WE   <= 1'b0;
           A    <= 4'd0;
-          B    <= word;
-          D    <= pattern(word, phase);
+          B    <= address;
+          D    <= pattern(address, phase);
           word <= word + 4'd1;
           if (word == 4'd15)
             state <= DRAIN;
