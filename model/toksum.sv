@@ -83,10 +83,10 @@ module toksum #(
       last_access = $time;
 
       if (early)
-        $display("%m: access at %0t ps comes %0t ps after the previous one, below CYCLE_PS = %0d",
+        $display("%m: access at %0t ps comes %0t ps after the previous one, below CYCLE_PS (%0d ps)",
                  $time, gap, CYCLE_PS);
       if (waking)
-        $display("%m: access at %0t ps comes %0t ps after SLEEP fell, below WAKE_PS = %0d",
+        $display("%m: access at %0t ps comes %0t ps after SLEEP fell, below WAKE_PS (%0d ps)",
                  $time, $time - wake, WAKE_PS);
       if (SLEEP !== 1'b0)
         $display("%m: access at %0t ps while SLEEP is not low", $time);
