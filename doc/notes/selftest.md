@@ -89,6 +89,8 @@ Every search raised DONE, and the bench made 36 checks with `failures = 0`. The 
 
 With the planted fault that fuses the first passing code without the step, the same bench printed `failures = 3` (FUSE 0 for 1 and 3 for 4, twice), run on a patched copy of the tree.
 
+The search top was run once against the `corner.svh` that the blocks bench wrote at tt, ss and ff (extracted column, code 0 at 151, 128 and 185 mV). Each search fused code 1 with FAIL low, 71 cycles after START.
+
 The model's checks were tried against altered copies of the model and the self-test, outside the bench. Each of these was caught: Q not forced to 0 in sleep, no wake check, no cycle check, the cycle check at exactly CYCLE_PS, no split check, a split of exactly 100 mV failing, WL_TO_SAE left out of the access, the codes of SPLIT_MV taken in reverse order, Q changed at the clock edge, an early write kept, an OR in place of the sum, a compare that lets an unknown Q pass, and FAIL left low at code 7.
 
 ## 6 Failures met
