@@ -212,14 +212,16 @@ def parallel(cell, count):
             + [line.replace(" m=1", f" m={count}") for line in devices] + [".ends", ""])
 
 
-def slice_deck():
+def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
+    """The slice deck; includes names the files that hold the control and the column."""
     cycles = readout.slice_cycles()
     period = readout.SLICE_PERIOD
     # The last read ends within its own cycle; no idle cycle follows it.
     stop = stimulus.edge_time(len(cycles), period) - 0.05e-9
     lines = banner("slice.sp", "control, delay line and one column at each code",
                    "toksum column slice at the macro pins")
-    lines += [".include ../macro/control.spice", ".include ../macro/column.spice", "",
+    lines += [f".include {path}" for path in includes]
+    lines += ["",
               "* " + "-" * 76,
               "* Loads",
               "* " + "-" * 76,
