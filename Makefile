@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check clean
 
 all: netlists
 
@@ -76,12 +76,16 @@ read-mismatch: netlists layout
 	mkdir -p build/mismatch
 	signoff sim -j 4 benches/mismatch.toml slice --out build/mismatch/run | tee build/mismatch/slice.txt
 
-# Shortest time from SLEEP falling to the first clock edge, and the shortest
-# cycle, at each corner, outside CI. Each bench's figures at every corner go
-# to build/sweeps/KIND/BENCH.txt, failures too.
+# Shortest time from SLEEP falling to the first clock edge, the shortest
+# cycle, and the short read under three solver settings, at each corner,
+# outside CI. Each bench's figures at every corner go to
+# build/sweeps/KIND/BENCH.txt, failures too.
 SWEEP_JOBS ?= 3
-t-wake min-cycle: netlists layout
-	python3 benches/sweeps.py write $(subst -,_,$(subst min-,,$@)) build/sweeps/$@
+t-wake:     SWEEP = t_wake
+min-cycle:  SWEEP = cycle
+step-check: SWEEP = step
+t-wake min-cycle step-check: netlists layout
+	python3 benches/sweeps.py write $(SWEEP) build/sweeps/$@
 	for deck in build/sweeps/$@/*.sp; do \
 	  bench=$$(basename $$deck .sp); \
 	  signoff sim -j $(SWEEP_JOBS) build/sweeps/$@/sweep.toml $$bench --out build/sweeps/$@/$$bench \

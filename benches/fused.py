@@ -152,7 +152,7 @@ def main(argv):
         raise BenchError(f"signoff's environment is incomplete ({error})") from None
 
     # block simulations and the search
-    parameters = blocks.simulate(folder, header, netlist, vdd)
+    parameters = blocks.model_parameters()
     code, fail = search(folder)
     print(f"fused_code = {code}")
     print(f"selftest_fail = {fail}")
@@ -181,6 +181,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (BenchError, readout.ReadoutError) as error:
+    except (BenchError, blocks.BlockError, readout.ReadoutError) as error:
         print(f"fused: {error}", file=sys.stderr)
         sys.exit(1)
