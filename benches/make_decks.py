@@ -273,8 +273,8 @@ def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
               "* " + "-" * 76,
               "* Supplies",
               "* " + "-" * 76,
-              "* The macro's supply feeds VDDP and the array directly; the header is",
-              "* left out, so CLAMP and QCLAMP come from the bench.",
+              "* The array is on the macro's supply and the periphery on VDDP behind",
+              "* the header, as in the macro, whose drop slows the read path.",
               "vsup   vsup  0 pwl(0 0 0.5n {vdd})",
               "rsup   vsup  vdd_m 1",
               "cpin   vdd_m 0 1p",
@@ -283,10 +283,8 @@ def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
               "cbench vddb  0 1p", "",
               "* inputs through kit buffers on the bench supply"]
     lines += stimulus.sources(cycles, period, trim=readout.SLICE_CODE)
-    lines += ["vCLAMP CLAMP_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-              "xbCLAMP CLAMP CLAMP_src vddb 0 sg13g2_buf_2",
-              "vQCLAMP QCLAMP_src 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)",
-              "xbQCLAMP QCLAMP QCLAMP_src vddb 0 sg13g2_buf_2", "",
+    lines += ["", "* header, awake from the start",
+              "xhead SLEEP vddp CLAMP QCLAMP vdd_m 0 header", "",
               "* " + "-" * 76,
               "* Slice",
               "* " + "-" * 76,
@@ -294,17 +292,17 @@ def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
               "+    " + " ".join(f"D{bit}" for bit in range(BITS)),
               "+    TRIM0 TRIM1 TRIM2 CLAMP AR0 AR1 AR2 AR3 BR0 BR1 BR2 BR3",
               "+    " + " ".join(f"DR{bit}" for bit in range(BITS)),
-              "+    WLE PCH_B ISO_B SAE WDE vdd_m vdd_m 0 control", "",
+              "+    WLE PCH_B ISO_B SAE WDE vddp vdd_m 0 control", "",
               "* row 0 selected by static compare inputs, the other rows as loads",
               "*    M0    X1    X1B Y1    Y1B X2    X2B Y2    Y2B X3    X3B Y3    Y3B",
-              "xrow vdd_m vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0   vdd_m 0"
-              "   WLE CLAMP WL0 vdd_m 0 row_match",
+              "xrow vddp  vddp  0   vddp  0   vddp  0   vddp  0   vddp  0   vddp  0"
+              "   WLE CLAMP WL0 vddp 0 row_match",
               "cwl  WL0 0 6f"]
-    lines += ["xrowload WLE vdd_m 0 row_load"]
+    lines += ["xrowload WLE vddp 0 row_load"]
     lines += ["", "* bit 0 in full, bits 1 to 15 as loads",
               "xcol0 WL0 " + " ".join(["0"] * (WORDS - 1))
-              + " PCH_B ISO_B SAE WDE DR0 QCLAMP Q0 vdd_m vdd_m 0 column"]
-    lines += ["xload WL0 PCH_B ISO_B SAE WDE DR1 QCLAMP Q1 vdd_m vdd_m 0 column_load"]
+              + " PCH_B ISO_B SAE WDE DR0 QCLAMP Q0 vdd_m vddp 0 column"]
+    lines += ["xload WL0 PCH_B ISO_B SAE WDE DR1 QCLAMP Q1 vdd_m vddp 0 column_load"]
     lines += ["", "* control lines across the 16 columns, as in the macro",
               "cpch PCH_B 0 10f", "ciso ISO_B 0 10f", "csae SAE 0 10f", "cwde WDE 0 10f", "",
               "* output load, kit flip-flop input and 10 fF of wire",
