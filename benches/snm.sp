@@ -23,7 +23,18 @@ bd  d 0 v='(v(xa) + v(ya) - v(xb) - v(yb)) / 1.41421356'
 
 .dc vu -0.95 0.95 0.5m
 
-.meas dc dmax max v(d)
-.meas dc dmin min v(d)
-.meas dc snm_mv param='min(dmax, -dmin) / 1.41421356 * 1000'
+* measured in .control, since a deck-level .meas param is evaluated again
+* after the run and then fails
+.control
+run
+meas dc dmax max v(d)
+meas dc dmin min v(d)
+let snm_mv = min(dmax, -dmin) / 1.41421356 * 1000
+echo snm_mv = $&snm_mv
+
+* both transfer curves, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata butterfly.txt v(xa) v(ya) v(xb) v(yb)
+.endc
 .end
