@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch flow clean
 
 all: netlists
 
@@ -99,6 +99,11 @@ crossings: netlists layout
 # ----------------------------------------------------------------------------
 rules: build/layout/column.gds
 	python3 layout/rules.py build/layout/column.gds column
+
+# Self-test through the stock OpenROAD flow into build/flow, then its slack
+# at the slow and fast corners and its route violations
+flow:
+	python3 benches/flow.py
 
 clean:
 	rm -rf build
