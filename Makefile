@@ -49,6 +49,10 @@ build/layout/column.gds: $(LAYOUT_PY) | build/layout
 build/layout/column_schematic.spice: layout/schematic.py macro/column.spice $(NETLISTS) | build/layout
 	python3 layout/schematic.py build/cells macro/column.spice $@
 
+# Datasheet plots from the runs of the last `make check`
+plots:
+	python3 doc/plots.py build/signoff/toksum/spec doc
+
 doc/column_layout.png: build/layout/column.gds layout/picture.py
 	PYTHONPYCACHEPREFIX=/tmp $(PYTHON_EXE) layout/picture.py $< $@
 
