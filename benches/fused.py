@@ -121,13 +121,24 @@ def whole(value, name):
         raise BenchError(f"{name} is {value!r}, not a whole number") from None
 
 
-def search(folder):
-    """Fused code and FAIL of the self-test against the model at this corner."""
-    found = icarus(folder, SEARCH, "search")
+def search_result(found):
+    """Fused code and FAIL from the search bench's figures."""
     code, fail = whole(found.get("fused_code"), "fused_code"), whole(found.get("selftest_fail"), "selftest_fail")
     if not 0 <= code <= 7 or fail not in (0, 1):
         raise BenchError(f"fused_code {code} or selftest_fail {fail} out of range")
     return code, fail
+
+
+def search(folder):
+    """Fused code and FAIL of the self-test against the model at this corner."""
+    return search_result(icarus(folder, SEARCH, "search"))
+
+
+def access_error_pct(model_ns, transistor_ns):
+    """The model's access against the transistors', in percent of the latter."""
+    if not transistor_ns > 0 or not model_ns > 0:
+        raise BenchError(f"access times {model_ns} and {transistor_ns} ns are not both positive")
+    return 100 * abs(model_ns - transistor_ns) / transistor_ns
 
 
 def spice(folder, bench, code, header, netlist):
@@ -175,7 +186,7 @@ def main(argv):
             raise BenchError("the transistor run gives no access time")
         print(f"model_access_ns = {access:.6g}")
         print(f"model_split_mv = {parameters['SPLIT_MV'][code]}")
-        print(f"access_error_pct = {100 * abs(access - result['access_ns']) / result['access_ns']:.6g}")
+        print(f"access_error_pct = {access_error_pct(access, result['access_ns']):.6g}")
 
 
 if __name__ == "__main__":

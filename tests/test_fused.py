@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------------
+# test_fused.py  search result, model error and netlist flattening
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
+import fused  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+def test_error_of_known_access():
+    assert fused.access_error_pct(1.38, 1.5608) == pytest.approx(11.58, abs=0.01)
+    assert fused.access_error_pct(2.35, 2.5082) == pytest.approx(6.31, abs=0.01)
+
+
+def test_error_is_taken_against_the_transistors():
+    # A slow model and a fast one, each 10% off the transistors.
+    assert fused.access_error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert fused.access_error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert fused.access_error_pct(1.0, 1.1) == pytest.approx(9.0909, abs=0.001)
+
+
+@pytest.mark.parametrize("model, transistors", [(1.0, 0.0), (0.0, 1.0), (1.0, -2.0), (float("nan"), 1.0)])
+def test_error_without_two_access_times_fails(model, transistors):
+    with pytest.raises(fused.BenchError):
+        fused.access_error_pct(model, transistors)
+
+
+# ----------------------------------------------------------------------------
+# Search result
+# ----------------------------------------------------------------------------
+SEARCH_OUTPUT = """\
+search_tb: DONE after 284 cycles
+fused_code = 4
+selftest_fail = 0
+search_tb.sv:70: $finish called at 1432100 (1ps)
+"""
+
+
+def test_search_result_of_known_output():
+    assert fused.search_result(fused.figures(SEARCH_OUTPUT)) == (4, 0)
+
+
+@pytest.mark.parametrize("text", [
+    SEARCH_OUTPUT.replace("fused_code = 4\n", ""),
+    SEARCH_OUTPUT.replace("selftest_fail = 0", "selftest_fail = x"),
+    SEARCH_OUTPUT.replace("fused_code = 4", "fused_code = 9"),
+    SEARCH_OUTPUT.replace("selftest_fail = 0", "selftest_fail = 2"),
+    "",
+])
+def test_missing_or_garbled_search_output_fails(text):
+    with pytest.raises(fused.BenchError):
+        fused.search_result(fused.figures(text))
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+def test_flatten_inlines_and_leaves_out_given_cells(tmp_path):
+    (tmp_path / "top.spice").write_text(
+        ".include part.spice\n.subckt top A\nxc A column\nxd A driver\n.ends\n")
+    (tmp_path / "part.spice").write_text(
+        ".subckt column A\nr1 A 0 1\n.ends column\n.subckt driver A\nr2 A 0 2\n.ends\n")
+    lines = fused.flatten(tmp_path / "top.spice", {"column"})
+    text = "\n".join(lines)
+    assert ".subckt column" not in text and "r1 A 0 1" not in text
+    assert ".subckt driver A" in text and "r2 A 0 2" in text
+    assert ".subckt top A" in text and ".include" not in text
+
+
+def test_flatten_of_an_unended_subcircuit_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(".subckt column A\nr1 A 0 1\n")
+    with pytest.raises(fused.BenchError):
+        fused.flatten(tmp_path / "top.spice", {"column"})
+
+
+def test_subcircuits_are_read_in_lower_case(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n.SUBCKT Column A\n.ends\n.subckt header B\n.ends\n")
+    assert fused.subcircuits(tmp_path / "cells.spice") == {"column", "header"}
