@@ -289,7 +289,9 @@ def wake_figures(table, cycles, period, vdd):
 # ----------------------------------------------------------------------------
 # Column slice
 # ----------------------------------------------------------------------------
-SLICE_PERIOD = 4e-9
+# The benches' cycle: at ss a read at code 7 right after a read at code 6
+# was dropped with 4 ns, the header's drop slowing the periphery.
+SLICE_PERIOD = 5e-9
 SLICE_CODE = 1
 CODES = range(8)
 
@@ -300,11 +302,13 @@ def slice_cycles(code=None):
     The reads right after the writes run at the benches' code and change Q,
     so they give SAE to Q in both directions. Every code, that one included,
     is also read right after a read, because a read after a write selects
-    its stage later.
+    its stage later. An idle cycle first lets VDDP come up behind the header
+    (3 ns at ss).
     """
     code = SLICE_CODE if code is None else code
     ones, zeros = stimulus.checker(1), stimulus.checker(0)
-    cycles = [stimulus.Cycle("write", 0, 0, ones), stimulus.Cycle("read", 0, 0, ones, trim=code)]
+    cycles = [stimulus.Cycle("idle"), stimulus.Cycle("write", 0, 0, ones),
+              stimulus.Cycle("read", 0, 0, ones, trim=code)]
     cycles += [stimulus.Cycle("read", 0, 0, ones, trim=other) for other in CODES]
     return cycles + [stimulus.Cycle("write", 0, 0, zeros), stimulus.Cycle("read", 0, 0, zeros, trim=code)]
 

@@ -69,16 +69,18 @@ present tree.
      - serious
      - The model fails a read below 100 mV, first pass at 7 or no pass is
        a failure, and the fuse resets to 7.
-     - Self-test bench with a stub model: not built yet (pending).
+     - Logic bench (selftest_bench), with parameter sets whose first pass
+       falls at 0, 3, 7 and nowhere, and the planted fault that drops the
+       added step.
    * - DR7
      - The CPU budget left out repeated searches, faults at every corner
        and a full-length power run.
      - serious
      - Whole-macro benches set their run time and save only what they
        measure, and faults aim at short benches.
-     - CPU time of each bench at tt and the CI wall time, recorded in the
-       README's results from a CI run; the datasheet that will carry them
-       is not built yet (pending).
+     - .ci/run prints the CI's total CPU time and wall time, recorded in
+       the README and the datasheet; the total is above the budget
+       (pending).
    * - DR8
      - CLK to WL cannot fit 0.8 ns at ss behind a register.
      - minor
@@ -151,41 +153,47 @@ present tree.
      - Whole-macro decks start asleep with the array preset and a 40 ps
        step limit, the wake bench writes two words, and the code sweep
        runs on the column slice.
-     - .ci/run prints its total CPU seconds and wall time. The check of
-       the faster decks against reltol=1e-4 with a 5 ps limit is not run
-       yet (pending).
+     - .ci/run prints its total CPU seconds and wall time. `make
+       step-check` compares the model bench's short read under the
+       benches' settings with reltol=1e-4 and a 5 ps limit at every corner
+       (recorded in its note).
    * - DR14
      - No short bench catches a planted fault that moves the model, and a
        sense path with no SAE crashes the search.
      - serious
      - The slice prints a split of 0 for a code with no SAE; the model
        fault aims at split_code1.
-     - Column slice (split 0 without SAE, in its readout tests); the model
-       and its fault are not built yet (pending).
+     - Column slice (split 0 without SAE, in its readout tests); the block
+       run enters such a code as split 0, which the model fails; the
+       planted fault of an unstarved delay stage fails split_code1; the
+       project row selftest_pass holds FAIL at 0 at every corner.
    * - DR15
      - A first pass at code 7 would be fused with FAIL low.
      - minor
      - A first pass at 7 and no pass both raise FAIL with the fuse at 7.
-     - Logic bench, not built yet (pending).
+     - Logic bench (FUSE = 1, 4, 7, 7 and FAIL = 0, 0, 1, 1), and the
+       planted logic fault.
    * - DR16
      - The power bench at code 7 reads with up to 1 V of split.
      - minor
      - The power bench runs at the fused code.
-     - Power bench at code 1, the largest code the search can fuse, until
-       the self-test fuses one (pending).
+     - The power bench searches the trim at tt and runs at the fused
+       code, which it prints.
    * - DR17
      - The wake-up figure is a fixed T_WAKE plus one read.
      - minor
      - t_WAKE is found by a sweep at every corner.
-     - Not run yet (pending).
+     - `make t-wake`, recorded in its note; the wake bench and the
+       datasheet use its result.
    * - DR18
      - At ss with 4 ns cycles an access one cycle after a read is ignored,
        because the word line stayed high 0.9 ns after SAE.
      - serious
      - The word line now ends at SAE (DR10); the minimum cycle is to be
        found by a sweep and the model is to flag a sooner access.
-     - Not met: 4 ns cycles still drop accesses at ss, so the benches run
-       at 5 ns; the sweep and the model check are not built yet (pending).
+     - `make min-cycle`, recorded in its note; the model makes Q or the
+       word unknown for an access sooner than CYCLE_PS, which the logic
+       bench checks.
    * - R3-1
      - Under mismatch at ss, three of 30 samples of the column slice read a
        1 wrong at code 0, two of them with 110 and 120 mV of split on the
@@ -194,7 +202,7 @@ present tree.
      - serious
      - None in the circuit yet. The search fuses one step above the first
        pass, and code 1 read right in all 60 samples at ss and sf; the
-       model is to judge a read by the split of the sense nodes at
-       isolation.
-     - `make read-mismatch`, recorded in its note; the model is not built
-       yet (pending).
+       model judges a read by the bitline split at SAE, as the
+       specification's row does, not by the sense nodes.
+     - `make read-mismatch`, recorded in its note. The search fuses
+       code 1 at every corner, which read right in every sample.

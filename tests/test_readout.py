@@ -330,7 +330,8 @@ def test_slice_cycles_read_every_code():
     assert sorted(set(codes)) == list(range(8))
     # Q changes in the first and last reads, both at the benches' code.
     assert codes[0] == codes[-1] == 3
-    assert cycles[0].op == "write" and cycles[0].data & 1 == 1
+    assert cycles[0].op == "idle"
+    assert cycles[1].op == "write" and cycles[1].data & 1 == 1
 
 
 def test_slice_known_answer():

@@ -1,0 +1,271 @@
+.. --------------------------------------------------------------------------
+.. datasheet.rst  toksum 16 x 16 SRAM macro datasheet
+.. --------------------------------------------------------------------------
+
+toksum: 16-word by 16-bit sum-addressed SRAM macro
+==================================================
+
+1 Description
+-------------
+
+toksum is a single-port SRAM hard macro of 16 words by 16 bits on IHP
+SG13G2, for a processor's register-indexed scratchpad. The address arrives
+as a 4-bit base A and a 4-bit offset B, and the row decoder selects word
+K = A + B (mod 16) by sum addressing, with one XNOR level and one 4-input
+AND a row and no carry chain. The array of plain 6T sg13_lv cells stays on
+the unswitched supply VDD. The periphery sits on VDDP behind a pMOS header,
+which SLEEP turns off between bursts while the array keeps its data.
+
+A read is sensed by one clocked latch sense amplifier a column, isolated
+from the bitlines before it fires. Its enable, SAE, comes from a delay line
+of current-starved inverters whose 3-bit code TRIM is the production trim.
+A small synthesisable self-test finds the code at test and fuses it. The
+macro operates from 1.08 to 1.32 V (1.2 V nominal) and from 0 to 85 C.
+
+The macro is organised as shown below.
+
+::
+
+               A[3:0] B[3:0]        D[15:0]            SLEEP
+                   |                   |                  |
+      CLK -> [input registers] --------+--------- [header VDD->VDDP, clamps]
+                   |                   |
+      +------------v-----+   +---------v------------------------------+
+      | sum predecode    |   | write drivers x16                      |
+      | P, G, T per bit  |   | precharge and equalize x16             |
+      +------------+-----+   | 16 x 16 bitcells (VDD)                 |
+      | row match x16    |WL | isolation + latch sense amplifier x16  |
+      | + WL driver      |-->| output latch x16 ----------------------+--> Q[15:0]
+      +------------------+   +---------^------------------------------+
+      | control, delay line (TRIM[2:0]) -> SAE
+      +------------------+
+
+2 Pins
+------
+
+The pins are listed below. Inputs are sampled at the rising edge of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - input
+     - VDDP
+     - rising edge starts an access; the low phase carries no function
+   * - CE
+     - input
+     - VDDP
+     - access enable, active high
+   * - WE
+     - input
+     - VDDP
+     - 1 writes D, 0 reads
+   * - A[3:0], B[3:0]
+     - input
+     - VDDP
+     - base and offset, word K = A + B (mod 16)
+   * - D[15:0]
+     - input
+     - VDDP
+     - write data
+   * - TRIM[2:0]
+     - input
+     - VDDP
+     - sense-enable code, 0 shortest, 7 longest; tied to the fuse
+   * - SLEEP
+     - input
+     - VDD
+     - 1 gates the periphery; the array keeps its data
+   * - Q[15:0]
+     - output
+     - VDDP
+     - read data, held until the next read, 0 while SLEEP is 1
+   * - VDD, VSS
+     - supply
+     -
+     - array, header and always-on logic on VDD
+
+3 Operation
+-----------
+
+3.1 Read
+~~~~~~~~
+
+A rising edge of CLK with CE high and WE low starts a self-timed read. The
+input registers capture A, B and the control inputs, and the word-line
+enable WLE rises once a replica of the decode has settled, so that WL rises
+on the addressed row alone. Precharge is held until WLE. The addressed cell
+discharges one bitline of each pair, and the delay line, started from the
+decode replica, raises SAE after the time set by TRIM. SAE turns the
+isolation devices off, fires the latch sense amplifiers and ends the word
+line, so that the low bitline stops a few hundred millivolts below VDDP.
+The output latches then drive Q, which holds until the next read.
+
+3.2 Write
+~~~~~~~~~
+
+A rising edge of CLK with CE and WE high starts a write. The write drivers
+act once precharge is off, pulling one bitline of each pair to VSS and
+holding the other at VDDP, and the word line rises once the drivers are on
+and stays high for a fixed pulse. The isolation devices stay off, so Q
+holds through the write.
+
+3.3 Sleep and wake
+~~~~~~~~~~~~~~~~~~
+
+SLEEP may rise once the last access has ended. It clamps the word lines
+and Q to 0, turns the header off and discharges VDDP, while the array keeps
+its data on VDD. When SLEEP falls the header turns on in two steps, which
+keeps the inrush near 9 mA at ff. A wake reset on VDD holds the control
+idle, precharge on and the output latches at 0 until VDDP is up, and
+releases the Q clamps last. The first clock edge may come t_WAKE = 5 ns
+after SLEEP falls (section 4).
+
+3.4 Trim procedure
+~~~~~~~~~~~~~~~~~~
+
+The sense-enable code is found once at test by the self-test (rtl/selftest.sv)
+and held in a fuse. The self-test drives the macro's inputs and reads Q.
+After START it runs the steps below.
+
+1. Set TRIM to the code under test, starting at 0.
+2. Write a checkerboard into all 16 words (bit j of word w is
+   (j + w) mod 2) and read it back, then write and read its inverse with
+   the words in falling order, so that every read changes Q.
+3. If every bit read back right, the code passes. Otherwise go to the next
+   code and repeat from step 2.
+4. Fuse the first passing code plus one, so that the split at SAE lies one
+   step above the first pass.
+5. A first pass at code 7, which leaves no step, or no pass at all raises
+   FAIL and leaves the fuse at 7. The fuse register resets to 7.
+
+DONE rises when the search ends. A search whose first pass is at code c
+takes 70 (c + 1) + 1 clock cycles, and one without a pass takes 561. The
+self-test clocks the macro every cycle, so its clock period must be no
+shorter than the macro's minimum cycle.
+
+At each corner the benches search the code against the timed model
+(section 7), whose read fails below 100 mV of split at SAE. The fused code
+and the split that it gives are listed below (checkerboard bench, CI run
+of section 9).
+
+@FUSED_TABLE@
+
+Code 0 passes at every corner, so the search always fuses code 1. The
+delay line was meant to place code 0 below 100 mV at one corner at least,
+so that the search could stop short of code 1, but its fixed part (stage
+switch, tap gate, SAE gate and driver) still gives 112 mV or more at every
+corner on the drawn column (pending list, code0). Every code that the
+search can fuse, code 1 included, meets the split row.
+
+4 Timing
+--------
+
+The timing below is at the fused code, with the bit column extracted and
+Q loaded by a kit flip-flop input and 10 fF (CI run of section 9). Access
+is the worst bit and edge of the checkerboard's 16 reads, from CLK at 50%
+to Q at 50%.
+
+@TIMING_TABLE@
+
+The minimum cycle is the shortest period at which back-to-back accesses
+(every pairing of read and write) all complete, found by `make min-cycle`.
+An access that comes sooner is ignored by the macro, which the timed model
+marks as unknown data. t_WAKE is the time from SLEEP falling to the first
+clock edge, found by `make t-wake` (3.0 ns at ss) with 2 ns of margin.
+
+5 Power
+-------
+
+Active power is drawn from VDD at 100 MHz, with writes and reads of a
+checkerboard alternating, at the fused code. Leakage is the supply current
+with the periphery gated and the array retained. Both exclude the bench's
+drivers and loads, which sit on their own supply.
+
+@POWER_TABLE@
+
+6 Mismatch and margins
+----------------------
+
+The read static noise margin of the nominal cell (butterfly, read
+condition) and the sense amplifier's offset are given below.
+
+@MARGIN_TABLE@
+
+The column slice at code 1 with 30 fixed-seed mismatch samples gave a
+smallest split of 138.8 mV at ss and 126.6 mV at sf, against 15.7 mV for
+three offset sigmas, and read right in every sample (Column slice under
+mismatch, run before the slice moved behind the header).
+
+7 Timed model
+-------------
+
+model/toksum.sv is a timed SystemVerilog model with the macro's pins, for
+chip simulations. A read returns data after
+
+    t(access) = t(CLK to WL) + t(WL to SAE, TRIM) + t(SAE to Q)
+
+and holds it until the next read. Q is 0 while SLEEP is 1 and until the
+first read after waking. Q is unknown for a read whose split at SAE is
+below 100 mV, for a read within WAKE_PS of SLEEP falling, and for an access
+sooner than CYCLE_PS after the previous one, which also makes a written
+word unknown. The model's default parameters are those of tt, in
+model/toksum_tt.svh, which benches/blocks.py generates from a tt run of the
+column slice. Parameters of another corner are passed as module
+parameters, for example from the corner.svh that the block run writes.
+
+The parameters at each corner, from the block run of the checkerboard
+bench in the CI run of section 9, are listed below. WL to SAE and the
+split are given at codes 0, 1 and 7.
+
+@MODEL_TABLE@
+
+WAKE_PS is 5000 and CYCLE_PS is 5000 at every corner. The model bench
+compares the model's access with a whole-macro read of two complementary
+words at the fused code. The model is 4 to 7% fast at every corner
+(model_agreement, at most 10%), because the slice has no sum predecode and
+measures one bit where the macro's worst of 16 is taken.
+
+8 Layout
+--------
+
+One bit column is drawn by layout/column.py with the kit's PCells: 16
+bitcells mirrored in pairs, precharge and equalize, write driver, isolation
+and sense amplifier with its latch pair interdigitated between dummies, and
+output latch. It is 2.70 um wide, the bitcell's pitch, and 151.46 um tall,
+so the array of 16 columns is about 43 um wide. The column passes DRC and
+LVS, and every whole-macro bench simulates its extracted netlist in all 16
+columns. The farthest N+ point lies 8.85 um from a substrate tie (LU.b,
+20 um). The rest of the macro is not drawn.
+
+.. image:: column_layout.png
+   :alt: the drawn column in four slices, bottom left to top right
+
+9 Results
+---------
+
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone
+of commit @COMMIT@, unless its source says otherwise. Transistor figures
+are simulated with the bit column extracted and every other block on its
+schematic.
+
+@RESULTS_TABLE@
+
+The plots below come from the same run, made by doc/plots.py. The first
+shows a read at ss (word line, SAE, both bitlines and Q of bit 0), the
+second the butterfly at the corner of least margin, and the third the split
+at each code on the column slice.
+
+.. image:: read_ss.png
+   :alt: read at ss
+
+.. image:: butterfly.png
+   :alt: read butterfly
+
+.. image:: split_by_code.png
+   :alt: split against code at every corner
