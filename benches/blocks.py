@@ -228,7 +228,7 @@ def main(argv):
             parser.error("--defaults needs the folder of a finished tt run")
         vdd, run = finished_run(options.run)
         result = parameters(pathlib.Path(options.run), vdd)
-        source = f"the blocks bench at {run}, commit {commit()}"
+        source = f"the block run at {run}, commit {commit()}"
         pathlib.Path(options.defaults).write_text(defaults_svh(result, source))
     elif options.run:
         parser.error("RUN is read only with --defaults")
