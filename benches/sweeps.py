@@ -23,7 +23,7 @@ import make_decks  # noqa: E402
 import readout  # noqa: E402
 import stimulus  # noqa: E402
 
-T_WAKES_PS = (1000, 2000, 3000, 4000)
+T_WAKES_PS = (1000, 2000, 2500, 3000, 4000)
 PERIODS_PS = (3500, 4000, 4500)
 STEP_CODE = 1
 SOLVERS = {

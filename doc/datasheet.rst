@@ -121,7 +121,7 @@ holds through the write.
 SLEEP may rise once the last access has ended. It clamps the word lines
 and Q to 0, turns the header off and discharges VDDP, while the array keeps
 its data on VDD. When SLEEP falls the header turns on in two steps, which
-keeps the inrush near 9 mA at ff. A wake reset on VDD holds the control
+keeps the inrush below 9 mA (8.5 mA at ff). A wake reset on VDD holds the control
 idle, precharge on and the output latches at 0 until VDDP is up, and
 releases the Q clamps last. The first clock edge may come t_WAKE = 5 ns
 after SLEEP falls (section 4).
@@ -154,14 +154,47 @@ At each corner the benches search the code against the timed model
 and the split that it gives are listed below (checkerboard bench, CI run
 of section 9).
 
-@FUSED_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fused code
+     - FAIL
+     - Split at the fused code (mV)
+     - Model split at the fused code (mV)
+   * - tt, 1.2 V, 27 C
+     - 1
+     - 0
+     - 256
+     - 212
+   * - ss, 1.08 V, 0 C
+     - 1
+     - 0
+     - 214
+     - 173
+   * - ff, 1.32 V, 85 C
+     - 1
+     - 0
+     - 306
+     - 262
+   * - sf, 1.08 V, 0 C
+     - 1
+     - 0
+     - 187
+     - 154
+   * - fs, 1.08 V, 85 C
+     - 1
+     - 0
+     - 250
+     - 213
 
 Code 0 passes at every corner, so the search always fuses code 1. The
 delay line was meant to place code 0 below 100 mV at one corner at least,
 so that the search could stop short of code 1, but its fixed part (stage
-switch, tap gate, SAE gate and driver) still gives 112 mV or more at every
-corner on the drawn column (pending list, code0). Every code that the
-search can fuse, code 1 included, meets the split row.
+switch, tap gate, SAE gate and driver) still gives 113 mV or more at every
+corner on the drawn column (sf), after eight recorded attempts (pending
+list, code0). Every code that the search can fuse, code 1 included, meets
+the split row.
 
 4 Timing
 --------
@@ -171,7 +204,45 @@ Q loaded by a kit flip-flop input and 10 fF (CI run of section 9). Access
 is the worst bit and edge of the checkerboard's 16 reads, from CLK at 50%
 to Q at 50%.
 
-@TIMING_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to Q (ns)
+     - CLK to WL (ns)
+     - Minimum cycle (ns)
+     - t_WAKE (ns)
+     - Wake-up, code 7 (ns)
+   * - tt, 1.2 V, 27 C
+     - 1.57
+     - 0.83
+     - at most 3.5
+     - 5
+     - 6.70
+   * - ss, 1.08 V, 0 C
+     - 2.52
+     - 1.32
+     - 4.5
+     - 5
+     - 7.70
+   * - ff, 1.32 V, 85 C
+     - 1.11
+     - 0.60
+     - at most 3.5
+     - 5
+     - 6.21
+   * - sf, 1.08 V, 0 C
+     - 1.93
+     - 1.04
+     - at most 3.5
+     - 5
+     - 7.14
+   * - fs, 1.08 V, 85 C
+     - 2.07
+     - 1.08
+     - 4.0
+     - 5
+     - 7.18
 
 The minimum cycle is the shortest period at which back-to-back accesses
 (every pairing of read and write) all complete, found by `make min-cycle`.
@@ -187,15 +258,50 @@ checkerboard alternating, at the fused code. Leakage is the supply current
 with the periphery gated and the array retained. Both exclude the bench's
 drivers and loads, which sit on their own supply.
 
-@POWER_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+   * - active power at 100 MHz, fused code
+     - tt
+     - 454 uW
+     - at most 500 uW
+   * - leakage, periphery gated, array retained
+     - ff
+     - 0.590 uA
+     - at most 1 uA
+   * - inrush at header release
+     - ff
+     - 8.5 mA
+     -
 
 6 Mismatch and margins
 ----------------------
 
 The read static noise margin of the nominal cell (butterfly, read
-condition) and the sense amplifier's offset are given below.
+condition) at each corner is given below.
 
-@MARGIN_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read SNM (mV)
+   * - tt, 1.2 V, 27 C
+     - 252
+   * - ss, 1.08 V, 0 C
+     - 324
+   * - ff, 1.32 V, 85 C
+     - 225
+   * - sf, 1.08 V, 0 C
+     - 331
+   * - fs, 1.08 V, 85 C
+     - 357
+
+The sense amplifier's input offset, untrimmed, has a sigma of 5.23 mV over
+30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic.
 
 The column slice at code 1 with 30 fixed-seed mismatch samples gave a
 smallest split of 138.8 mV at ss and 126.6 mV at sf, against 15.7 mV for
@@ -223,11 +329,43 @@ The parameters at each corner, from the block run of the checkerboard
 bench in the CI run of section 9, are listed below. WL to SAE and the
 split are given at codes 0, 1 and 7.
 
-@MODEL_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK_TO_WL_PS
+     - SAE_TO_Q_PS
+     - WL_TO_SAE_PS, codes 0, 1, 7
+     - SPLIT_MV, codes 0, 1, 7
+   * - tt
+     - 804
+     - 523
+     - 91, 147, 362
+     - 156, 212, 500
+   * - ss
+     - 1267
+     - 836
+     - 149, 231, 569
+     - 132, 173, 420
+   * - ff
+     - 573
+     - 359
+     - 77, 119, 279
+     - 199, 262, 566
+   * - sf
+     - 1004
+     - 628
+     - 117, 185, 484
+     - 113, 154, 396
+   * - fs
+     - 1033
+     - 708
+     - 105, 181, 452
+     - 147, 213, 498
 
 WAKE_PS is 5000 and CYCLE_PS is 5000 at every corner. The model bench
 compares the model's access with a whole-macro read of two complementary
-words at the fused code. The model is 4 to 7% fast at every corner
+words at the fused code. The model is 4.7 to 6.9% fast at every corner
 (model_agreement, at most 10%), because the slice has no sum predecode and
 measures one bit where the macro's worst of 16 is taken.
 
@@ -250,11 +388,157 @@ columns. The farthest N+ point lies 8.85 um from a substrate tie (LU.b,
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit @COMMIT@, unless its source says otherwise. Transistor figures
-are simulated with the bit column extracted and every other block on its
-schematic.
+of commit e6a66cc on 2026-12-24, unless its source says otherwise.
+Transistor figures are simulated with the bit column extracted and every
+other block on its schematic. signoff labels the figures of the command
+benches (checkerboard, power, model) as met on the schematic, because it
+cannot see what a command simulates; their netlist is the one that signoff
+hands over, which holds the extracted column.
 
-@RESULTS_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 25
+
+   * - Row and limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Source
+   * - read_access (ns), at most 3.5
+     - 1.57
+     - 2.52
+     - 1.11
+     - 1.93
+     - 2.07
+     - extracted column
+   * - bitline_split (mV), at least 100
+     - 256
+     - 214
+     - 306
+     - 187
+     - 250
+     - extracted column
+   * - function, bits wrong, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - read_snm (mV), at least 120
+     - 252
+     - 324
+     - 225
+     - 331
+     - 357
+     - schematic
+   * - sense_offset_sigma (mV), at most 12
+     - 5.23
+     -
+     -
+     -
+     -
+     - schematic, 30 samples
+   * - wakeup (ns), at most 10
+     - 6.70
+     - 7.70
+     - 6.21
+     - 7.14
+     - 7.18
+     - extracted column
+   * - sleep_leakage (uA), at most 1
+     -
+     -
+     - 0.590
+     -
+     -
+     - extracted column
+   * - active_power (uW), at most 500
+     - 454
+     -
+     -
+     -
+     -
+     - extracted column
+   * - model_agreement (%), at most 10
+     - 5.6
+     - 6.9
+     - 4.7
+     - 5.4
+     - 6.7
+     - model against extracted column
+   * - selftest_bench, failures, 0
+     - 0
+     -
+     -
+     -
+     -
+     - model and RTL
+   * - selftest_reset, unknowns, 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+   * - selftest_setup_slack (ns), at least 0
+     - 0.641
+     -
+     -
+     -
+     -
+     - routed netlist
+   * - selftest_hold_slack (ns), at least 0
+     - 0.067
+     -
+     -
+     -
+     -
+     - routed netlist
+   * - selftest_routing, violations, 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed netlist
+   * - decoder_function, lines wrong, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - split_code1 (mV), at least 100
+     - 212
+     - 173
+     - 262
+     - 154
+     - 213
+     - extracted column
+   * - selftest_pass, FAIL, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - wake_retention, bits lost, 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted column
+   * - wake_q_low (mV), at most 108
+     - 9.4
+     - 8.2
+     - 15.8
+     - 8.8
+     - 7.5
+     - extracted column
 
 The plots below come from the same run, made by doc/plots.py. The first
 shows a read at ss (word line, SAE, both bitlines and Q of bit 0), the

@@ -143,9 +143,10 @@ present tree.
        four gates ahead of WLE, so the fixed gates overlap the word line's
        rise, and the step unit is 0.55/0.3 um.
      - Column slice prints the split and WL to SAE at each code at every
-       corner; project row split_code1. Steps of 35 to 66 mV, code 1 at
-       154 mV or more; code 0 still passes at every corner (112 mV at sf),
-       which stays pending.
+       corner; project row split_code1. Code 1 gives 154 mV or more, but
+       code 0 still passes at every corner (at least 112 mV, sf), so the
+       search fuses code 1 everywhere; this stays on the pending list and
+       the datasheet says so.
    * - DR13
      - CI took about 13,000 CPU seconds before the layout, the model and
        the flow.

@@ -78,11 +78,17 @@ def butterfly(spec, out):
     """Both transfer curves of the read condition at the corner of least margin."""
     margins = {corner: printed(spec / "snm" / corner / "run.log")["snm_mv"] for corner in CORNERS}
     worst = min(margins, key=margins.get)
-    rows = [line.split() for line in (spec / "snm" / worst / "butterfly.txt").read_text().splitlines()[1:]]
-    xa, ya, xb, yb = ([float(row[column]) for row in rows] for column in (1, 2, 3, 4))
+    folder = spec / "snm" / worst
+    vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "run.sp").read_text()).group(1))
+    rows = [[float(value) for value in line.split()] for line in (folder / "butterfly.txt").read_text().splitlines()[1:]]
+
+    # Each half's input is forced beyond the rails at the ends of the sweep;
+    # only inputs between the rails are drawn.
+    true_half = [(row[1], row[2]) for row in rows if 0 <= row[1] <= vdd]
+    complement = [(row[3], row[4]) for row in rows if 0 <= row[4] <= vdd]
     figure, axis = plt.subplots(figsize=(4.2, 4.2), dpi=100)
-    axis.plot(xa, ya, label="true half")
-    axis.plot(xb, yb, label="complement half")
+    axis.plot(*zip(*true_half), label="true half")
+    axis.plot(*zip(*complement), label="complement half")
     axis.set_xlabel("Q (V)")
     axis.set_ylabel("QB (V)")
     axis.set_aspect("equal")

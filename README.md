@@ -26,6 +26,12 @@ from 0 to 85 C.
    +------------------+
 ```
 
+A synthesisable self-test (rtl/selftest.sv) writes and reads a checkerboard
+at each code and fuses the first passing code plus one step, and a timed
+SystemVerilog model (model/toksum.sv) serves chip simulations. The
+datasheet (doc/datasheet.rst) gives the pins, operation, trim procedure,
+timing, power and the model's parameters at each corner.
+
 One bit column (16 cells, precharge and equalize, write driver, isolation
 and sense amplifier, output latch) is drawn by layout/column.py. It is
 2.70 um wide, the bitcell's pitch, and 151.46 um tall, and every
@@ -36,87 +42,102 @@ whole-macro bench simulates its extracted netlist in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit 14a67a0 on 2026-12-24, which ended SIGNOFF PASS for the drawn column
-and SIGNOFF OPEN for the macro, every failure being on the pending list. In
-that run the bit column is its extracted netlist and every other block is its
-schematic. The benches read at TRIM = 1, set in the bench, because the
-self-test that fuses the code is not built yet. Beside them stand the
-figures of the first landing's CI run (commit ed42112), an earlier design
-simulated wholly from schematics with estimated wire loads, at TRIM = 3.
+commit e6a66cc on 2026-12-24, which ended SIGNOFF PASS for the drawn column
+and SIGNOFF PASS for the macro. In that run the bit column is its extracted
+netlist in every macro bench, and every other block is its schematic. Each
+reading bench first simulates the column slice at its corner for the timed
+model's parameters, runs the self-test's search against the model in
+Icarus, and then simulates the whole macro at the fused code, which was
+code 1 at every corner. The wake and leakage benches run at code 7, the
+longest.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
 | read_access (CLK to Q), extracted | at most 3.5 | 1.57 | 2.52 | 1.11 | 1.93 | 2.07 | ns |
-| read_access, first schematic | at most 3.5 | 1.42 | 2.26 | 1.02 | 1.78 | 1.85 | ns |
-| read_access_typical, extracted | at most 2.5 | 1.57 | | | | | ns |
+| read_access_typical (stretch), extracted | at most 2.5 | 1.57 |  |  |  |  | ns |
 | bitline_split, extracted | at least 100 | 256 | 214 | 306 | 187 | 250 | mV |
-| bitline_split, first schematic | at least 100 | 822 | 703 | 864 | 610 | 841 | mV |
-| function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 | |
-| function_typical, extracted | 0 | 0 | | | | | |
-| read_snm | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
-| sense_offset_sigma (30 samples) | at most 12 | 5.23 | | | | | mV |
-| wakeup, extracted | at most 10 | 6.55 | 7.46 | 6.11 | 6.92 | 7.05 | ns |
-| wakeup, first schematic | at most 10 | 6.46 | 7.32 | 6.03 | 6.82 | 6.89 | ns |
-| sleep_leakage, extracted | at most 1 | | | 0.590 | | | uA |
-| sleep_leakage, first schematic | at most 1 | | | 0.631 | | | uA |
-| active_power (100 MHz), extracted | at most 500 | 454 | | | | | uW |
-| active_power, first schematic | at most 500 | 348 | | | | | uW |
-
-The read SNM and the offset come from the bitcell and the sense amplifier
-alone, on their schematics, and did not change. The rise of active power
-was not broken down by block. Note that the power deck now presets the
-inverse checkerboard, so every write flips its cell, where the first deck
-started from the cells' power-up states.
+| function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| function_typical, extracted | 0 | 0 |  |  |  |  |  |
+| read_snm, schematic | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
+| sense_offset_sigma (30 samples), schematic | at most 12 | 5.23 | | | | | mV |
+| wakeup (code 7), extracted | at most 10 | 6.70 | 7.70 | 6.21 | 7.14 | 7.18 | ns |
+| sleep_leakage, extracted | at most 1 |  |  | 0.590 |  |  | uA |
+| active_power (100 MHz), extracted | at most 500 | 454 |  |  |  |  | uW |
+| model_agreement (model against extracted) | at most 10 | 5.6 | 6.9 | 4.7 | 5.4 | 6.7 | % |
+| selftest_bench (failures) | 0 | 0 |  |  |  |  |  |
+| selftest_reset (unknown outputs) | 0 | 0 |  |  |  |  |  |
+| selftest_setup_slack (slow and fast, 5% derate) | at least 0 | 0.641 |  |  |  |  | ns |
+| selftest_hold_slack (slow and fast, 5% derate) | at least 0 | 0.067 |  |  |  |  | ns |
+| selftest_routing (violations) | 0 | 0 |  |  |  |  |  |
 
 The project's own rows ran in the same CI run, as did the two stretch rows
 on access, which gate nothing.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
-| decoder_function (256 pairs) | 0 | 0 | 0 | 0 | 0 | 0 | |
-| split_code1 (TRIM = 1), extracted | at least 100 | 208 | 171 | 249 | 154 | 203 | mV |
-| wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 | |
-| wake_q_low, extracted | at most 108 | 9.4 | 8.2 | 15.7 | 8.8 | 7.5 | mV |
-| access_speed_typical (stretch) | at most 1.1 | 1.57 | | | | | ns |
-| access_speed_slow (stretch) | at most 1.75 | | 2.52 | | | | ns |
-| column_function (drawn column alone) | 0 | 0 | 0 | 0 | 0 | 0 | |
+| decoder_function (256 pairs), schematic | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| split_code1 (column slice), extracted | at least 100 | 212 | 173 | 262 | 154 | 213 | mV |
+| selftest_pass (FAIL after the search) | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| wake_q_low, extracted | at most 108 | 9.4 | 8.2 | 15.8 | 8.8 | 7.5 | mV |
+| access_speed_typical (stretch) | at most 1.1 | 1.57 |  |  |  |  | ns |
+| access_speed_slow (stretch) | at most 1.75 |  | 2.52 |  |  |  | ns |
 
-The benches print further figures beside the rows, taken from the same run
-(extracted column).
+The benches print further figures beside the rows, taken from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
+| fused code (checkerboard search) | 1 | 1 | 1 | 1 | 1 |  |
 | CLK to WL, checkerboard | 0.83 | 1.32 | 0.60 | 1.04 | 1.08 | ns |
 | WLE to WL, decoder bench | 0.095 | 0.160 | 0.065 | 0.123 | 0.122 | ns |
 | largest bitline swing of a read | 698 | 577 | 758 | 524 | 666 | mV |
 | lowest undriven bitline of a write | 1087 | 1005 | 1168 | 1005 | 976 | mV |
-| split at TRIM = 0, column slice | 151 | 128 | 185 | 112 | 131 | mV |
-| split at TRIM = 7, column slice | 497 | 413 | 554 | 397 | 490 | mV |
-| WL to SAE at TRIM = 1, column slice | 134 | 212 | 105 | 171 | 161 | ps |
-| SAE to Q, column slice | 465 | 756 | 319 | 564 | 627 | ps |
+| model access at the fused code | 1.47 | 2.33 | 1.05 | 1.82 | 1.92 | ns |
+| transistor access, model bench | 1.56 | 2.51 | 1.10 | 1.92 | 2.06 | ns |
+| split at code 0, column slice | 156 | 132 | 199 | 113 | 147 | mV |
+| split at code 7, column slice | 500 | 420 | 566 | 396 | 498 | mV |
+| WL to SAE at code 1, column slice | 147 | 231 | 119 | 185 | 181 | ps |
+| SAE to Q, column slice | 523 | 836 | 359 | 628 | 708 | ps |
 | inrush at header release | 5.2 | 2.9 | 8.5 | 3.7 | 3.6 | mA |
 
-At ff the bench supply drew 0.688 uA beside the macro's 0.590 uA in the
-leakage run, and 24 uW beside the macro's 454 uW in the typical power run.
-The drawn column is 2.70 by 151.46 um, and its LU.b and wide-metal spacing,
-measured by layout/rules.py on its GDS, show no violation (the farthest N+
-point lies 8.85 um from a substrate tie).
+At ff the bench supply drew 0.690 uA beside the macro's leakage, and
+24 uW beside the macro's power at tt. The drawn column is 2.70 by
+151.46 um, and its LU.b and wide-metal spacing, measured by layout/rules.py
+on its GDS, show no violation (the farthest N+ point lies 8.85 um from a
+substrate tie). The self-test routed in the OpenROAD flow at a 5 ns clock
+with 258 cells on a 142.4 um square die, 0.641 ns of setup slack and 0.067 ns of hold slack (Self-test through the OpenROAD flow).
 
-The CI run took 8,596 CPU seconds and 1,307 s of wall time on 8 cores, as
-.ci/run printed them. That is above the 7,000 CPU seconds aimed at, and on
-two cores it would take about 72 minutes (see signoff/pending).
+The CI run took 13,685 CPU seconds and 2,373 s of wall time on 8 cores, as
+.ci/run printed them. That misses the 8,000 CPU seconds and, at 40 minutes,
+the 30 minutes aimed at (pending list, and the note CI time of the macro's
+sign-off). On two cores it would take about 115 minutes. signoff's tables
+label the figures of the command benches (checkerboard, power, model) as
+met on the schematic, because it cannot see what a command simulates.
+Their netlist is the one that signoff hands over, with the column
+extracted.
+
+Runs outside CI gave the t_WAKE of 5 ns (3.0 ns at ss plus 2 ns of margin,
+in the note Wake-up: shortest time from SLEEP falling to the first clock
+edge), the minimum cycle (4.5 ns at ss, 4.0 ns at fs and 3.5 ns or less
+elsewhere, in the note Minimum cycle at each corner), and the comparison of
+the benches' solver settings with reltol=1e-4 and a 5 ps step limit, which
+moved access by at most 1.5% (Whole-macro decks against a tight solver).
 
 ## 2 Set-up
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice,
 KLayout's Python module (`klayout` on PyPI) and Magic and netgen for the
-column's extraction, Python 3 with pytest, and the sign-off command
-`signoff` (`signoff help`), which judges every row of the specification.
-Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failure is on the pending list (signoff/pending).
+column's extraction, Icarus Verilog 13 (iverilog and vvp), Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (default
+/opt/orfs/flow) and Python's yaml module for the self-test's flow, Python 3
+with pytest, and the sign-off command `signoff` (`signoff help`), which
+judges every row of the specification. Only a run whose last line is
+SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the
+pending list (signoff/pending).
 
 The main job, the whole macro writing and reading a checkerboard at the
-typical corner with its drawn column extracted:
+typical corner with its drawn column extracted, at the code that the
+self-test fuses against the model at that corner:
 
     make netlists layout && signoff sim signoff/toksum.toml checkerboard --corner tt
 
@@ -129,7 +150,10 @@ the unit tests):
 `.ci/run` installs the tools, runs `make check` and prints its total CPU
 seconds and wall time. Runs kept outside CI are make targets:
 `make crossings` (each block's shortest bench at the crossings of the
-ranges) and `make read-mismatch` (the column slice with 30 mismatch samples).
+ranges), `make read-mismatch` (the column slice with 30 mismatch samples),
+`make t-wake`, `make min-cycle` and `make step-check` (the sweeps above),
+`make flow` (the self-test's flow alone) and `make plots` (the datasheet's
+plots from the last `make check`, which needs matplotlib).
 
 ## 3 Layout of the tree
 
@@ -140,7 +164,10 @@ The table lists where each part lives.
 | cells/ | leaf blocks, one xschem schematic and symbol each |
 | macro/ | hand-written SPICE of the levels above the cells |
 | layout/ | KLayout Python of the drawn column, and the LU.b and wide-metal measurement |
-| benches/ | ngspice decks, the deck generator and the readout |
+| benches/ | ngspice decks, the deck generators, the readout, the block run and the Icarus benches |
+| model/ | the timed SystemVerilog model and its tt parameters |
+| rtl/ | the self-test |
+| flow/ | the self-test's OpenROAD flow configuration, constraints and script |
 | signoff/ | configurations of the macro and the column, locked limits and the pending list |
-| tests/ | tests of the readout and the rule measurement, planted faults |
-| doc/ | design review, notes on design failures, the column picture |
+| tests/ | unit tests of the measurements, planted faults |
+| doc/ | datasheet, design review, notes on design failures, plots |
