@@ -5,7 +5,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-export PERIOD_NS=${PERIOD_NS:-5.0}
+export PERIOD_NS=${PERIOD_NS:-4.5}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 work=$root/build/flow

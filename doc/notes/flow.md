@@ -29,7 +29,7 @@ The platform's core margin of 17.5 um, which holds its power ring, is kept.
 
 ## 3 Constraints
 
-The clock CLK has the period PERIOD_NS, 5 ns by default, set in flow/run.sh so that a sweep can move it. It is the macro's present minimum cycle at ss (Whole macro: accesses dropped at ss with 4 ns cycles). The port budgets are listed below, in ns from the rising edge of CLK at the port. The same 5% derate is set in the SDC, so that the flow repairs against it.
+The clock CLK has the period PERIOD_NS, 4.5 ns by default, set in flow/run.sh so that a sweep can move it. It is the macro's minimum cycle at ss (Minimum cycle at each corner). The flow was first closed at 5 ns, the benches' cycle, before that sweep was run. The port budgets are listed below, in ns from the rising edge of CLK at the port. The same 5% derate is set in the SDC, so that the flow repairs against it.
 
 | Ports | Max | Min | Reason |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The self-test compares Q at the edge one period after the macro samples the read
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/toksum.toml flow --corner tt` on rtl/selftest.sv as first committed with the timed model, with PERIOD_NS = 5.
+The figures below come from `signoff sim signoff/toksum.toml flow --corner tt` on rtl/selftest.sv as first committed with the timed model, with PERIOD_NS = 5. With the default of 4.5 ns (`python3 benches/flow.py` on commit e6a66cc's self-test, 71 s user and 17 s system) the setup slack was 0.117 ns at the slow corner and 0.593 ns at the fast one, the hold slack 0.240 and 0.072 ns, with no route violation.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
