@@ -363,7 +363,9 @@ split are given at codes 0, 1 and 7.
      - 105, 181, 452
      - 147, 213, 498
 
-WAKE_PS is 5000 and CYCLE_PS is 5000 at every corner. The model bench
+WAKE_PS is 5000, the t_WAKE of section 4, and CYCLE_PS is 5000, the
+benches' cycle, 0.5 ns above the minimum cycle at ss; a chip that clocks the
+macro faster at a known corner may set CYCLE_PS from section 4. The model bench
 compares the model's access with a whole-macro read of two complementary
 words at the fused code. The model is 4.7 to 6.9% fast at every corner
 (model_agreement, at most 10%), because the slice has no sum predecode and
