@@ -322,8 +322,19 @@ below 100 mV, for a read within WAKE_PS of SLEEP falling, and for an access
 sooner than CYCLE_PS after the previous one, which also makes a written
 word unknown. The model's default parameters are those of tt, in
 model/toksum_tt.svh, which benches/blocks.py generates from a tt run of the
-column slice. Parameters of another corner are passed as module
-parameters, for example from the corner.svh that the block run writes.
+column slice. The model is instantiated like the macro, with TRIM tied to
+the fused code. Parameters of another corner are passed as module
+parameters, for example from the corner.svh that the block run writes, as
+benches/search_tb.sv does::
+
+    toksum #(
+      .CLK_TO_WL_PS (CLK_TO_WL_PS),
+      .SAE_TO_Q_PS  (SAE_TO_Q_PS),
+      .WL_TO_SAE_PS (WL_TO_SAE_PS),
+      .SPLIT_MV     (SPLIT_MV)
+    ) sram (
+      .CLK, .CE, .WE, .A, .B, .D, .TRIM, .SLEEP, .Q
+    );
 
 The parameters at each corner, from the block run of the checkerboard
 bench in the CI run of section 9, are listed below. WL to SAE and the
@@ -394,7 +405,7 @@ of commit e6a66cc on 2026-12-24, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
 benches (checkerboard, power, model) as met on the schematic, because it
-cannot see what a command simulates; their netlist is the one that signoff
+cannot see what a command simulates. Their netlist is the one that signoff
 hands over, which holds the extracted column.
 
 .. list-table::
