@@ -103,27 +103,25 @@ def control(table, stop, extra=()):
     return lines + [".endc", ".end", ""]
 
 
-def checkerboard(trim, includes=None):
-    cycles = stimulus.checkerboard()
-    period = stimulus.PERIODS["checkerboard"]
+def readback(bench, trim, includes, what, title):
+    """Writes from the inverse checkerboard, so that every write flips its cell, then reads."""
+    cycles = getattr(stimulus, bench)()
+    period = stimulus.PERIODS[bench]
     stop = stimulus.edge_time(len(cycles), period)
-    lines = banner("checkerboard.sp", "whole macro writes and reads a checkerboard",
-                   "toksum checkerboard at the macro pins")
-    # Preset to the inverse, so that every write flips its cell.
+    lines = banner(f"{bench}.sp", what, title)
     lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
-    lines += preset(INVERSE, "the inverse checkerboard") + [""] + control("checkerboard.txt", stop)
+    lines += preset(INVERSE, "the inverse checkerboard") + [""] + control(f"{bench}.txt", stop)
     return lines
+
+
+def checkerboard(trim, includes=None):
+    return readback("checkerboard", trim, includes, "whole macro writes and reads a checkerboard",
+                    "toksum checkerboard at the macro pins")
 
 
 def model_read(trim, includes=None):
-    cycles = stimulus.model_read()
-    period = stimulus.PERIODS["model_read"]
-    stop = stimulus.edge_time(len(cycles), period)
-    lines = banner("model_read.sp", "two complementary words written and read",
-                   "toksum short read at the macro pins")
-    lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
-    lines += preset(INVERSE, "the inverse checkerboard") + [""] + control("model_read.txt", stop)
-    return lines
+    return readback("model_read", trim, includes, "two complementary words written and read",
+                    "toksum short read at the macro pins")
 
 
 def power(trim, includes=None):
