@@ -401,7 +401,7 @@ columns. The farthest N+ point lies 8.85 um from a substrate tie (LU.b,
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit e6a66cc on 2026-12-24, unless its source says otherwise.
+of commit 7f2e684 on 2026-12-24, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
 benches (checkerboard, power, model) as met on the schematic, because it
@@ -497,14 +497,14 @@ hands over, which holds the extracted column.
      -
      - RTL
    * - selftest_setup_slack (ns), at least 0
-     - 0.641
+     - 0.117
      -
      -
      -
      -
      - routed netlist
    * - selftest_hold_slack (ns), at least 0
-     - 0.067
+     - 0.072
      -
      -
      -

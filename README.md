@@ -42,7 +42,7 @@ whole-macro bench simulates its extracted netlist in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit e6a66cc on 2026-12-24, which ended SIGNOFF PASS for the drawn column
+commit 7f2e684 on 2026-12-24, which ended SIGNOFF PASS for the drawn column
 and SIGNOFF PASS for the macro. In that run the bit column is its extracted
 netlist in every macro bench, and every other block is its schematic. Each
 reading bench first simulates the column slice at its corner for the timed
@@ -66,8 +66,8 @@ longest.
 | model_agreement (model against extracted) | at most 10 | 5.6 | 6.9 | 4.7 | 5.4 | 6.7 | % |
 | selftest_bench (failures) | 0 | 0 |  |  |  |  |  |
 | selftest_reset (unknown outputs) | 0 | 0 |  |  |  |  |  |
-| selftest_setup_slack (slow and fast, 5% derate) | at least 0 | 0.641 |  |  |  |  | ns |
-| selftest_hold_slack (slow and fast, 5% derate) | at least 0 | 0.067 |  |  |  |  | ns |
+| selftest_setup_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.117 |  |  |  |  | ns |
+| selftest_hold_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.072 |  |  |  |  | ns |
 | selftest_routing (violations) | 0 | 0 |  |  |  |  |  |
 
 The project's own rows ran in the same CI run, as did the two stretch rows
@@ -104,13 +104,15 @@ At ff the bench supply drew 0.690 uA beside the macro's leakage, and
 24 uW beside the macro's power at tt. The drawn column is 2.70 by
 151.46 um, and its LU.b and wide-metal spacing, measured by layout/rules.py
 on its GDS, show no violation (the farthest N+ point lies 8.85 um from a
-substrate tie). The self-test routed in the OpenROAD flow at a 5 ns clock
-with 258 cells on a 142.4 um square die, 0.641 ns of setup slack and 0.067 ns of hold slack (Self-test through the OpenROAD flow).
+substrate tie). The self-test routed in the OpenROAD flow with no
+violation at a 4.5 ns clock, the minimum cycle at ss, with 0.117 ns of
+setup slack and 0.072 ns of hold slack (Self-test through the OpenROAD
+flow).
 
-The CI run took 13,685 CPU seconds and 2,373 s of wall time on 8 cores, as
-.ci/run printed them. That misses the 8,000 CPU seconds and, at 40 minutes,
+The CI run took 11,598 CPU seconds and 2,084 s of wall time on 8 cores, as
+.ci/run printed them. That misses the 8,000 CPU seconds and, at 35 minutes,
 the 30 minutes aimed at (pending list, and the note CI time of the macro's
-sign-off). On two cores it would take about 115 minutes. signoff's tables
+sign-off). On two cores it would take about 97 minutes. signoff's tables
 label the figures of the command benches (checkerboard, power, model) as
 met on the schematic, because it cannot see what a command simulates.
 Their netlist is the one that signoff hands over, with the column

@@ -2,11 +2,11 @@
 
 ## 1 What failed
 
-The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), against the 8,000 CPU seconds and 30 minutes aimed at. Both configurations ended SIGNOFF PASS.
+The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), and the run of commit 7f2e684, with the same benches and the flow at 4.5 ns, took 11,598 CPU seconds and 2,084 s, against the 8,000 CPU seconds and 30 minutes aimed at. Both configurations ended SIGNOFF PASS in both runs. The spread between the two runs comes from the load of the machine.
 
 ## 2 Where the time goes
 
-The run times below are the spans of each run folder of that CI run (from its netlist to its last output), with all eight cores busy, so they stand for CPU time within about 10%.
+The run times below are the spans of each run folder of the first of those runs (from its netlist to its last output), with all eight cores busy, so they stand for CPU time within about 10%.
 
 | Bench | Runs | Seconds a run | Total (s) |
 |---|---|---|---|
