@@ -2,7 +2,7 @@
 
 ## 1 What failed
 
-The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), and the run of commit 7f2e684, with the same benches and the flow at 4.5 ns, took 11,598 CPU seconds and 2,084 s, against the 8,000 CPU seconds and 30 minutes aimed at. Both configurations ended SIGNOFF PASS in both runs. The spread between the two runs comes from the load of the machine.
+The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), and the run of commit 7f2e684, with the same benches and the flow at 4.5 ns, took 11,598 CPU seconds and 2,084 s, against the 8,000 CPU seconds and 30 minutes aimed at. A third run, of commit 317fc35, whose only code change was a refactor of the deck generator that writes the same decks, printed every figure unchanged and took 13,430 CPU seconds and 2,433 s. All three runs ended SIGNOFF PASS for both configurations. The spread of CPU time between runs of the same benches, about 15%, comes from the load of the machine.
 
 ## 2 Where the time goes
 
