@@ -52,13 +52,13 @@ def deck(header, netlist):
     return "\n".join(make_decks.slice_deck(includes=[f'"{path}"' for path in paths]))
 
 
-def simulate(folder):
+def simulate(folder, deck=DECK, log=LOG, table=TABLE):
     """ngspice on the deck in folder, batch mode; any error in its log fails the run."""
-    (folder / TABLE).unlink(missing_ok=True)
-    log = folder / LOG
+    (folder / table).unlink(missing_ok=True)
+    log = folder / log
     with log.open("w") as out:
         try:
-            done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         except FileNotFoundError:
             raise BlockError("ngspice is not on the path") from None
     found = [line.strip() for line in log.read_text(errors="replace").splitlines() if ERROR.search(line)]

@@ -145,10 +145,8 @@ def spice(folder, bench, code, header, netlist):
     make, _, table = BENCHES[bench]
     deck = folder / f"{table}.sp"
     deck.write_text("\n".join(make(code, includes(folder, header, netlist))))
-    output = run(["ngspice", "-b", str(deck)], folder, f"{table}.log")
-    if re.search(r"^\s*(Error|error):", output, re.MULTILINE) or "simulation(s) aborted" in output:
-        raise BenchError(f"ngspice reported an error; see {folder / (table + '.log')}")
-    return output
+    blocks.simulate(folder, deck.name, f"{table}.log", f"{table}.txt")
+    return (folder / f"{table}.log").read_text(errors="replace")
 
 
 def main(argv):
