@@ -165,27 +165,27 @@ of section 9).
    * - tt, 1.2 V, 27 C
      - 1
      - 0
-     - 256
+     - 259
      - 212
    * - ss, 1.08 V, 0 C
      - 1
      - 0
-     - 214
+     - 212
      - 173
    * - ff, 1.32 V, 85 C
      - 1
      - 0
-     - 306
+     - 305
      - 262
    * - sf, 1.08 V, 0 C
      - 1
      - 0
-     - 187
+     - 189
      - 154
    * - fs, 1.08 V, 85 C
      - 1
      - 0
-     - 250
+     - 253
      - 213
 
 Code 0 passes at every corner, so the search always fuses code 1. The
@@ -215,16 +215,16 @@ to Q at 50%.
      - Wake-up, code 7 (ns)
    * - tt, 1.2 V, 27 C
      - 1.57
-     - 0.83
+     - 0.84
      - at most 3.5
      - 5
-     - 6.70
+     - 6.71
    * - ss, 1.08 V, 0 C
-     - 2.52
-     - 1.32
+     - 2.54
+     - 1.35
      - 4.5
      - 5
-     - 7.70
+     - 7.73
    * - ff, 1.32 V, 85 C
      - 1.11
      - 0.60
@@ -232,17 +232,17 @@ to Q at 50%.
      - 5
      - 6.21
    * - sf, 1.08 V, 0 C
-     - 1.93
-     - 1.04
+     - 1.95
+     - 1.07
      - at most 3.5
      - 5
-     - 7.14
+     - 7.17
    * - fs, 1.08 V, 85 C
-     - 2.07
-     - 1.08
+     - 2.08
+     - 1.09
      - 4.0
      - 5
-     - 7.18
+     - 7.21
 
 The minimum cycle is the shortest period at which back-to-back accesses
 (every pairing of read and write) all complete, found by `make min-cycle`.
@@ -267,7 +267,7 @@ drivers and loads, which sit on their own supply.
      - Limit
    * - active power at 100 MHz, fused code
      - tt
-     - 454 uW
+     - 452 uW
      - at most 500 uW
    * - leakage, periphery gated, array retained
      - ff
@@ -275,7 +275,7 @@ drivers and loads, which sit on their own supply.
      - at most 1 uA
    * - inrush at header release
      - ff
-     - 8.5 mA
+     - 8.6 mA
      -
 
 6 Mismatch and margins
@@ -300,11 +300,11 @@ condition) at each corner is given below.
    * - fs, 1.08 V, 85 C
      - 357
 
-The sense amplifier's input offset, untrimmed, has a sigma of 5.23 mV over
+The sense amplifier's input offset, untrimmed, has a sigma of 5.25 mV over
 30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic.
 
 The column slice at code 1 with 30 fixed-seed mismatch samples gave a
-smallest split of 138.8 mV at ss and 126.6 mV at sf, against 15.7 mV for
+smallest split of 138.8 mV at ss and 126.6 mV at sf, against 15.8 mV for
 three offset sigmas, and read right in every sample (Column slice under
 mismatch, run before the slice moved behind the header).
 
@@ -378,7 +378,7 @@ WAKE_PS is 5000, the t_WAKE of section 4, and CYCLE_PS is 5000, the
 benches' cycle, 0.5 ns above the minimum cycle at ss; a chip that clocks the
 macro faster at a known corner may set CYCLE_PS from section 4. The model bench
 compares the model's access with a whole-macro read of two complementary
-words at the fused code. The model is 4.7 to 6.9% fast at every corner
+words at the fused code. The model is 4.7 to 7.7% fast at every corner
 (model_agreement, at most 10%), because the slice has no sum predecode and
 measures one bit where the macro's worst of 16 is taken.
 
@@ -401,7 +401,7 @@ columns. The farthest N+ point lies 8.85 um from a substrate tie (LU.b,
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit 7f2e684 on 2026-12-24, unless its source says otherwise.
+of commit 297fa19 on 2026-12-25, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
 benches (checkerboard, power, model) as met on the schematic, because it
@@ -421,17 +421,17 @@ hands over, which holds the extracted column.
      - Source
    * - read_access (ns), at most 3.5
      - 1.57
-     - 2.52
+     - 2.54
      - 1.11
-     - 1.93
-     - 2.07
+     - 1.95
+     - 2.08
      - extracted column
    * - bitline_split (mV), at least 100
-     - 256
-     - 214
-     - 306
-     - 187
-     - 250
+     - 259
+     - 212
+     - 305
+     - 189
+     - 253
      - extracted column
    * - function, bits wrong, 0
      - 0
@@ -448,18 +448,18 @@ hands over, which holds the extracted column.
      - 357
      - schematic
    * - sense_offset_sigma (mV), at most 12
-     - 5.23
+     - 5.25
      -
      -
      -
      -
      - schematic, 30 samples
    * - wakeup (ns), at most 10
-     - 6.70
-     - 7.70
+     - 6.71
+     - 7.73
      - 6.21
-     - 7.14
-     - 7.18
+     - 7.17
+     - 7.21
      - extracted column
    * - sleep_leakage (uA), at most 1
      -
@@ -469,18 +469,18 @@ hands over, which holds the extracted column.
      -
      - extracted column
    * - active_power (uW), at most 500
-     - 454
+     - 452
      -
      -
      -
      -
      - extracted column
    * - model_agreement (%), at most 10
-     - 5.6
-     - 6.9
+     - 5.8
+     - 7.7
      - 4.7
-     - 5.4
-     - 6.7
+     - 6.6
+     - 7.3
      - model against extracted column
    * - selftest_bench, failures, 0
      - 0
@@ -497,14 +497,14 @@ hands over, which holds the extracted column.
      -
      - RTL
    * - selftest_setup_slack (ns), at least 0
-     - 0.117
+     - 0.1168
      -
      -
      -
      -
      - routed netlist
    * - selftest_hold_slack (ns), at least 0
-     - 0.072
+     - 0.0715
      -
      -
      -
@@ -546,10 +546,10 @@ hands over, which holds the extracted column.
      - 0
      - extracted column
    * - wake_q_low (mV), at most 108
-     - 9.4
-     - 8.2
-     - 15.8
-     - 8.8
+     - 9.3
+     - 8.1
+     - 15.6
+     - 9.0
      - 7.5
      - extracted column
 

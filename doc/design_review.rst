@@ -77,7 +77,8 @@ present tree.
        and a full-length power run.
      - serious
      - Whole-macro benches set their run time and save only what they
-       measure, and faults aim at short benches.
+       measure, faults aim at short benches, and each circuit fault runs
+       its row's bench at one corner (the decoder at tt, the slice at sf).
      - .ci/run prints the CI's total CPU time and wall time, recorded in
        the README and the datasheet; the total is above the budget
        (pending).
@@ -151,9 +152,11 @@ present tree.
      - CI took about 13,000 CPU seconds before the layout, the model and
        the flow.
      - serious
-     - Whole-macro decks start asleep with the array preset and a 40 ps
-       step limit, the wake bench writes two words, and the code sweep
-       runs on the column slice.
+     - Whole-macro decks start asleep with the array preset, so no
+       power-up needs a short step, and run with the KLU solver and a
+       400 ps step limit; the wake bench writes two words, the code sweep
+       runs on the column slice, and each circuit fault is tried at one
+       corner.
      - .ci/run prints its total CPU seconds and wall time. `make
        step-check` compares the model bench's short read under the
        benches' settings with reltol=1e-4 and a 5 ps limit at every corner
@@ -166,7 +169,8 @@ present tree.
        fault aims at split_code1.
      - Column slice (split 0 without SAE, in its readout tests); the block
        run enters such a code as split 0, which the model fails; the
-       planted fault of an unstarved delay stage fails split_code1; the
+       planted fault of an unstarved delay stage fails split_code1 on the
+       slice at sf; the
        project row selftest_pass holds FAIL at 0 at every corner.
    * - DR15
      - A first pass at code 7 would be fused with FAIL low.

@@ -42,7 +42,7 @@ whole-macro bench simulates its extracted netlist in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit 7f2e684 on 2026-12-24, which ended SIGNOFF PASS for the drawn column
+commit 297fa19 on 2026-12-25, which ended SIGNOFF PASS for the drawn column
 and SIGNOFF PASS for the macro. In that run the bit column is its extracted
 netlist in every macro bench, and every other block is its schematic. Each
 reading bench first simulates the column slice at its corner for the timed
@@ -53,21 +53,21 @@ longest.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
-| read_access (CLK to Q), extracted | at most 3.5 | 1.57 | 2.52 | 1.11 | 1.93 | 2.07 | ns |
+| read_access (CLK to Q), extracted | at most 3.5 | 1.57 | 2.54 | 1.11 | 1.95 | 2.08 | ns |
 | read_access_typical (stretch), extracted | at most 2.5 | 1.57 |  |  |  |  | ns |
-| bitline_split, extracted | at least 100 | 256 | 214 | 306 | 187 | 250 | mV |
+| bitline_split, extracted | at least 100 | 259 | 212 | 305 | 189 | 253 | mV |
 | function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | function_typical, extracted | 0 | 0 |  |  |  |  |  |
 | read_snm, schematic | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
-| sense_offset_sigma (30 samples), schematic | at most 12 | 5.23 | | | | | mV |
-| wakeup (code 7), extracted | at most 10 | 6.70 | 7.70 | 6.21 | 7.14 | 7.18 | ns |
+| sense_offset_sigma (30 samples), schematic | at most 12 | 5.25 | | | | | mV |
+| wakeup (code 7), extracted | at most 10 | 6.71 | 7.73 | 6.21 | 7.17 | 7.21 | ns |
 | sleep_leakage, extracted | at most 1 |  |  | 0.590 |  |  | uA |
-| active_power (100 MHz), extracted | at most 500 | 454 |  |  |  |  | uW |
-| model_agreement (model against extracted) | at most 10 | 5.6 | 6.9 | 4.7 | 5.4 | 6.7 | % |
+| active_power (100 MHz), extracted | at most 500 | 452 |  |  |  |  | uW |
+| model_agreement (model against extracted) | at most 10 | 5.8 | 7.7 | 4.7 | 6.6 | 7.3 | % |
 | selftest_bench (failures) | 0 | 0 |  |  |  |  |  |
 | selftest_reset (unknown outputs) | 0 | 0 |  |  |  |  |  |
-| selftest_setup_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.117 |  |  |  |  | ns |
-| selftest_hold_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.072 |  |  |  |  | ns |
+| selftest_setup_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.1168 |  |  |  |  | ns |
+| selftest_hold_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.0715 |  |  |  |  | ns |
 | selftest_routing (violations) | 0 | 0 |  |  |  |  |  |
 
 The project's own rows ran in the same CI run, as did the two stretch rows
@@ -79,40 +79,43 @@ on access, which gate nothing.
 | split_code1 (column slice), extracted | at least 100 | 212 | 173 | 262 | 154 | 213 | mV |
 | selftest_pass (FAIL after the search) | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| wake_q_low, extracted | at most 108 | 9.4 | 8.2 | 15.8 | 8.8 | 7.5 | mV |
+| wake_q_low, extracted | at most 108 | 9.3 | 8.1 | 15.6 | 9.0 | 7.5 | mV |
 | access_speed_typical (stretch) | at most 1.1 | 1.57 |  |  |  |  | ns |
-| access_speed_slow (stretch) | at most 1.75 |  | 2.52 |  |  |  | ns |
+| access_speed_slow (stretch) | at most 1.75 |  | 2.54 |  |  |  | ns |
 
 The benches print further figures beside the rows, taken from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
 | fused code (checkerboard search) | 1 | 1 | 1 | 1 | 1 |  |
-| CLK to WL, checkerboard | 0.83 | 1.32 | 0.60 | 1.04 | 1.08 | ns |
+| CLK to WL, checkerboard | 0.84 | 1.35 | 0.60 | 1.07 | 1.09 | ns |
 | WLE to WL, decoder bench | 0.095 | 0.160 | 0.065 | 0.123 | 0.122 | ns |
-| largest bitline swing of a read | 698 | 577 | 758 | 524 | 666 | mV |
-| lowest undriven bitline of a write | 1087 | 1005 | 1168 | 1005 | 976 | mV |
+| largest bitline swing of a read | 702 | 585 | 755 | 532 | 673 | mV |
+| lowest undriven bitline of a write | 1085 | 1006 | 1165 | 1004 | 974 | mV |
 | model access at the fused code | 1.47 | 2.33 | 1.05 | 1.82 | 1.92 | ns |
-| transistor access, model bench | 1.56 | 2.51 | 1.10 | 1.92 | 2.06 | ns |
+| transistor access, model bench | 1.56 | 2.53 | 1.10 | 1.95 | 2.07 | ns |
 | split at code 0, column slice | 156 | 132 | 199 | 113 | 147 | mV |
 | split at code 7, column slice | 500 | 420 | 566 | 396 | 498 | mV |
 | WL to SAE at code 1, column slice | 147 | 231 | 119 | 185 | 181 | ps |
 | SAE to Q, column slice | 523 | 836 | 359 | 628 | 708 | ps |
-| inrush at header release | 5.2 | 2.9 | 8.5 | 3.7 | 3.6 | mA |
+| inrush at header release | 5.0 | 3.0 | 8.6 | 3.6 | 3.5 | mA |
 
 At ff the bench supply drew 0.690 uA beside the macro's leakage, and
 24 uW beside the macro's power at tt. The drawn column is 2.70 by
 151.46 um, and its LU.b and wide-metal spacing, measured by layout/rules.py
 on its GDS, show no violation (the farthest N+ point lies 8.85 um from a
 substrate tie). The self-test routed in the OpenROAD flow with no
-violation at a 4.5 ns clock, the minimum cycle at ss, with 0.117 ns of
-setup slack and 0.072 ns of hold slack (Self-test through the OpenROAD
+violation at a 4.5 ns clock, the minimum cycle at ss, with 0.1168 ns of
+setup slack and 0.0715 ns of hold slack (Self-test through the OpenROAD
 flow).
 
-The CI run took 11,598 CPU seconds and 2,084 s of wall time on 8 cores, as
-.ci/run printed them. That misses the 8,000 CPU seconds and, at 35 minutes,
-the 30 minutes aimed at (pending list, and the note CI time of the macro's
-sign-off). On two cores it would take about 97 minutes. signoff's tables
+The CI run took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, as
+.ci/run printed them. That meets the 30 minutes aimed at on eight cores but
+misses the 8,000 CPU seconds (pending list, and the note CI time of the
+macro's sign-off). On two cores it would take about 80 minutes. The two
+circuit faults are each tried at one corner: the miswired decoder row at
+tt (32 lines wrong) and the unstarved delay stage on the column slice at sf
+(split_code1 79.5 mV). signoff's tables
 label the figures of the command benches (checkerboard, power, model) as
 met on the schematic, because it cannot see what a command simulates.
 Their netlist is the one that signoff hands over, with the column
@@ -123,7 +126,8 @@ in the note Wake-up: shortest time from SLEEP falling to the first clock
 edge), the minimum cycle (4.5 ns at ss, 4.0 ns at fs and 3.5 ns or less
 elsewhere, in the note Minimum cycle at each corner), and the comparison of
 the benches' solver settings with reltol=1e-4 and a 5 ps step limit, which
-moved access by at most 1.5% (Whole-macro decks against a tight solver).
+made access at most 2.4% longer and moved the split by at most 1.2% (Whole-macro
+decks against a tight solver).
 
 ## 2 Set-up
 

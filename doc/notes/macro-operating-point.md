@@ -87,3 +87,11 @@ writes its two woken words to their complements before power-down. With
 the 40 ps limit the new wake deck ran through at ff in 185 s of CPU and at
 tt in 191 s (660 s before). These runs were made with `signoff sim` on the
 schematic column.
+
+## 11 Later
+
+With the supplies up from the start, the whole-macro decks later ran with
+a 400 ps limit and the KLU solver through at every corner, at about two
+thirds of the 40 ps run time (Whole-macro decks against a tight solver).
+A looser charge tolerance (chgtol=1e-13 or 3e-14) stopped them again with
+"trouble with node vdd_m" at tt, so the default stays.
