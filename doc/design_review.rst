@@ -210,4 +210,6 @@ present tree.
        model judges a read by the bitline split at SAE, as the
        specification's row does, not by the sense nodes.
      - `make read-mismatch`, recorded in its note. The search fuses
-       code 1 at every corner, which read right in every sample.
+       code 1 at every corner, which read right in every sample. Rerun
+       with the slice's periphery behind the header, every sample read
+       right at every code, with 78.9 mV or more at code 0.

@@ -49,7 +49,8 @@ reading bench first simulates the column slice at its corner for the timed
 model's parameters, runs the self-test's search against the model in
 Icarus, and then simulates the whole macro at the fused code, which was
 code 1 at every corner. The wake and leakage benches run at code 7, the
-longest.
+longest. A second clean-clone run, of commit 8531a01, whose changes since
+297fa19 are documents, plots and a comment, printed every figure unchanged.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
@@ -110,7 +111,7 @@ setup slack and 0.0715 ns of hold slack (Self-test through the OpenROAD
 flow).
 
 The CI run took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, as
-.ci/run printed them. That meets the 30 minutes aimed at on eight cores but
+.ci/run printed them, and the run of 8531a01 9,519 CPU seconds and 1,669 s. That meets the 30 minutes aimed at on eight cores but
 misses the 8,000 CPU seconds (pending list, and the note CI time of the
 macro's sign-off). On two cores it would take about 80 minutes. The two
 circuit faults are each tried at one corner: the miswired decoder row at

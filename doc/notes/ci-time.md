@@ -4,7 +4,7 @@
 
 The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), and the run of commit 7f2e684, with the same benches and the flow at 4.5 ns, took 11,598 CPU seconds and 2,084 s, against the 8,000 CPU seconds and 30 minutes aimed at. A third run, of commit 317fc35, whose only code change was a refactor of the deck generator that writes the same decks, printed every figure unchanged and took 13,430 CPU seconds and 2,433 s. All three runs ended SIGNOFF PASS for both configurations. The spread of CPU time between runs of the same benches, about 15%, comes from the load of the machine.
 
-The run of commit 297fa19, after the fourth attempt below, took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, and ended SIGNOFF PASS for both configurations with 140 tests passed. That is within the 30 minutes of wall time on eight cores, and still 1,463 CPU seconds over the 8,000 aimed at; on two cores it would take about 80 minutes.
+The run of commit 297fa19, after the fourth attempt below, took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, and ended SIGNOFF PASS for both configurations with 140 tests passed. That is within the 30 minutes of wall time on eight cores, and still 1,463 CPU seconds over the 8,000 aimed at; on two cores it would take about 80 minutes. The run of commit 8531a01, with the same benches, printed the same figures and took 9,519 CPU seconds and 1,669 s.
 
 ## 2 Where the time goes
 

@@ -6,19 +6,19 @@
 
 ## 2 Results
 
-The smallest split over the samples is listed below beside three times the sense offset sigma (5.23 mV on the schematic, 30 samples at tt, from the CI run of the README), from the run of 2026-12-24 on commit 14a67a0 with the crossings note added.
+The smallest split over the samples is listed below beside three times the sense offset sigma (5.25 mV on the schematic, 30 samples at tt, from the CI run of the README). The run was made on 2026-12-25 on commit 8531a01, with the slice's periphery behind the header, by the command of `make read-mismatch` with eight jobs in place of four. The earlier run, of 2026-12-24 on commit 14a67a0, before the slice moved behind the header, stands beside it.
 
-| Figure | ss | sf |
-|---|---|---|
-| smallest split at code 1 (mV) | 138.8 | 126.6 |
-| sigma of the split at code 1 (mV) | 18.9 | 17.0 |
-| smallest split at code 0 (mV) | 87.4 | 78.1 |
-| three times the offset sigma (mV) | 15.7 | 15.7 |
-| samples with a bit read wrong | 3 | 0 |
-| SAE to Q, slowest (ps) | 871 | 613 |
+| Figure | ss | sf | ss, earlier | sf, earlier |
+|---|---|---|---|---|
+| smallest split at code 1 (mV) | 141.1 | 128.5 | 138.8 | 126.6 |
+| sigma of the split at code 1 (mV) | 16.7 | 14.8 | 18.9 | 17.0 |
+| smallest split at code 0 (mV) | 84.1 | 78.9 | 87.4 | 78.1 |
+| three times the offset sigma (mV) | 15.8 | 15.8 | 15.7 | 15.7 |
+| samples with a bit read wrong | 0 | 0 | 3 | 0 |
+| SAE to Q, slowest (ps) | 897 | 660 | 871 | 613 |
 
-At code 1 every sample reads right and keeps at least 126.6 mV, eight times the offset allowance.
+At code 1 every sample reads right and keeps at least 128.5 mV, eight times the offset allowance.
 
 ## 3 Finding
 
-The three wrong reads at ss are all the read of a 1 at code 0 (samples 17, 23 and 29), with 98, 110 and 120 mV of split on the bitlines. Two of them therefore pass the 100 mV criterion on the bitlines and still read wrong. The isolation devices turn off before SAE, and at code 0 the sense nodes have followed the bitlines only by a few millivolts (Delay line: trim started from the decode replica, section 7.5), so the split on the bitlines overstates what the latch sees at the shortest codes. The self-test fuses one step above the first pass, and code 1 read right in all 60 samples, so no fusable code fails here. The timed model, which judges a read by its split at SAE, should take the split of the sense nodes at isolation, or a larger limit at code 0, once it is built.
+In the earlier run the three wrong reads at ss were all the read of a 1 at code 0 (samples 17, 23 and 29), with 98, 110 and 120 mV of split on the bitlines. Two of them therefore passed the 100 mV criterion on the bitlines and still read wrong. The isolation devices turn off before SAE, and at code 0 the sense nodes had followed the bitlines only by a few millivolts (Delay line: trim started from the decode replica, section 7.5), so the split on the bitlines overstates what the latch sees at the shortest codes. With the periphery behind the header every sample reads right at every code, and the smallest split at code 0 is 78.9 mV (sf), which the timed model fails as below 100 mV. The self-test fuses one step above the first pass, so no fusable code fails here. The model still judges a read by the split on the bitlines at SAE, not by the split of the sense nodes at isolation.
