@@ -18,7 +18,7 @@ The run times below are the spans of each run folder (from its netlist to its la
 | decoder (256 pairs) | 5 | 275 to 315 | 260 to 312 | 1,432 |
 | power (block run, search, whole macro) | 1 | 600 | 334 | 334 |
 | column slice | 5 | 90 to 115 | 82 to 128 | 547 |
-| planted faults (decoder at tt and slice at sf, each also run clean; logic) | | 2,500 at every corner | 83 to 241 | 645 |
+| planted faults (at e6a66cc the decoder and slice at every corner; at 297fa19 the decoder at tt and the slice at sf, each also run clean; logic) | | about 2,000 in all | 83 to 241 | 645 |
 | offset (30 samples), leakage, flow, snm, logic | | | | about 460 |
 | drawn column (DRC, LVS, extraction, column bench, its fault) | 1 | | | about 100 |
 
@@ -29,7 +29,7 @@ In the run of 297fa19 the checkerboard's block run took 80 s and its whole-macro
 1. Four static forms of the decoder proof were each slower than the transient (Decoder bench run time and checks).
 2. A 100 ps step limit on the whole-macro decks stopped with a time step too small on the supply node at tt (Whole-macro benches: operating point and run time, section 9).
 3. Trapezoidal integration took about 80% of the time of the benches' gear integration and moved access by up to 2.3% and the split by up to 3.5% against a reltol=1e-4, 5 ps run (Whole-macro decks against a tight solver), so it was not adopted.
-4. Commit 297fa19. Once every whole-macro deck started with its supplies up, a 400 ps step limit ran through at every corner, and ngspice's KLU solver factors the macro's matrix in a third of the time of its default one. Together they cut a whole-macro run by about a third, and moved access by at most 1.3% against the 40 ps runs (Whole-macro decks against a tight solver). Each circuit fault now runs its row's bench at one corner through `signoff sim` (the miswired decoder row at tt, where it gives 32 wrong lines, and the unstarved delay stage on the slice at sf, where split_code1 falls to 79.5 mV), in place of the row's five corners. Together these took CI from 11,598 to 9,463 CPU seconds.
+4. Commit 297fa19. Once every whole-macro deck started with its supplies up, a 400 ps step limit ran through at every corner, and ngspice's KLU solver factors the macro's matrix in a third of the time of its default one. Together they cut a whole-macro run by about a third, and moved access by at most 1.4% against the 40 ps runs (Whole-macro decks against a tight solver). Each circuit fault now runs its row's bench at one corner through `signoff sim` (the miswired decoder row at tt, where it gives 32 wrong lines, and the unstarved delay stage on the slice at sf, where split_code1 falls to 79.5 mV), in place of the row's five corners. Together these took CI from 11,598 to 9,463 CPU seconds.
 
 Tried in the same session and not adopted, each on copies of CI decks at tt run by hand:
 
@@ -41,4 +41,4 @@ Tried in the same session and not adopted, each on copies of CI decks at tt run 
 
 ## 4 State
 
-The wall time on eight cores is now within the 30 minutes aimed at; the CPU time is not, and the miss stays on the pending list with 9,463 CPU seconds as its best figure. The whole-macro runs are set by device evaluation: at tt a short read spends 111 of its 121 s of analysis loading the devices (about 4,500 PSP transistors at about 34 ms a Newton iteration), in 3,224 iterations over 551 time points, and a checkerboard cycle takes about 90 time points whatever the step limit. Reaching 8,000 CPU seconds needs about 1,500 s more, which would take the checkerboard's whole-macro run near half its cost, a looser solver tolerance (which moves the decoder's and the read path's timing by up to 8.5%), or fewer corners or faults, and none of these was taken.
+The wall time on eight cores is now within the 30 minutes aimed at; the CPU time is not, and the miss stays on the pending list with 9,463 CPU seconds as its best figure. The whole-macro runs are set by device evaluation: at tt a short read spends 111 of its 121 s of analysis loading the devices (about 4,500 PSP transistors at about 34 ms a Newton iteration), in 3,224 iterations over 551 time points, and a checkerboard cycle takes about 90 time points with the 400 ps limit, nearly all of them at its edges. Reaching 8,000 CPU seconds needs about 1,500 s more, which would take the checkerboard's whole-macro run near half its cost, a looser solver tolerance (which moves the decoder's and the read path's timing by up to 8.5%), or fewer corners or faults, and none of these was taken. One change that weakens nothing was not tried: a block run that reads the delay line's eight taps in one read at code 7, in place of eight reads, would save roughly half of each of the 21 slice runs (about 800 s), but it changes how the model's WL to SAE and split are measured at every code but the fused one.
