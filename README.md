@@ -49,8 +49,9 @@ reading bench first simulates the column slice at its corner for the timed
 model's parameters, runs the self-test's search against the model in
 Icarus, and then simulates the whole macro at the fused code, which was
 code 1 at every corner. The wake and leakage benches run at code 7, the
-longest. A second clean-clone run, of commit 8531a01, whose changes since
-297fa19 are documents, plots and a comment, printed every figure unchanged.
+longest. Two later clean-clone runs, of commits 8531a01 and 25b4a0a, whose
+changes since 297fa19 are documents, plots, comments and the regenerated
+model defaults (the same values), printed every figure unchanged.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
@@ -111,16 +112,17 @@ setup slack and 0.0715 ns of hold slack (Self-test through the OpenROAD
 flow).
 
 The CI run took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, as
-.ci/run printed them, and the run of 8531a01 9,519 CPU seconds and 1,669 s. That meets the 30 minutes aimed at on eight cores but
-misses the 8,000 CPU seconds (pending list, and the note CI time of the
-macro's sign-off). On two cores it would take about 80 minutes. The two
-circuit faults are each tried at one corner: the miswired decoder row at
-tt (32 lines wrong) and the unstarved delay stage on the column slice at sf
-(split_code1 79.5 mV). signoff's tables
-label the figures of the command benches (checkerboard, power, model) as
-met on the schematic, because it cannot see what a command simulates.
-Their netlist is the one that signoff hands over, with the column
-extracted.
+.ci/run printed them; the runs of 8531a01 and 25b4a0a, with the same
+figures, took 9,519 and 9,152 CPU seconds and 1,669 and 1,612 s. That
+meets the 30 minutes aimed at on eight cores but misses the 8,000 CPU
+seconds (pending list, and the note CI time of the macro's sign-off). On
+two cores it would take about 80 minutes. The two circuit faults are each
+tried at one corner: the miswired decoder row at tt (32 lines wrong) and
+the unstarved delay stage on the column slice at sf (split_code1 79.5 mV).
+signoff's tables label the figures of the command benches (checkerboard,
+power, model) as met on the schematic, because it cannot see what a
+command simulates. Their netlist is the one that signoff hands over, with
+the column extracted.
 
 Runs outside CI gave the t_WAKE of 5 ns (3.0 ns at ss plus 2 ns of margin,
 in the note Wake-up: shortest time from SLEEP falling to the first clock

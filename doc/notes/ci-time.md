@@ -4,7 +4,7 @@
 
 The clean-clone CI run of commit e6a66cc took 13,685 CPU seconds and 2,373 s of wall time on 8 cores (.ci/run's own figures), and the run of commit 7f2e684, with the same benches and the flow at 4.5 ns, took 11,598 CPU seconds and 2,084 s, against the 8,000 CPU seconds and 30 minutes aimed at. A third run, of commit 317fc35, whose only code change was a refactor of the deck generator that writes the same decks, printed every figure unchanged and took 13,430 CPU seconds and 2,433 s. All three runs ended SIGNOFF PASS for both configurations. The spread of CPU time between runs of the same benches, about 15%, comes from the load of the machine.
 
-The run of commit 297fa19, after the fourth attempt below, took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, and ended SIGNOFF PASS for both configurations with 140 tests passed. That is within the 30 minutes of wall time on eight cores, and still 1,463 CPU seconds over the 8,000 aimed at; on two cores it would take about 80 minutes. The run of commit 8531a01, with the same benches, printed the same figures and took 9,519 CPU seconds and 1,669 s.
+The run of commit 297fa19, after the fourth attempt below, took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, and ended SIGNOFF PASS for both configurations with 140 tests passed. That is within the 30 minutes of wall time on eight cores, and still 1,463 CPU seconds over the 8,000 aimed at; on two cores it would take about 80 minutes. The runs of commits 8531a01 and 25b4a0a, with the same benches, printed the same figures and took 9,519 and 9,152 CPU seconds and 1,669 and 1,612 s.
 
 ## 2 Where the time goes
 
@@ -41,4 +41,4 @@ Tried in the same session and not adopted, each on copies of CI decks at tt run 
 
 ## 4 State
 
-The wall time on eight cores is now within the 30 minutes aimed at; the CPU time is not, and the miss stays on the pending list with 9,463 CPU seconds as its best figure. The whole-macro runs are set by device evaluation: at tt a short read spends 111 of its 121 s of analysis loading the devices (about 4,500 PSP transistors at about 34 ms a Newton iteration), in 3,224 iterations over 551 time points, and a checkerboard cycle takes about 90 time points with the 400 ps limit, nearly all of them at its edges. Reaching 8,000 CPU seconds needs about 1,500 s more, which would take the checkerboard's whole-macro run near half its cost, a looser solver tolerance (which moves the decoder's and the read path's timing by up to 8.5%), or fewer corners or faults, and none of these was taken. One change that weakens nothing was not tried: a block run that reads the delay line's eight taps in one read at code 7, in place of eight reads, would save roughly half of each of the 21 slice runs (about 800 s), but it changes how the model's WL to SAE and split are measured at every code but the fused one.
+The wall time on eight cores is now within the 30 minutes aimed at; the CPU time is not, and the miss stays on the pending list with 9,152 CPU seconds as its best figure. The whole-macro runs are set by device evaluation: at tt a short read spends 111 of its 121 s of analysis loading the devices (about 4,500 PSP transistors at about 34 ms a Newton iteration), in 3,224 iterations over 551 time points, and a checkerboard cycle takes about 90 time points with the 400 ps limit, nearly all of them at its edges. Reaching 8,000 CPU seconds needs about 1,500 s more, which would take the checkerboard's whole-macro run near half its cost, a looser solver tolerance (which moves the decoder's and the read path's timing by up to 8.5%), or fewer corners or faults, and none of these was taken. One change that weakens nothing was not tried: a block run that reads the delay line's eight taps in one read at code 7, in place of eight reads, would save roughly half of each of the 21 slice runs (about 800 s), but it changes how the model's WL to SAE and split are measured at every code but the fused one.
