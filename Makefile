@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check flow plots clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check block-benches flow plots clean
 
 all: netlists
 
@@ -116,6 +116,25 @@ crossings: netlists layout
 	  signoff sim -j 2 signoff/column.toml column --corner $$1 --at temp=$$2 --at vdd=$$3 \
 	    --out build/crossings/column-$$1-$$2-$$3 | grep "^column " ; \
 	done > build/crossings/column.txt
+
+# Hand-written benches of the control, the delay line and the header alone,
+# outside CI, at each of BLOCK_CORNERS. Each run's figures go to
+# build/block-benches/BENCH.txt.
+BLOCK_BENCHES ?= control delay_line header
+BLOCK_CORNERS ?= tt ss ff
+block-benches: netlists
+	mkdir -p build/block-benches
+	{ echo 'include = "$(CONFIG)"'; \
+	  for bench in $(BLOCK_BENCHES); do \
+	    printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 20\n' $$bench $$bench; \
+	  done; } > build/block-benches/benches.toml
+	for bench in $(BLOCK_BENCHES); do \
+	  for corner in $(BLOCK_CORNERS); do \
+	    signoff sim build/block-benches/benches.toml $$bench --corner $$corner \
+	      --out build/block-benches/$$bench-$$corner | grep "^$$bench " ; \
+	  done > build/block-benches/$$bench.txt; \
+	done
+	cat build/block-benches/*.txt
 
 # ----------------------------------------------------------------------------
 # LU.b and wide-metal space, measured flat on the drawn column

@@ -52,8 +52,37 @@ def deck(header, netlist):
     return "\n".join(make_decks.slice_deck(includes=[f'"{path}"' for path in paths]))
 
 
+def definitions(path, found=None):
+    """Subcircuits defined in a netlist and the files it includes, as {name: [files]}.
+
+    .lib sections are the kit's and are not followed.
+    """
+    path = pathlib.Path(path)
+    found = {} if found is None else found
+    if not path.is_file():
+        raise BlockError(f"{path}: no such netlist")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 2:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            found.setdefault(words[1].lower(), []).append(str(path))
+        elif keyword == ".include":
+            definitions(path.parent / words[1].strip("'\""), found)
+    return found
+
+
+def defined_once(path):
+    """Fails on a subcircuit that the deck defines twice, since ngspice keeps the first."""
+    for name, files in definitions(path).items():
+        if len(files) > 1:
+            raise BlockError(f"subcircuit {name} is defined {len(files)} times ({', '.join(sorted(set(files)))})")
+
+
 def simulate(folder, deck=DECK, log=LOG, table=TABLE):
     """ngspice on the deck in folder, batch mode; any error in its log fails the run."""
+    defined_once(folder / deck)
     (folder / table).unlink(missing_ok=True)
     log = folder / log
     with log.open("w") as out:

@@ -167,13 +167,12 @@ def main(argv):
     print(f"selftest_fail = {fail}")
 
     # whole macro at the fused code
-    output = spice(folder, bench, code, header, netlist)
+    spice(folder, bench, code, header, netlist)
     _, cycles, table = BENCHES[bench]
-    for name, value in figures(output).items():
-        if name.endswith("_uw"):
-            print(f"{name} = {value}")
-    result = readout.figures(readout.load(folder / f"{table}.txt"), cycles(),
-                             stimulus.PERIODS[table], vdd)
+    waveforms = readout.load(folder / f"{table}.txt")
+    result = readout.figures(waveforms, cycles(), stimulus.PERIODS[table], vdd)
+    if bench == "power":
+        result.update(readout.power_figures(waveforms, cycles(), stimulus.PERIODS[table], vdd))
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

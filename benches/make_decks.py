@@ -82,7 +82,7 @@ def frame(cycles, period, sleep, trim, includes=None):
 
 def traced():
     """Vectors that readout.py reads, as (name, node) pairs."""
-    pairs = [("clk", "clk"), ("sae", "xdut.sae")]
+    pairs = [("clk", "clk"), ("sae", "xdut.sae"), ("sae0", "xdut.sae0"), ("sae15", "xdut.sae15")]
     pairs += [(f"q{bit}", f"q{bit}") for bit in range(BITS)]
     pairs += [(f"bl{bit}", BITLINE.format(bit=bit)) for bit in range(BITS)]
     pairs += [(f"blb{bit}", BITLINE_BAR.format(bit=bit)) for bit in range(BITS)]
@@ -90,7 +90,7 @@ def traced():
     return pairs
 
 
-def control(table, stop, extra=()):
+def control(table, stop, extra=(), currents=False):
     pairs = traced()
     # reltol=1e-3 runs the macro about five times faster than the project's
     # 1e-4 and moved access by 1.7% and power by 0.5% at tt. The decks start
@@ -101,8 +101,11 @@ def control(table, stop, extra=()):
              f".tran 40p {stop * 1e9:.3f}n 0 {STEP_LIMIT} uic", "",
              ".control", "run"]
     lines += [f"let {name} = v({node})" for name, node in pairs if name != node]
-    lines += ["set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} " + " ".join(name for name, _ in pairs)]
+    names = [name for name, _ in pairs]
+    if currents:
+        lines += ["let isup = i(vsup)", "let ibench = i(vbench)"]
+        names += ["isup", "ibench"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} " + " ".join(names)]
     lines += list(extra)
     return lines + [".endc", ".end", ""]
 
@@ -131,25 +134,12 @@ def model_read(trim, includes=None):
 def power(trim, includes=None):
     cycles = stimulus.alternating()
     period = stimulus.PERIODS["alternating"]
-    first = next(index for index, cycle in enumerate(cycles) if cycle.op != "idle")
-    last = max(index for index, cycle in enumerate(cycles) if cycle.op != "idle")
-    start, end = stimulus.edge_time(first, period), stimulus.edge_time(last + 1, period)
     lines = banner("power.sp", "active power at 100 MHz, writes and reads",
                    "toksum active power at the macro pins")
     lines += frame(cycles, period, stimulus.sleep_times(cycles, period), trim, includes)
     lines += preset(INVERSE, "the inverse checkerboard") + [""]
-    # Measured in .control, since a deck-level .meas param is evaluated a
-    # second time after the run and then fails.
-    window = f"from={start * 1e9:.3f}n to={end * 1e9:.3f}n"
-    extra = ["* average over whole write and read cycles, macro supply alone",
-             f"meas tran ivdd avg i(vsup) {window}",
-             f"meas tran ibench avg i(vbench) {window}",
-             f"meas tran vsupply avg v(vsup) {window}",
-             "let power_uw = -ivdd * vsupply * 1e6",
-             "let bench_power_uw = -ibench * vsupply * 1e6",
-             "echo power_uw = $&power_uw",
-             "echo bench_power_uw = $&bench_power_uw"]
-    lines += control("alternating.txt", stimulus.edge_time(len(cycles), period), extra=extra)
+    # readout.py integrates the supply currents over the access cycles alone
+    lines += control("alternating.txt", stimulus.edge_time(len(cycles), period), currents=True)
     return lines
 
 

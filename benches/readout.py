@@ -142,6 +142,15 @@ def read_cycle(table, index, cycle, period, vdd, previous):
     return splits, access, to_word_line, errors
 
 
+def sae_rise(table, index, period, vdd, column):
+    """10 to 90% rise of SAE at one column in a read; a read without one fails."""
+    edge = stimulus.edge_time(index, period)
+    rise = rise_time(vector(table, "time"), vector(table, column), vdd, edge, edge + period)
+    if rise is None:
+        raise ReadoutError(f"{column} does not rise in the read at {edge * 1e9:.2f} ns")
+    return rise
+
+
 def lowest(time, values, start, stop):
     inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
     if not inside:
@@ -184,6 +193,52 @@ def write_hold(table, index, cycle, period, vdd):
     return min(levels)
 
 
+def charge(time, current, start, stop):
+    """Integral of current over [start, stop] by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise ReadoutError(f"{start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the table")
+    points = [(start, value_at(time, current, start))]
+    points += [(moment, value) for moment, value in zip(time, current) if start < moment < stop]
+    points.append((stop, value_at(time, current, stop)))
+    return sum((later - earlier) * (first + second) / 2
+               for (earlier, first), (later, second) in zip(points, points[1:]))
+
+
+def power_figures(table, cycles, period, vdd):
+    """Supply power over the access cycles alone, and the energy of each kind of cycle.
+
+    The sources' currents flow into their positive node, so the macro draws
+    -isup. Each access cycle runs from its clock edge to the next one.
+    """
+    time = vector(table, "time")
+    try:
+        start, stop = stimulus.access_window(cycles, period)
+    except ValueError as error:
+        raise ReadoutError(str(error)) from None
+    result = {
+        "power_uw": -charge(time, vector(table, "isup"), start, stop) * vdd / (stop - start) * 1e6,
+        "bench_power_uw": -charge(time, vector(table, "ibench"), start, stop) * vdd / (stop - start) * 1e6,
+    }
+    for op in ("write", "read"):
+        energies = []
+        for index, cycle in enumerate(cycles):
+            if cycle.op == op:
+                edge = stimulus.edge_time(index, period)
+                energies.append(-charge(time, vector(table, "isup"), edge, edge + period) * vdd)
+        if energies:
+            result[f"{op}_energy_pj"] = sum(energies) / len(energies) * 1e12
+    return result
+
+
+def rise_time(time, values, vdd, start, stop):
+    """10 to 90% rise of the first edge in [start, stop], or None."""
+    low = crossing(time, values, 0.1 * vdd, True, start, stop)
+    if low is None:
+        return None
+    high = crossing(time, values, 0.9 * vdd, True, low, stop)
+    return None if high is None else high - low
+
+
 def figures(table, cycles, period, vdd):
     """Worst access, smallest split at SAE, bits read wrong and CLK to WL.
 
@@ -219,6 +274,13 @@ def figures(table, cycles, period, vdd):
         "reads": reads,
     }
     result["read_swing_mv"] = max(swings) * 1e3
+    # against the plan's aim of the split plus 150 mV
+    result["read_overshoot_mv"] = result["read_swing_mv"] - result["split_mv"]
+    for column, name in (("sae0", "first"), ("sae15", "last")):
+        if column in table:
+            rises = [sae_rise(table, index, period, vdd, column) for index, cycle in enumerate(cycles)
+                     if cycle.op == "read"]
+            result[f"sae_rise_{name}_ps"] = max(rises) * 1e12
     if holds:
         result["write_hold_mv"] = min(holds) * 1e3
     if to_word_line:

@@ -146,6 +146,17 @@ def edge_time(index, period):
     return FIRST_EDGE + index * period
 
 
+def access_window(cycles, period):
+    """Clock edge of the first access to one period after the last.
+
+    Sleep, wake-up and idle cycles ahead of the first access fall outside.
+    """
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.op in ("read", "write")]
+    if not accesses:
+        raise ValueError("the cycle list holds no access")
+    return edge_time(accesses[0], period), edge_time(accesses[-1] + 1, period)
+
+
 # ----------------------------------------------------------------------------
 # PWL sources
 # ----------------------------------------------------------------------------

@@ -24,15 +24,13 @@ import readout  # noqa: E402
 import stimulus  # noqa: E402
 
 T_WAKES_PS = (1000, 2000, 2500, 3000, 4000)
-PERIODS_PS = (3500, 4000, 4500)
+PERIODS_PS = (3000, 3500, 4000)
 STEP_CODE = 1
 SOLVERS = {
     "fast": (".option reltol=1e-3", "0 400p uic"),
     "trap": (".option reltol=1e-3 method=trap", "0 400p uic"),
     "fine": (".option reltol=1e-4", "0 5p uic"),
 }
-CELLS = ("column", "header", "dff", "control_start", "control_timer", "control_replica",
-         "delay_stage", "delay_line", "sum_predecode", "row_match")
 
 
 def mixed():

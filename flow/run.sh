@@ -5,7 +5,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-export PERIOD_NS=${PERIOD_NS:-4.5}
+# The self-test's own clock, no shorter than the macro's minimum cycle at ss
+export PERIOD_NS=${PERIOD_NS:-5.0}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 work=$root/build/flow

@@ -2,7 +2,8 @@
 # selftest.sdc  clock and port budgets of the self-test
 # ----------------------------------------------------------------------------
 # The period comes from PERIOD_NS, set by flow/run.sh, so that a sweep can
-# move it. It is the macro's minimum cycle at ss.
+# move it. It is the self-test's own clock, which the macro's cycle at ss
+# must not exceed.
 if {![info exists ::env(PERIOD_NS)]} {
   error "selftest.sdc: PERIOD_NS is not set"
 }
@@ -11,11 +12,12 @@ set period $::env(PERIOD_NS)
 # ----------------------------------------------------------------------------
 # Budgets (ns)
 # ----------------------------------------------------------------------------
-# Q is valid at most 3.5 ns after the edge (the read access limit), so the
-# compare gets what is left of the cycle. Q holds until the next read's
-# sense enable, at least 1.11 ns after the edge (read access at ff), and
-# half of that is claimed.
-set q_access_max    3.5
+# Q is valid by the macro's read access at ss plus a margin, so a faster
+# macro only adds slack. Q holds until the next read's sense enable, and
+# half of the access at ff is claimed.
+set q_access_ss     2.54
+set q_margin        0.5
+set q_access_max    [expr {$q_access_ss + $q_margin}]
 set q_change_min    0.5
 
 # The macro's input flip-flops are not characterised for setup and hold.

@@ -412,3 +412,88 @@ def test_slice_garbled_table_fails(tmp_path):
     path.write_text("time clk sae\n0 0 0\n1e-9 1.2 nan?\n2e-9 1.2 1.2\n")
     with pytest.raises(readout.ReadoutError):
         readout.load(path)
+
+
+# ----------------------------------------------------------------------------
+# Power over access cycles
+# ----------------------------------------------------------------------------
+POWER_PERIOD = 10e-9
+
+
+def supply(cycles, draw):
+    """A table in which cycle c draws draw[op] amperes (as -i) from its edge
+    to the next one, and nothing before the first edge or asleep."""
+    stop = stimulus.edge_time(len(cycles), POWER_PERIOD)
+    points = [(0.0, 0.0)]
+    for index, cycle in enumerate(cycles):
+        start = stimulus.edge_time(index, POWER_PERIOD)
+        edge(points, start, -draw.get(cycle.op, 0.0), rise=1e-12)
+    return sample({"isup": points, "ibench": [(0.0, -1e-6), (stop, -1e-6)]}, stop)
+
+
+def test_window_starts_at_the_first_access():
+    cycles = [stimulus.Cycle(op) for op in ("sleep", "sleep", "idle", "write", "read", "idle")]
+    assert stimulus.access_window(cycles, POWER_PERIOD) == pytest.approx(
+        (stimulus.FIRST_EDGE + 3 * POWER_PERIOD, stimulus.FIRST_EDGE + 5 * POWER_PERIOD))
+
+
+def test_window_needs_an_access():
+    with pytest.raises(ValueError):
+        stimulus.access_window([stimulus.Cycle("sleep"), stimulus.Cycle("idle")], POWER_PERIOD)
+
+
+def test_power_leaves_out_sleep_and_idle():
+    # 400 uA a write and 600 uA a read at 1.2 V: 600 uW over the access
+    # cycles, 4.8 and 7.2 pJ a cycle; the idle cycle's 5 mA is left out
+    cycles = [stimulus.Cycle(op) for op in ("sleep", "sleep", "idle", "write", "read", "write", "read")]
+    cycles.append(stimulus.Cycle("idle"))
+    table = supply(cycles, {"idle": 5e-3, "write": 400e-6, "read": 600e-6})
+    result = readout.power_figures(table, cycles, POWER_PERIOD, VDD)
+    assert result["power_uw"] == pytest.approx(600, rel=0.01)
+    assert result["write_energy_pj"] == pytest.approx(4.8, rel=0.01)
+    assert result["read_energy_pj"] == pytest.approx(7.2, rel=0.01)
+    assert result["bench_power_uw"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_power_needs_the_supply_current():
+    cycles = [stimulus.Cycle("write"), stimulus.Cycle("read")]
+    table = supply(cycles, {"write": 1e-4})
+    del table["isup"]
+    with pytest.raises(readout.ReadoutError):
+        readout.power_figures(table, cycles, POWER_PERIOD, VDD)
+
+
+def test_charge_outside_the_table_fails():
+    table = sample({"isup": [(0.0, 1.0)]}, 1e-9)
+    with pytest.raises(readout.ReadoutError):
+        readout.charge(table["time"], table["isup"], 0.5e-9, 2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Sense-enable edge
+# ----------------------------------------------------------------------------
+def test_rise_time_is_ten_to_ninety():
+    # a 100 ps linear ramp rises from 10 to 90% in 80 ps; a fall is not a rise
+    table = sample({"sae": [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, VDD), (1.5e-9, VDD), (1.6e-9, 0.0)]}, 2e-9)
+    assert readout.rise_time(table["time"], table["sae"], VDD, 0, 2e-9) == pytest.approx(80e-12, abs=2e-12)
+    assert readout.rise_time(table["time"], table["sae"], VDD, 1.2e-9, 2e-9) is None
+
+
+def test_sae_rise_takes_the_slowest_read():
+    cycles = [stimulus.Cycle("read"), stimulus.Cycle("read")]
+    for slow in (0, 1):
+        points = [(0.0, 0.0)]
+        for index in range(2):
+            start = stimulus.edge_time(index, PERIOD) + 1e-9
+            edge(points, start, VDD, rise=400e-12 if index == slow else 100e-12)
+            edge(points, start + 1e-9, 0.0, rise=100e-12)
+        table = sample({"sae15": points}, stimulus.edge_time(2, PERIOD))
+        rises = [readout.sae_rise(table, index, PERIOD, VDD, "sae15") for index in range(2)]
+        assert max(rises) == pytest.approx(320e-12, abs=5e-12)
+        assert min(rises) == pytest.approx(80e-12, abs=5e-12)
+
+
+def test_sae_that_never_rises_fails():
+    table = sample({"sae15": [(0.0, 0.0)]}, stimulus.edge_time(1, PERIOD))
+    with pytest.raises(readout.ReadoutError):
+        readout.sae_rise(table, 0, PERIOD, VDD, "sae15")
