@@ -29,11 +29,11 @@ The platform's core margin of 17.5 um, which holds its power ring, is kept.
 
 ## 3 Constraints
 
-The clock CLK has the period PERIOD_NS, 4.5 ns by default, set in flow/run.sh so that a sweep can move it. It is the macro's minimum cycle at ss (Minimum cycle at each corner). The flow was first closed at 5 ns, the benches' cycle, before that sweep was run. The port budgets are listed below, in ns from the rising edge of CLK at the port. The same 5% derate is set in the SDC, so that the flow repairs against it.
+The clock CLK has the period PERIOD_NS, 5.0 ns by default, set in flow/run.sh so that a sweep can move it. It is the self-test's own clock, which must be no shorter than the macro's minimum cycle at ss (4.5 ns on the drawn column, Minimum cycle at each corner). The port budgets are listed below, in ns from the rising edge of CLK at the port. The same 5% derate is set in the SDC, so that the flow repairs against it.
 
 | Ports | Max | Min | Reason |
 |---|---|---|---|
-| Q[15:0] (input) | 3.5 | 0.5 | Q is valid at most 3.5 ns after the edge (the read access limit) and holds until the next read's sense enable, at least 1.11 ns after the edge (read access at ff), of which half is claimed |
+| Q[15:0] (input) | 3.04 | 0.5 | Q is valid by the macro's read access at ss, 2.54 ns in the clean-clone CI run of commit 3c77502, plus 0.5 ns of margin, and holds until the next read's sense enable, at least 1.11 ns after the edge (read access at ff), of which half is claimed |
 | CE, WE, A, B, D, TRIM (outputs) | 1.0 | -0.2 | setup and hold of the macro's input flip-flops, not yet characterised, budgeted at 1.0 and 0.2 ns |
 | RST_N, START (inputs) | 1.0 | 0 | a fifth of the cycle for the rest of the chip |
 | DONE, FAIL, FUSE (outputs) | 1.0 | 0 | as above |
@@ -42,13 +42,15 @@ The self-test compares Q at the edge one period after the macro samples the read
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/toksum.toml flow --corner tt` on rtl/selftest.sv as first committed with the timed model, with PERIOD_NS = 5. With the default of 4.5 ns (`python3 benches/flow.py` on commit e6a66cc's self-test, 71 s user and 17 s system) the setup slack was 0.117 ns at the slow corner and 0.593 ns at the fast one, the hold slack 0.240 and 0.072 ns, with no route violation.
+The figures below come from `signoff sim signoff/toksum.toml flow` on commit abca05c, with the 5.0 ns clock and Q's budget of 3.04 ns. Earlier, with the clock at the macro's 4.5 ns cycle and Q at the 3.5 ns access limit, the setup slack was 0.117 ns at the slow corner, and a 4 ns clock missed by 0.362 ns, so a faster macro with a shorter cycle would have turned the row negative. Q's budget now follows the macro's access at ss, so a faster macro only adds slack.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| setup slack (ns) | 0.641 | 1.100 | selftest_setup_slack 0.641 |
-| hold slack (ns) | 0.230 | 0.067 | selftest_hold_slack 0.067 |
+| setup slack (ns) | 1.087 | 1.555 | selftest_setup_slack 1.087 |
+| hold slack (ns) | 0.230 | 0.068 | selftest_hold_slack 0.068 |
 | detailed-route violations | | | selftest_routing 0 |
+
+The run took 72 CPU seconds (60 s user and 12 s system, 70 s of wall time) around signoff. The layout figures below come from an earlier run at 5 ns (6_report), with the same self-test.
 
 The layout of that run is described by the figures below (6_report of the same run).
 
@@ -61,9 +63,9 @@ The layout of that run is described by the figures below (6_report of the same r
 | clock buffers and inverters | 10 |
 | repair and port buffers | 66 |
 
-The whole bench took 95 CPU seconds (82 s user and 12 s system, 102 s of wall time), measured with /usr/bin/time around `python3 benches/flow.py`. The tools' own steps account for 56 s of it, detailed routing 34 s and global routing 12 s, and the rest goes to make and the flow's Python helpers.
+That earlier run took 95 CPU seconds (82 s user and 12 s system, 102 s of wall time), measured with /usr/bin/time around `python3 benches/flow.py`. The tools' own steps account for 56 s of it, detailed routing 34 s and global routing 12 s, and the rest goes to make and the flow's Python helpers.
 
-The worst setup path at the slow corner runs from Q through the 16-bit compare into the error flag. With a 4 ns period (`PERIOD_NS=4.0 python3 benches/flow.py`) it misses by 0.362 ns at the slow corner (fast corner 0.098 ns, hold 0.072 ns, no route violation), because the 3.5 ns allowed for Q leaves 0.5 ns for an input buffer and four gate levels. A 4 ns cycle needs Q registered before the compare.
+The worst setup path at the slow corner runs from Q through the 16-bit compare into the error flag. With a 4 ns period and Q at 3.5 ns (`PERIOD_NS=4.0 python3 benches/flow.py` on commit e6a66cc) it missed by 0.362 ns at the slow corner (fast corner 0.098 ns, hold 0.072 ns, no route violation), because the 3.5 ns allowed for Q left 0.5 ns for an input buffer and four gate levels.
 
 ## 5 Failures met
 
