@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check flow plots clean
+.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check energy flow plots clean
 
 all: netlists
 
@@ -96,6 +96,17 @@ t-wake min-cycle step-check: netlists layout
 	    | grep "^$$bench " > build/sweeps/$@/$$bench.txt; \
 	done
 	cat build/sweeps/$@/*.txt
+
+# Energy of each block in a write and a read cycle of the power workload at
+# tt, outside CI: the schematic column split into its blocks, then the
+# extracted column whole. The figures go to build/energy/VARIANT.txt.
+energy: netlists layout
+	python3 benches/energy.py write build/energy
+	for variant in schematic extracted; do \
+	  signoff sim build/energy/energy.toml energy_$$variant --corner tt --out build/energy/$$variant \
+	    | grep "^energy_$$variant " > build/energy/$$variant.txt; \
+	done
+	cat build/energy/*.txt
 
 # Shortest bench of each block at the crossings of the specification's ranges
 # (process:temperature:supply), outside CI. Each run's figures go to

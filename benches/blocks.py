@@ -47,8 +47,8 @@ class BlockError(Exception):
 # Simulation
 # ----------------------------------------------------------------------------
 def deck(header, netlist):
-    """The slice deck on the run's models and cells; the control's level comes from macro/."""
-    paths = (header, netlist, ROOT / "macro" / "control.spice")
+    """The slice deck on the run's models and cells; the control and decoder come from macro/."""
+    paths = (header, netlist, ROOT / "macro" / "control.spice", ROOT / "macro" / "decoder.spice")
     return "\n".join(make_decks.slice_deck(includes=[f'"{path}"' for path in paths]))
 
 

@@ -134,11 +134,16 @@ def search(folder):
     return search_result(icarus(folder, SEARCH, "search"))
 
 
-def access_error_pct(model_ns, transistor_ns):
-    """The model's access against the transistors', in percent of the latter."""
+def access_error_signed_pct(model_ns, transistor_ns):
+    """Model minus transistors, in percent of the transistors; negative for a fast model."""
     if not transistor_ns > 0 or not model_ns > 0:
         raise BenchError(f"access times {model_ns} and {transistor_ns} ns are not both positive")
-    return 100 * abs(model_ns - transistor_ns) / transistor_ns
+    return 100 * (model_ns - transistor_ns) / transistor_ns
+
+
+def access_error_pct(model_ns, transistor_ns):
+    """The model's access against the transistors', in percent of the latter."""
+    return abs(access_error_signed_pct(model_ns, transistor_ns))
 
 
 def spice(folder, bench, code, header, netlist):
@@ -185,6 +190,7 @@ def main(argv):
         print(f"model_access_ns = {access:.6g}")
         print(f"model_split_mv = {parameters['SPLIT_MV'][code]}")
         print(f"access_error_pct = {access_error_pct(access, result['access_ns']):.6g}")
+        print(f"access_error_signed_pct = {access_error_signed_pct(access, result['access_ns']):.6g}")
 
 
 if __name__ == "__main__":

@@ -215,63 +215,42 @@ def leakage():
     return lines
 
 
-def parallel(cell, count):
-    """A copy of a leaf cell whose MOS devices each stand for count in parallel."""
-    path = HERE.parent / "build" / "cells" / f"{cell}.spice"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing; run make netlists first")
-    lines = path.read_text().splitlines()
-    ports = next(line for line in lines if line.startswith("**.subckt")).split()[2:]
-    devices = [line for line in lines if line.startswith("XM")]
-    if not devices or any(" m=1" not in line for line in devices):
-        raise SystemExit(f"{path}: devices without m=1")
-    return ([f".subckt {cell}_m{count} " + " ".join(ports)]
-            + [line.replace(" m=1", f" m={count}") for line in devices] + [".ends", ""])
+def subcircuit(path, name):
+    """The lines of one subcircuit of a macro netlist, .subckt to .ends."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    first = next((index for index, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]), None)
+    if first is None:
+        raise SystemExit(f"{path}: no subcircuit {name}")
+    last = next(index for index in range(first, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[first:last + 1]
 
 
-def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
-    """The slice deck; includes names the files that hold the control and the column."""
+SLICE_LINES = (("xwpch", "PCH_B"), ("xwiso", "ISO_B"), ("xwsae", "SAE"), ("xwde", "WDE"))
+
+
+def taps(column):
+    """The four control lines at one column's tap, in the column's port order."""
+    return " ".join(f"{line.lower()}_{column}" for _, line in SLICE_LINES)
+
+
+def slice_deck(includes=("../macro/control.spice", "../macro/decoder.spice", "../macro/column.spice")):
+    """The slice deck; includes names the files that hold the control, the decoder and the column."""
     cycles = readout.slice_cycles()
     period = readout.SLICE_PERIOD
     # The last read ends within its own cycle; no idle cycle follows it.
     stop = stimulus.edge_time(len(cycles), period) - 0.05e-9
-    lines = banner("slice.sp", "control, delay line and one column at each code",
+    lines = banner("slice.sp", "control, decoder, delay line and one column at each code",
                    "toksum column slice at the macro pins")
     lines += [f".include {path}" for path in includes]
+    wire = HERE.parent / "macro" / "toksum.spice"
     lines += ["",
               "* " + "-" * 76,
-              "* Loads",
+              "* Control lines",
               "* " + "-" * 76,
-              "* Columns 1 to 15 are one column whose devices carry m=15, which the",
-              "* kit's MOS models take as fifteen devices in parallel; they act as",
-              "* fifteen columns that hold the same data. The copies are made from",
-              "* build/cells by make_decks.py."]
-    for cell in ("bitcell_half", "precharge", "write_driver", "sense_amp", "output_latch"):
-        lines += parallel(cell, LOAD_COLUMNS)
-    lines += parallel("bitcell_half", LOAD_COLUMNS * (WORDS - 1))
-    for count in (LOAD_COLUMNS, LOAD_COLUMNS * (WORDS - 1)):
-        lines += [f".subckt bitcell_m{count} WL BL BLB VDD VSS",
-                  f"xtrue QB Q WL BL VDD VSS bitcell_half_m{count}",
-                  f"xcomp Q QB WL BLB VDD VSS bitcell_half_m{count}",
-                  ".ends", ""]
-    lines += [".subckt column_load WL PCH_B ISO_B SAE WDE D QCLAMP Q VDD VDDP VSS",
-              f"xcell      WL  BL BLB VDD VSS                      bitcell_m{LOAD_COLUMNS}",
-              f"xunused    VSS BL BLB VDD VSS                      bitcell_m{LOAD_COLUMNS * (WORDS - 1)}",
-              f"cwire_bl   BL  VSS {10 * LOAD_COLUMNS}f",
-              f"cwire_blb  BLB VSS {10 * LOAD_COLUMNS}f",
-              f"xprecharge PCH_B BL BLB VDDP                       precharge_m{LOAD_COLUMNS}",
-              f"xwrite     WDE D BL BLB VDDP VSS                   write_driver_m{LOAD_COLUMNS}",
-              f"xsense     SAE ISO_B PCH_B BL BLB SAT SAF VDDP VSS sense_amp_m{LOAD_COLUMNS}",
-              f"xlatch     SAE SAT SAF QCLAMP Q VDDP VDD VSS       output_latch_m{LOAD_COLUMNS}",
-              ".ends column_load", "",
-              "* The word-line gate of the unselected rows, exactly as in row_match;",
-              "* their match is low, so WLB stays at VDDP and the drivers are idle.",
-              ".subckt row_load WLE VDDP VSS",
-              f"xm27 wlb WLE VDDP  VDDP sg13_lv_pmos w=0.60u l=0.13u m={WORDS - 1}",
-              f"xm28 wlb VSS VDDP  VDDP sg13_lv_pmos w=0.40u l=0.13u m={WORDS - 1}",
-              f"xm29 wlb WLE stack VSS  sg13_lv_nmos w=1.60u l=0.13u m={WORDS - 1}",
-              f"xm30 stack VSS VSS VSS  sg13_lv_nmos w=1.60u l=0.13u m={WORDS - 1}",
-              ".ends row_load", "",
+              "* Copied from macro/toksum.spice by make_decks.py, so that the slice's",
+              "* lines are the macro's.",
+              *subcircuit(wire, "control_wire"), "",
               "* " + "-" * 76,
               "* Supplies",
               "* " + "-" * 76,
@@ -295,18 +274,23 @@ def slice_deck(includes=("../macro/control.spice", "../macro/column.spice")):
               "+    TRIM0 TRIM1 TRIM2 CLAMP AR0 AR1 AR2 AR3 BR0 BR1 BR2 BR3",
               "+    " + " ".join(f"DR{bit}" for bit in range(BITS)),
               "+    WLE PCH_B ISO_B SAE WDE vddp vdd_m 0 control", "",
-              "* row 0 selected by static compare inputs, the other rows as loads",
-              "*    M0    X1    X1B Y1    Y1B X2    X2B Y2    Y2B X3    X3B Y3    Y3B",
-              "xrow vddp  vddp  0   vddp  0   vddp  0   vddp  0   vddp  0   vddp  0"
-              "   WLE CLAMP WL0 vddp 0 row_match",
-              "cwl  WL0 0 6f"]
-    lines += ["xrowload WLE vddp 0 row_load"]
-    lines += ["", "* bit 0 in full, bits 1 to 15 as loads",
-              "xcol0 WL0 " + " ".join(["0"] * (WORDS - 1))
-              + " PCH_B ISO_B SAE WDE DR0 QCLAMP Q0 vdd_m vddp 0 column"]
-    lines += ["xload WL0 PCH_B ISO_B SAE WDE DR1 QCLAMP Q1 vdd_m vddp 0 column_load"]
-    lines += ["", "* control lines across the 16 columns, as in the macro",
-              "cpch PCH_B 0 10f", "ciso ISO_B 0 10f", "csae SAE 0 10f", "cwde WDE 0 10f", "",
+              "* The whole decoder, so that the registered address reaches word line 0",
+              "* through the predecode and row 0's compare, with the other rows loading",
+              "* the predecode lines and WLE. Word lines 1 to 15 drive no cells.",
+              "xdec AR0 AR1 AR2 AR3 BR0 BR1 BR2 BR3 WLE CLAMP",
+              "+    WL0 " + " ".join(f"wl{word}" for word in range(1, WORDS)),
+              "+    vddp 0 decoder", "",
+              "* The control lines cross the sixteen columns as in the macro. Bit 0 in",
+              "* full sits at the far end; bits 1 to 15 are one column with m=15 at",
+              "* the middle of their taps, fifteen columns that hold the same data.",
+              "* m reaches the devices only in a flat column (the extracted one), so",
+              "* the slice needs the drawn column."]
+    lines += [f"{name} {line} " + " ".join(f"{line.lower()}_{tap}" for tap in range(BITS)) + " 0 control_wire"
+              for name, line in SLICE_LINES]
+    far, middle = BITS - 1, (BITS - 2) // 2
+    lines += [f"xcol0 WL0 {' '.join(['0'] * (WORDS - 1))} {taps(far)} DR0 QCLAMP Q0 vdd_m vddp 0 column",
+              f"xload WL0 {' '.join(['0'] * (WORDS - 1))} {taps(middle)} DR1 QCLAMP Q1 vdd_m vddp 0 column"
+              f" m={LOAD_COLUMNS}", "",
               "* output load, kit flip-flop input and 10 fF of wire",
               "xload0 load0 0 Q0 vddb vddb 0 sg13g2_dfrbpq_1", "cq0 Q0 0 10f",
               f"cq1 Q1 0 {10 * LOAD_COLUMNS}f"]

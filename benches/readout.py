@@ -296,21 +296,30 @@ SLICE_CODE = 1
 CODES = range(8)
 
 
+# Odd bases alternate with 0 and 8, so that every predecode line of row 0
+# switches between accesses of word 0.
+SLICE_BASES = (7, 0, 13, 8, 3, 0, 11, 8, 5, 0, 15, 8, 1, 0, 9, 8)
+
+
 def slice_cycles(code=None):
     """Bit 0 written 1 and read at every code, then written 0 and read again.
 
     The reads right after the writes run at the benches' code and change Q,
     so they give SAE to Q in both directions. Every code, that one included,
     is also read right after a read, because a read after a write selects
-    its stage later. An idle cycle first lets VDDP come up behind the header
-    (3 ns at ss).
+    its stage later. Each access reaches word 0 through another (A, B) pair.
+    An idle cycle first lets VDDP come up behind the header (3 ns at ss).
     """
     code = SLICE_CODE if code is None else code
     ones, zeros = stimulus.checker(1), stimulus.checker(0)
-    cycles = [stimulus.Cycle("idle"), stimulus.Cycle("write", 0, 0, ones),
-              stimulus.Cycle("read", 0, 0, ones, trim=code)]
-    cycles += [stimulus.Cycle("read", 0, 0, ones, trim=other) for other in CODES]
-    return cycles + [stimulus.Cycle("write", 0, 0, zeros), stimulus.Cycle("read", 0, 0, zeros, trim=code)]
+    accesses = [("write", ones, -1), ("read", ones, code)]
+    accesses += [("read", ones, other) for other in CODES]
+    accesses += [("write", zeros, -1), ("read", zeros, code)]
+    cycles = [stimulus.Cycle("idle")]
+    for index, (op, data, trim) in enumerate(accesses):
+        base = SLICE_BASES[index % len(SLICE_BASES)]
+        cycles.append(stimulus.Cycle(op, base, -base % stimulus.WORDS, data, trim=trim))
+    return cycles
 
 
 def slice_read(table, index, cycle, period, vdd, previous):

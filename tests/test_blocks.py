@@ -12,9 +12,11 @@ import sys
 import pytest
 
 TESTS = pathlib.Path(__file__).parent
+ROOT = TESTS.parent
 sys.path.insert(0, str(TESTS.parent / "benches"))
 sys.path.insert(0, str(TESTS))
 import blocks  # noqa: E402
+import make_decks  # noqa: E402
 import readout  # noqa: E402
 import stimulus  # noqa: E402
 import test_readout  # noqa: E402
@@ -292,5 +294,67 @@ def test_deck_takes_the_run_netlist():
     includes = re.findall(r"(?m)^\.include (.*)$", text)
     assert includes[:2] == ['"/run/header.spice"', '"/run/cells.spice"']
     assert includes[2].endswith('macro/control.spice"')
-    assert len(includes) == 3
+    assert includes[3].endswith('macro/decoder.spice"')
+    # the column is the netlist's own, never macro/column.spice
+    assert len(includes) == 4
     assert "wrdata slice.txt" in text
+
+
+# ----------------------------------------------------------------------------
+# Slice deck
+# ----------------------------------------------------------------------------
+def instance(text, name):
+    return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
+
+
+def joined_instance(text, name):
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.split()[:1] == [name])
+    words = lines[first].split()
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def test_slice_word_line_comes_through_the_decoder():
+    text = "\n".join(make_decks.slice_deck())
+    decoder = joined_instance(text, "xdec")
+    assert decoder[1:9] == ["AR0", "AR1", "AR2", "AR3", "BR0", "BR1", "BR2", "BR3"]
+    assert decoder[9:12] == ["WLE", "CLAMP", "WL0"]
+    assert decoder[-1] == "decoder"
+    # no row of the slice's own
+    assert not any(line.split()[-1:] == ["row_match"] for line in text.splitlines())
+    for name in ("xcol0", "xload"):
+        assert instance(text, name)[1] == "WL0"
+
+
+def test_slice_column_sits_at_the_far_end_of_each_line():
+    text = "\n".join(make_decks.slice_deck())
+    full, load = instance(text, "xcol0"), instance(text, "xload")
+    far, middle = stimulus.BITS - 1, (stimulus.BITS - 2) // 2
+    assert full[17:21] == [f"pch_b_{far}", f"iso_b_{far}", f"sae_{far}", f"wde_{far}"]
+    assert load[17:21] == [f"pch_b_{middle}", f"iso_b_{middle}", f"sae_{middle}", f"wde_{middle}"]
+    assert full[-1] == "column" and load[-2:] == ["column", f"m={stimulus.BITS - 1}"]
+    for name, line in make_decks.SLICE_LINES:
+        wire = instance(text, name)
+        assert wire[1] == line and wire[2:18] == [f"{line.lower()}_{tap}" for tap in range(stimulus.BITS)]
+        assert wire[-1] == "control_wire"
+
+
+def test_slice_lines_are_the_macro_lines():
+    text = "\n".join(make_decks.slice_deck())
+    ladder = make_decks.subcircuit(ROOT / "macro" / "toksum.spice", "control_wire")
+    assert "\n".join(ladder) in text
+    assert len([line for line in ladder if line.startswith("r")]) == stimulus.BITS
+
+
+def test_slice_accesses_reach_word_zero_through_changing_pairs():
+    cycles = [cycle for cycle in readout.slice_cycles() if cycle.op != "idle"]
+    assert all(cycle.word == 0 for cycle in cycles)
+    for before, after in zip(cycles, cycles[1:]):
+        assert (before.a, before.b) != (after.a, after.b)
+        # P1 to P3 and T0 to T2, the lines that row 0 compares, all switch
+        lines = [((cycle.a ^ cycle.b) >> 1, (cycle.a | cycle.b) & 7) for cycle in (before, after)]
+        assert lines[0][0] ^ lines[1][0] == 7 and lines[0][1] ^ lines[1][1] == 7

@@ -25,10 +25,25 @@ def test_error_is_taken_against_the_transistors():
     assert fused.access_error_pct(1.0, 1.1) == pytest.approx(9.0909, abs=0.001)
 
 
+def test_signed_error_of_known_access():
+    # tt before and after the block run took the predecode: model fast, then slow
+    assert fused.access_error_signed_pct(1.474, 1.5664) == pytest.approx(-5.899, abs=0.001)
+    assert fused.access_error_signed_pct(1.595, 1.5664) == pytest.approx(1.826, abs=0.001)
+
+
+def test_signed_error_takes_its_sign_from_the_model():
+    assert fused.access_error_signed_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert fused.access_error_signed_pct(0.9, 1.0) == pytest.approx(-10.0)
+    assert fused.access_error_signed_pct(1.0, 1.1) == pytest.approx(-9.0909, abs=0.001)
+    assert fused.access_error_pct(0.9, 1.0) == pytest.approx(abs(fused.access_error_signed_pct(0.9, 1.0)))
+
+
 @pytest.mark.parametrize("model, transistors", [(1.0, 0.0), (0.0, 1.0), (1.0, -2.0), (float("nan"), 1.0)])
 def test_error_without_two_access_times_fails(model, transistors):
     with pytest.raises(fused.BenchError):
         fused.access_error_pct(model, transistors)
+    with pytest.raises(fused.BenchError):
+        fused.access_error_signed_pct(model, transistors)
 
 
 # ----------------------------------------------------------------------------
