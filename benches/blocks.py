@@ -6,8 +6,9 @@ model its parameters, written to corner.svh in $SIGNOFF_DIR.
 
 usage: python3 benches/blocks.py
        python3 benches/blocks.py --defaults model/toksum_tt.svh RUN
-The second form writes the model's defaults from the finished tt run in the
-folder RUN, without simulating.
+The first form is the slice bench and prints its figures. The second writes
+the model's defaults from the finished tt run in the folder RUN, without
+simulating.
 """
 
 import argparse
@@ -46,10 +47,58 @@ class BlockError(Exception):
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
+def statements(text):
+    """Netlist lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def load_column(netlist, count=make_decks.LOAD_COLUMNS):
+    """column_load: the run's flat column with each device standing for count in parallel.
+
+    MOS devices take m and capacitors count times their value, which is exact
+    for count identical columns holding the same data. A subcircuit of the
+    project's own is never given m, since ngspice can drop it on the cells
+    inside, so a hierarchical column fails here.
+    """
+    body, inside = [], False
+    for line in statements(pathlib.Path(netlist).read_text(errors="replace")):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == "column":
+            inside, body = True, [".subckt column_load " + " ".join(words[2:])]
+            continue
+        if not inside:
+            continue
+        if keyword.startswith(".ends"):
+            return body + [".ends column_load"]
+        if not words or keyword.startswith("*"):
+            continue
+        if keyword[0] == "c" and len(words) >= 4:
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise BlockError(f"{netlist}: capacitor value '{words[3]}' is not a plain number") from None
+            body.append(" ".join(words[:3] + [f"{value * count:.6g}"] + words[4:]))
+        elif keyword[0] == "x" and any(word.lower().startswith("sg13_") for word in words):
+            if any(word.lower().startswith("m=") for word in words):
+                raise BlockError(f"{netlist}: device {words[0]} already has m")
+            body.append(line.strip() + f" m={count}")
+        else:
+            raise BlockError(f"{netlist}: '{words[0]}' in column is neither a kit MOS device nor a "
+                             "capacitor, so the column is not flat")
+    raise BlockError(f"{netlist}: no complete subcircuit column")
+
+
 def deck(header, netlist):
     """The slice deck on the run's models and cells; the control and decoder come from macro/."""
     paths = (header, netlist, ROOT / "macro" / "control.spice", ROOT / "macro" / "decoder.spice")
-    return "\n".join(make_decks.slice_deck(includes=[f'"{path}"' for path in paths]))
+    return "\n".join(make_decks.slice_deck([f'"{path}"' for path in paths], load_column(netlist)))
 
 
 def definitions(path, found=None):
@@ -225,7 +274,7 @@ def finished_run(folder):
     """Supply of a finished tt run, and its corner, temperature and column."""
     header = pathlib.Path(folder) / "header.spice"
     if not header.is_file():
-        raise BlockError(f"{header}: no such file; RUN must be a blocks bench folder")
+        raise BlockError(f"{header}: no such file; RUN must be a slice bench folder")
     text = header.read_text()
     corner = re.match(r"\*\s*(\w+)", text)
     supply = re.search(r"(?m)^\.param vdd=(\S+)", text)
@@ -263,6 +312,15 @@ def main(argv):
         parser.error("RUN is read only with --defaults")
     else:
         result = model_parameters()
+        folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        try:
+            figures = readout.slice_figures(readout.load(folder / TABLE), readout.slice_cycles(),
+                                            readout.SLICE_PERIOD, float(environment("SIGNOFF_VDD")))
+        except readout.ReadoutError as error:
+            raise BlockError(str(error)) from None
+        sys.stdout.write("".join(f"{name} = {value:.6g}\n" if isinstance(value, float) else f"{name} = {value}\n"
+                                 for name, value in figures.items()))
+        return
     sys.stdout.write(printed(result))
 
 

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # make_decks.py  writes the whole-macro benches
 # ----------------------------------------------------------------------------
-"""Writes wake.sp, leakage.sp and slice.sp beside this file.
+"""Writes wake.sp and leakage.sp beside this file, and the slice deck for the block run.
 
 The decks are generated because their PWL sources follow the cycle lists of
 stimulus.py, which readout.py reads back. Run `python3 benches/make_decks.py`
@@ -224,57 +224,9 @@ def taps(column):
     return " ".join(f"{line.lower()}_{column}" for _, line in SLICE_LINES)
 
 
-def parallel(cell, count):
-    """A copy of a leaf cell whose MOS devices each stand for count in parallel."""
-    path = HERE.parent / "build" / "cells" / f"{cell}.spice"
-    if not path.is_file():
-        raise SystemExit(f"{path} is missing; run make netlists first")
-    lines = path.read_text().splitlines()
-    ports = next(line for line in lines if line.startswith("**.subckt")).split()[2:]
-    devices = [line for line in lines if line.startswith("XM")]
-    if not devices or any(" m=1" not in line for line in devices):
-        raise SystemExit(f"{path}: devices without m=1")
-    return ([f".subckt {cell}_m{count} " + " ".join(ports)]
-            + [line.replace(" m=1", f" m={count}") for line in devices] + [".ends", ""])
-
-
-# Wiring of each net of the drawn column in fF, its capacitance to every
-# other net summed, from the extraction in the power bench at tt on commit
-# abca05c. The load column carries fifteen times each.
-LOAD_WIRING = {"BL": 14.79, "BLB": 14.44, "SAT": 13.68, "SAF": 14.05, "SAE": 14.75, "ISO_B": 1.01,
-               "PCH_B": 4.44, "WDE": 9.25, "D": 9.66, "Q": 7.64, "QCLAMP": 3.64}
-
-
-def load_column():
-    """Bits 1 to 15 as one column of the leaf cells, each MOS device standing for
-    fifteen, with the drawn column's wiring fifteen times over.
-
-    The kit's MOS devices take m; a subcircuit of the project's own is never
-    given m, because ngspice can drop it on the cells inside.
-    """
-    count, unused = LOAD_COLUMNS, LOAD_COLUMNS * (WORDS - 1)
-    lines = ["* " + "-" * 76, "* Load column", "* " + "-" * 76]
-    for cell in ("bitcell_half", "precharge", "write_driver", "sense_amp", "output_latch"):
-        lines += parallel(cell, count)
-    lines += parallel("bitcell_half", unused)
-    for copies in (count, unused):
-        lines += [f".subckt bitcell_m{copies} WL BL BLB VDD VSS",
-                  f"xtrue QB Q WL BL VDD VSS bitcell_half_m{copies}",
-                  f"xcomp Q QB WL BLB VDD VSS bitcell_half_m{copies}",
-                  ".ends", ""]
-    lines += [".subckt column_load WL PCH_B ISO_B SAE WDE D QCLAMP Q VDD VDDP VSS",
-              f"xcell      WL  BL BLB VDD VSS                      bitcell_m{count}",
-              f"xunused    VSS BL BLB VDD VSS                      bitcell_m{unused}",
-              f"xprecharge PCH_B BL BLB VDDP                       precharge_m{count}",
-              f"xwrite     WDE D BL BLB VDDP VSS                   write_driver_m{count}",
-              f"xsense     SAE ISO_B PCH_B BL BLB SAT SAF VDDP VSS sense_amp_m{count}",
-              f"xlatch     SAE SAT SAF QCLAMP Q VDDP VDD VSS       output_latch_m{count}"]
-    lines += [f"cwire_{net.lower():<6} {net:<6} VSS {value * count:.2f}f" for net, value in LOAD_WIRING.items()]
-    return lines + [".ends column_load", ""]
-
-
-def slice_deck(includes=("../macro/control.spice", "../macro/decoder.spice", "../macro/column.spice")):
-    """The slice deck; includes names the files that hold the control, the decoder and the column."""
+def slice_deck(includes, load):
+    """The slice deck; includes names the files that hold the control, the decoder and the
+    column, and load holds the subcircuit column_load that stands for bits 1 to 15."""
     cycles = readout.slice_cycles()
     period = readout.SLICE_PERIOD
     # The last read ends within its own cycle; no idle cycle follows it.
@@ -325,8 +277,8 @@ def slice_deck(includes=("../macro/control.spice", "../macro/decoder.spice", "..
               for name, line in SLICE_LINES]
     far, middle = BITS - 1, (BITS - 2) // 2
     lines += [f"xcol0 WL0 {' '.join(['0'] * (WORDS - 1))} {taps(far)} DR0 QCLAMP Q0 vdd_m vddp 0 column",
-              f"xload WL0 {taps(middle)} DR1 QCLAMP Q1 vdd_m vddp 0 column_load", ""]
-    lines += load_column()
+              f"xload WL0 {' '.join(['0'] * (WORDS - 1))} {taps(middle)} DR1 QCLAMP Q1 vdd_m vddp 0 column_load", ""]
+    lines += list(load) + [""]
     lines += ["* output load, kit flip-flop input and 10 fF of wire",
               "xload0 load0 0 Q0 vddb vddb 0 sg13g2_dfrbpq_1", "cq0 Q0 0 10f",
               f"cq1 Q1 0 {10 * LOAD_COLUMNS}f"]
@@ -349,7 +301,7 @@ def slice_deck(includes=("../macro/control.spice", "../macro/decoder.spice", "..
 
 
 def main():
-    decks = (("wake", wake), ("leakage", leakage), ("slice", slice_deck))
+    decks = (("wake", wake), ("leakage", leakage))
     for name, make in decks:
         (HERE / f"{name}.sp").write_text("\n".join(make()))
 

@@ -474,8 +474,8 @@ def slice_figures(table, cycles, period, vdd):
 
 
 def main(argv):
-    if len(argv) != 2 or not (hasattr(stimulus, argv[1]) or argv[1] == "slice"):
-        raise ReadoutError("usage: readout.py BENCH, with BENCH a cycle list of stimulus.py or slice")
+    if len(argv) != 2 or not hasattr(stimulus, argv[1]):
+        raise ReadoutError("usage: readout.py BENCH, with BENCH a cycle list of stimulus.py")
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -483,11 +483,6 @@ def main(argv):
     except (KeyError, ValueError):
         raise ReadoutError("SIGNOFF_VDD is not set to a number") from None
     table = load(pathlib.Path(folder) / f"{bench}.txt")
-    if bench == "slice":
-        result = slice_figures(table, slice_cycles(), SLICE_PERIOD, vdd)
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        return
     cycles = getattr(stimulus, bench)()
     period = stimulus.PERIODS[bench]
     if bench == "wake":

@@ -239,7 +239,10 @@ def test_script_writes_corner_file(bench, capsys):
     assert blocks.command([]) == 0
     text = (folder / "corner.svh").read_text()
     assert fields(text, "SPLIT_MV") == [50 + 40 * code for code in range(8)]
-    assert "clk_to_wl_ps = 575" in capsys.readouterr().out
+    # the slice bench's figures, from the same table
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["split_code1_mv"]) == pytest.approx(90, abs=1)
+    assert float(printed["split_code7_mv"]) == pytest.approx(330, abs=1)
 
 
 @pytest.mark.parametrize("mode", ["none", "error", "exit"])
@@ -289,10 +292,12 @@ def test_defaults_need_a_tt_run(tmp_path):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def test_deck_takes_the_run_netlist():
-    text = blocks.deck("/run/header.spice", "/run/cells.spice")
+def test_deck_takes_the_run_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLAT)
+    text = blocks.deck("/run/header.spice", str(netlist))
     includes = re.findall(r"(?m)^\.include (.*)$", text)
-    assert includes[:2] == ['"/run/header.spice"', '"/run/cells.spice"']
+    assert includes[:2] == ['"/run/header.spice"', f'"{netlist}"']
     assert includes[2].endswith('macro/control.spice"')
     assert includes[3].endswith('macro/decoder.spice"')
     # the column is the netlist's own, never macro/column.spice
@@ -303,6 +308,48 @@ def test_deck_takes_the_run_netlist():
 # ----------------------------------------------------------------------------
 # Slice deck
 # ----------------------------------------------------------------------------
+# A flat column as signoff's netlist holds it once the column is extracted
+FLAT = """* column, extracted
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_B ISO_B SAE WDE D
++ QCLAMP Q VDD VDDP VSS
+X0 BL WL0 xcell0_q VSS sg13_lv_nmos ad=0.1p w=0.2u l=0.13u
+Cw0 SAE VSS 2e-15
+Cw1 BL BLB 4.5e-16
+.ends column
+"""
+
+
+def slice_text(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT)
+    return "\n".join(make_decks.slice_deck(["header.spice", str(path)], blocks.load_column(path)))
+
+
+def test_load_column_stands_for_fifteen(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT)
+    load = blocks.load_column(path, 15)
+    assert load[0].split()[:3] == [".subckt", "column_load", "WL0"] and load[0].split()[-1] == "VSS"
+    assert load[-1] == ".ends column_load"
+    device = next(line for line in load if line.startswith("X0"))
+    assert device.endswith(" m=15") and "w=0.2u" in device
+    capacitors = {line.split()[0]: float(line.split()[3]) for line in load if line.startswith("C")}
+    assert capacitors["Cw0"] == pytest.approx(30e-15) and capacitors["Cw1"] == pytest.approx(6.75e-15)
+
+
+def test_load_column_needs_a_flat_column(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT.replace("Cw0 SAE VSS 2e-15", "xcell0 WL0 BL BLB VDD VSS bitcell"))
+    with pytest.raises(blocks.BlockError, match="not flat"):
+        blocks.load_column(path)
+    path.write_text(FLAT.replace(".ends column", ""))
+    with pytest.raises(blocks.BlockError, match="no complete subcircuit"):
+        blocks.load_column(path)
+    path.write_text(FLAT.replace("2e-15", "2f*x"))
+    with pytest.raises(blocks.BlockError, match="not a plain number"):
+        blocks.load_column(path)
+
+
 def instance(text, name):
     return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
@@ -318,8 +365,8 @@ def joined_instance(text, name):
     return words
 
 
-def test_slice_word_line_comes_through_the_decoder():
-    text = "\n".join(make_decks.slice_deck())
+def test_slice_word_line_comes_through_the_decoder(tmp_path):
+    text = slice_text(tmp_path)
     decoder = joined_instance(text, "xdec")
     assert decoder[1:9] == ["AR0", "AR1", "AR2", "AR3", "BR0", "BR1", "BR2", "BR3"]
     assert decoder[9:12] == ["WLE", "CLAMP", "WL0"]
@@ -330,12 +377,12 @@ def test_slice_word_line_comes_through_the_decoder():
         assert instance(text, name)[1] == "WL0"
 
 
-def test_slice_column_sits_at_the_far_end_of_each_line():
-    text = "\n".join(make_decks.slice_deck())
+def test_slice_column_sits_at_the_far_end_of_each_line(tmp_path):
+    text = slice_text(tmp_path)
     full, load = instance(text, "xcol0"), instance(text, "xload")
     far, middle = stimulus.BITS - 1, (stimulus.BITS - 2) // 2
     assert full[17:21] == [f"pch_b_{far}", f"iso_b_{far}", f"sae_{far}", f"wde_{far}"]
-    assert load[2:6] == [f"pch_b_{middle}", f"iso_b_{middle}", f"sae_{middle}", f"wde_{middle}"]
+    assert load[17:21] == [f"pch_b_{middle}", f"iso_b_{middle}", f"sae_{middle}", f"wde_{middle}"]
     assert full[-1] == "column" and load[-1] == "column_load"
     # no subcircuit of the project's own takes m
     own = [line for line in text.splitlines()
@@ -347,8 +394,8 @@ def test_slice_column_sits_at_the_far_end_of_each_line():
         assert wire[-1] == "control_wire"
 
 
-def test_slice_lines_are_the_macro_lines():
-    text = "\n".join(make_decks.slice_deck())
+def test_slice_lines_are_the_macro_lines(tmp_path):
+    text = slice_text(tmp_path)
     ladder = make_decks.subcircuit(ROOT / "macro" / "toksum.spice", "control_wire")
     assert "\n".join(ladder) in text
     assert len([line for line in ladder if line.startswith("r")]) == stimulus.BITS

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The timed model takes its parameters from a block run made at the corner of the bench that uses it. The run is the column slice: the header, the control with its registers, timer, replica row and delay line, the whole decoder fed from the registered address, one bit column in full at the far end of the control lines and the other fifteen as one instance of the column with m=15 (Timed model: fast at every corner). Every access reaches word 0 through another (A, B) pair, so the predecode lines switch between accesses. benches/blocks.py writes the slice deck into the run folder with the corner's header and the run's own netlist in place of the cell netlists and the column, so the column is its extracted netlist whenever the configuration holds its layout. It runs ngspice in batch mode, reads the table with the slice readout, and writes `corner.svh`. The checkerboard, power and model benches import it and call `model_parameters()` before their self-test search. The `blocks` command bench runs the same function alone.
+The timed model takes its parameters from a block run made at the corner of the bench that uses it. The run is the column slice: the header, the control with its registers, timer, replica row and delay line, the whole decoder fed from the registered address, one bit column in full at the far end of the control lines and the other fifteen as one copy of the extracted column whose devices each stand for fifteen (Timed model: fast at every corner). Every access reaches word 0 through another (A, B) pair, so the predecode lines switch between accesses. benches/blocks.py writes the slice deck into the run folder with the corner's header and the run's own netlist in place of the cell netlists and the column, so the column is its extracted netlist whenever the configuration holds its layout. It runs ngspice in batch mode, reads the table with the slice readout, and writes `corner.svh`. The checkerboard, power and model benches import it and call `model_parameters()` before their self-test search. The slice bench (`signoff sim signoff/toksum.toml slice`) runs the same function alone, writes `corner.svh` in its folder and prints the slice's figures, split_code1 among them. It replaces the committed slice deck and the separate blocks bench, which simulated the same slice twice at every corner.
 
 Each parameter is taken from the slice as listed below. A figure that has several reads is the worst of them.
 
@@ -36,11 +36,11 @@ At tt the table written by the block run is byte for byte the one that the slice
 
 WL to SAE at code 1 (175 ps at tt) is set by the read right after a write, which selects its stage late. The same code read after a read takes 155 ps at tt. The split at code 1 comes from the read after a read (280 mV, where the read after the write gives 307 to 315 mV). SAE to Q is the falling Q of the last read (586 ps at tt; the rising Q of the first read takes 487 ps).
 
-model/toksum_tt.svh holds the tt parameters as the model's defaults. It is written from a finished tt run of the blocks bench, without simulating again:
+model/toksum_tt.svh holds the tt parameters as the model's defaults. It is written from a finished tt run of the slice bench, without simulating again:
 
     python3 benches/blocks.py --defaults model/toksum_tt.svh RUN
 
-where RUN is the bench's run folder (build/signoff/.../spec/blocks/tt, or the folder given with `--out`).
+where RUN is the bench's run folder (build/signoff/.../spec/slice/tt, or the folder given with `--out`).
 
 ## 3 Differences from the whole macro
 

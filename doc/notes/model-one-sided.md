@@ -22,7 +22,7 @@ Two parts of the slice were lighter than the macro.
 
 ## 3 Fix
 
-The slice now holds the macro's decoder in full (macro/decoder.spice): the four sum_predecode cells take the control's registered AR and BR, row 0 takes its compare inputs from the predecode lines, and the other fifteen rows load those lines and WLE. Each access reaches word 0 through another (A, B) pair, with odd bases alternating with 0 and 8, so that every predecode line that row 0 compares switches between accesses. The fifteen load columns are one instance of the column with m=15. That instance is the drawn column in every signoff run, so the load carries the extracted wiring. The four control lines cross the columns through the macro's own control_wire (copied into the deck from macro/toksum.spice), with bit 0 at the far end and the load at the middle tap. sum_predecode was added to the blocks bench's cells.
+The slice now holds the macro's decoder in full (macro/decoder.spice): the four sum_predecode cells take the control's registered AR and BR, row 0 takes its compare inputs from the predecode lines, and the other fifteen rows load those lines and WLE. Each access reaches word 0 through another (A, B) pair, with odd bases alternating with 0 and 8, so that every predecode line that row 0 compares switches between accesses. The fifteen load columns are one copy of the run's extracted column (column_load, written by benches/blocks.py from signoff's netlist) in which each MOS device carries m=15 and each capacitor fifteen times its value, so the load carries the extracted wiring. A subcircuit of the project's own is never given m, because ngspice can drop it on the cells inside, so the copy needs the flat, extracted column and the block run fails on a hierarchical one. The four control lines cross the columns through the macro's own control_wire (copied into the deck from macro/toksum.spice), with bit 0 at the far end and the load at the middle tap. sum_predecode was added to the slice bench's cells.
 
 Because m on a subcircuit reaches its devices only when the subcircuit is flat, the slice needs the extracted column. A run with `--schematic` stops with an ngspice error.
 
