@@ -113,14 +113,14 @@ C {lab_pin.sym} 1700 360 0 1 {name=l62 lab=km_n}
 C {lab_pin.sym} 1700 420 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1700 390 0 1 {name=l64 lab=VSS}
 T {slave pass gate, open while CLK is high} 2060 -270 0 0 0.25 0.25 {}
-T {sets the clock to Q} 2060 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the clock to Q, wide for the output driver} 2060 -230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -150 0 0 {name=M17 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 -150 0 0 {name=l65 lab=CKI}
 C {lab_pin.sym} 2120 -180 0 1 {name=l66 lab=S}
 C {lab_pin.sym} 2120 -120 0 1 {name=l67 lab=MB}
 C {lab_pin.sym} 2120 -150 0 1 {name=l68 lab=VSS}
-T {sets the clock to Q} 2060 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 30 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the clock to Q, wide for the output driver} 2060 -50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 30 0 0 {name=M18 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 30 0 0 {name=l69 lab=CKB}
 C {lab_pin.sym} 2120 0 0 1 {name=l70 lab=MB}
 C {lab_pin.sym} 2120 60 0 1 {name=l71 lab=S}
@@ -183,14 +183,14 @@ C {lab_pin.sym} 860 1260 0 1 {name=l106 lab=ks_n}
 C {lab_pin.sym} 860 1320 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 860 1290 0 1 {name=l108 lab=VSS}
 T {output driver} 1220 630 0 0 0.25 0.25 {}
-T {as the data registers} 1220 670 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 750 0 0 {name=M28 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 10 um of replica gates on ACT} 1220 670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 750 0 0 {name=M28 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 750 0 0 {name=l109 lab=S}
 C {lab_pin.sym} 1280 720 0 1 {name=l110 lab=VDDP}
 C {lab_pin.sym} 1280 780 0 1 {name=l111 lab=Q}
 C {lab_pin.sym} 1280 750 0 1 {name=l112 lab=VDDP}
-T {as the data registers} 1220 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 930 0 0 {name=M29 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 10 um of replica gates on ACT} 1220 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 930 0 0 {name=M29 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1240 930 0 0 {name=l113 lab=S}
 C {lab_pin.sym} 1280 900 0 1 {name=l114 lab=Q}
 C {lab_pin.sym} 1280 960 0 1 {name=l115 lab=VSS}

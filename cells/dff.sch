@@ -87,14 +87,14 @@ C {lab_pin.sym} 1280 330 0 1 {name=l46 lab=km_n}
 C {lab_pin.sym} 1280 390 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1280 360 0 1 {name=l48 lab=VSS}
 T {slave pass gate, open while CLK is high} 1640 -300 0 0 0.25 0.25 {}
-T {sets the clock to Q} 1640 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -180 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sets the clock to Q, wide for the output driver} 1640 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -180 0 0 {name=M13 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 -180 0 0 {name=l49 lab=CKI}
 C {lab_pin.sym} 1700 -210 0 1 {name=l50 lab=S}
 C {lab_pin.sym} 1700 -150 0 1 {name=l51 lab=MB}
 C {lab_pin.sym} 1700 -180 0 1 {name=l52 lab=VSS}
-T {sets the clock to Q} 1640 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets the clock to Q, wide for the output driver} 1640 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M14 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1660 0 0 0 {name=l53 lab=CKB}
 C {lab_pin.sym} 1700 -30 0 1 {name=l54 lab=MB}
 C {lab_pin.sym} 1700 30 0 1 {name=l55 lab=S}
@@ -138,14 +138,14 @@ C {lab_pin.sym} 20 1230 0 1 {name=l78 lab=ks_n}
 C {lab_pin.sym} 20 1290 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 1260 0 1 {name=l80 lab=VSS}
 T {output driver} 380 600 0 0 0.25 0.25 {}
-T {10 fF of predecode input} 380 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 720 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 25 fF of predecode input and wire} 380 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 720 0 0 {name=M21 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 720 0 0 {name=l81 lab=S}
 C {lab_pin.sym} 440 690 0 1 {name=l82 lab=VDDP}
 C {lab_pin.sym} 440 750 0 1 {name=l83 lab=Q}
 C {lab_pin.sym} 440 720 0 1 {name=l84 lab=VDDP}
-T {10 fF of predecode input} 380 820 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=M22 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 25 fF of predecode input and wire} 380 820 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 900 0 0 {name=M22 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 900 0 0 {name=l85 lab=S}
 C {lab_pin.sym} 440 870 0 1 {name=l86 lab=Q}
 C {lab_pin.sym} 440 930 0 1 {name=l87 lab=VSS}

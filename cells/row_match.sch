@@ -97,13 +97,14 @@ C {lab_pin.sym} 620 230 0 1 {name=l47 lab=EQ3}
 C {lab_pin.sym} 620 200 0 1 {name=l48 lab=VSS}
 
 T {LOWER_B = nand(EQ1, M0)} 840 -400 0 0 0.25 0.25 {}
-T {EQ1 is the later input, so it sits at the output} 840 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M13 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {EQ1 is the later input, so it sits at the output;
+0.8 um pMOS, since a late rise here ends a false match} 840 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=M13 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -300 0 0 {name=l49 lab=EQ1}
 C {lab_pin.sym} 920 -330 0 1 {name=l50 lab=VDDP}
 C {lab_pin.sym} 920 -270 0 1 {name=l51 lab=LOWER_B}
 C {lab_pin.sym} 920 -300 0 1 {name=l52 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M14 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M14 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -200 0 0 {name=l53 lab=M0}
 C {lab_pin.sym} 920 -230 0 1 {name=l54 lab=VDDP}
 C {lab_pin.sym} 920 -170 0 1 {name=l55 lab=LOWER_B}
@@ -120,13 +121,13 @@ C {lab_pin.sym} 920 230 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l64 lab=VSS}
 
 T {UPPER_B = nand(EQ3, EQ2)} 1140 -400 0 0 0.25 0.25 {}
-T {address path only, light load} 1140 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M17 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as LOWER_B} 1140 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M17 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l65 lab=EQ3}
 C {lab_pin.sym} 1220 -330 0 1 {name=l66 lab=VDDP}
 C {lab_pin.sym} 1220 -270 0 1 {name=l67 lab=UPPER_B}
 C {lab_pin.sym} 1220 -300 0 1 {name=l68 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M18 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M18 l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l69 lab=EQ2}
 C {lab_pin.sym} 1220 -230 0 1 {name=l70 lab=VDDP}
 C {lab_pin.sym} 1220 -170 0 1 {name=l71 lab=UPPER_B}
@@ -143,8 +144,9 @@ C {lab_pin.sym} 1220 230 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1220 200 0 1 {name=l80 lab=VSS}
 
 T {MATCH = nor(LOWER_B, UPPER_B, CLAMP)} 1440 -400 0 0 0.25 0.25 {}
-T {three stacked pMOS, 2 um each} 1440 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M21 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {CLAMP pMOS at the rail, 3 um because it is static;
+0.6 um nMOS end a false match quickly} 1440 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M21 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l81 lab=CLAMP}
 C {lab_pin.sym} 1520 -330 0 1 {name=l82 lab=VDDP}
 C {lab_pin.sym} 1520 -270 0 1 {name=l83 lab=match_stack_1}
@@ -159,12 +161,12 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l89 lab=LOWER_B}
 C {lab_pin.sym} 1520 -130 0 1 {name=l90 lab=match_stack_2}
 C {lab_pin.sym} 1520 -70 0 1 {name=l91 lab=MATCH}
 C {lab_pin.sym} 1520 -100 0 1 {name=l92 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M24 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M24 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 100 0 0 {name=l93 lab=LOWER_B}
 C {lab_pin.sym} 1520 70 0 1 {name=l94 lab=MATCH}
 C {lab_pin.sym} 1520 130 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1520 100 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M25 l=0.13u w=0.40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=M25 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 200 0 0 {name=l97 lab=UPPER_B}
 C {lab_pin.sym} 1520 170 0 1 {name=l98 lab=MATCH}
 C {lab_pin.sym} 1520 230 0 1 {name=l99 lab=VSS}

@@ -44,23 +44,24 @@ C {lab_pin.sym} 20 200 0 1 {name=l16 lab=VSS}
 T {stacked pair, twice the unit width} 40 150 0 0 0.15 0.15 {}
 
 T {TB = nor(A, B)} 240 -400 0 0 0.25 0.25 {}
-T {stacked pMOS at 4 um, since TB carries the same load as GB} 240 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M5 l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {stacked pMOS at 5 um, since TB rising is the slowest predecode edge;
+2.5 um nMOS, since TB falling starts P and T} 240 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M5 l=0.13u w=5.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l17 lab=B}
 C {lab_pin.sym} 320 -330 0 1 {name=l18 lab=VDDP}
 C {lab_pin.sym} 320 -270 0 1 {name=l19 lab=tb_stack}
 C {lab_pin.sym} 320 -300 0 1 {name=l20 lab=VDDP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M6 l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M6 l=0.13u w=5.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l21 lab=A}
 C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=tb_stack}
 C {lab_pin.sym} 320 -170 0 1 {name=l23 lab=TB}
 C {lab_pin.sym} 320 -200 0 1 {name=l24 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M7 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M7 l=0.13u w=2.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 100 0 0 {name=l25 lab=A}
 C {lab_pin.sym} 320 70 0 1 {name=l26 lab=TB}
 C {lab_pin.sym} 320 130 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M8 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M8 l=0.13u w=2.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 200 0 0 {name=l29 lab=B}
 C {lab_pin.sym} 320 170 0 1 {name=l30 lab=TB}
 C {lab_pin.sym} 320 230 0 1 {name=l31 lab=VSS}
