@@ -51,7 +51,7 @@ The decoder bench (`signoff sim signoff/toksum.toml decoder`, schematic) gave th
 | wle_to_wl_fall_ns | 0.202 | 0.325 | 0.144 | 0.251 | 0.261 |
 | wl_rise_ns | 0.049 | 0.066 | 0.040 | 0.054 | 0.065 |
 
-The ss run was made before the last change of section 4, which touched only control_timer, so its rows and predecode are those of the table. The decode time through the bench buffer is about 20 ps longer than with the first predecode sizing (0.36 ns at tt), because the wider TB gates load the bench's buffer. In the macro the wider register driver more than recovers it, as section 3 shows.
+The ss run was made before the last change of section 4 and repeated on a603ec5, with the same figures. The decode time through the bench buffer is about 20 ps longer than with the first predecode sizing (0.36 ns at tt), because the wider TB gates load the bench's buffer. In the macro the wider register driver more than recovers it, as section 3 shows.
 
 The whole macro at ss (`signoff sim signoff/toksum.toml checkerboard --corner ss`, column extracted, every other block a schematic, the design of dd26aa2) fused code 1 and printed clk_to_wl_ns 1.264, access_ns 2.465, split_mv 207.8 and errors 0, against 1.35 ns and 2.54 ns in the clean-clone CI run of 3c77502.
 
