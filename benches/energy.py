@@ -38,6 +38,7 @@ STORED = re.compile(r"xcell(\d+)_q(b?)\)")
 # VDDP behind the header.
 RAILS = {
     "dff":             {"VDDP": "vddp_registers"},
+    "dff_data":        {"VDDP": "vddp_registers"},
     "control_start":   {"VDDP": "vddp_registers"},
     "control_timer":   {"VDDP": "vddp_timer"},
     "delay_line":      {"VDDP": "vddp_delay"},

@@ -20,22 +20,22 @@ xb0     CLK  B0   BR0   VDDP  VSS  dff
 xb1     CLK  B1   BR1   VDDP  VSS  dff
 xb2     CLK  B2   BR2   VDDP  VSS  dff
 xb3     CLK  B3   BR3   VDDP  VSS  dff
-xd0     CLK  D0   DR0   VDDP  VSS  dff
-xd1     CLK  D1   DR1   VDDP  VSS  dff
-xd2     CLK  D2   DR2   VDDP  VSS  dff
-xd3     CLK  D3   DR3   VDDP  VSS  dff
-xd4     CLK  D4   DR4   VDDP  VSS  dff
-xd5     CLK  D5   DR5   VDDP  VSS  dff
-xd6     CLK  D6   DR6   VDDP  VSS  dff
-xd7     CLK  D7   DR7   VDDP  VSS  dff
-xd8     CLK  D8   DR8   VDDP  VSS  dff
-xd9     CLK  D9   DR9   VDDP  VSS  dff
-xd10    CLK  D10  DR10  VDDP  VSS  dff
-xd11    CLK  D11  DR11  VDDP  VSS  dff
-xd12    CLK  D12  DR12  VDDP  VSS  dff
-xd13    CLK  D13  DR13  VDDP  VSS  dff
-xd14    CLK  D14  DR14  VDDP  VSS  dff
-xd15    CLK  D15  DR15  VDDP  VSS  dff
+xd0     CLK  D0   DR0   VDDP  VSS  dff_data
+xd1     CLK  D1   DR1   VDDP  VSS  dff_data
+xd2     CLK  D2   DR2   VDDP  VSS  dff_data
+xd3     CLK  D3   DR3   VDDP  VSS  dff_data
+xd4     CLK  D4   DR4   VDDP  VSS  dff_data
+xd5     CLK  D5   DR5   VDDP  VSS  dff_data
+xd6     CLK  D6   DR6   VDDP  VSS  dff_data
+xd7     CLK  D7   DR7   VDDP  VSS  dff_data
+xd8     CLK  D8   DR8   VDDP  VSS  dff_data
+xd9     CLK  D9   DR9   VDDP  VSS  dff_data
+xd10    CLK  D10  DR10  VDDP  VSS  dff_data
+xd11    CLK  D11  DR11  VDDP  VSS  dff_data
+xd12    CLK  D12  DR12  VDDP  VSS  dff_data
+xd13    CLK  D13  DR13  VDDP  VSS  dff_data
+xd14    CLK  D14  DR14  VDDP  VSS  dff_data
+xd15    CLK  D15  DR15  VDDP  VSS  dff_data
 
 * sequencer and drivers
 xtimer  ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START VDDP VSS control_timer
