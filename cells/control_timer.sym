@@ -24,6 +24,7 @@ B 5 97.5 -12.5 102.5 -7.5 {name=ISO_B dir=out}
 B 5 97.5 27.5 102.5 32.5 {name=SAE dir=out}
 B 5 97.5 67.5 102.5 72.5 {name=WDE dir=out}
 B 5 97.5 107.5 102.5 112.5 {name=START dir=out}
+B 5 -102.5 67.5 -97.5 72.5 {name=RWL dir=in}
 B 5 -2.5 -182.5 2.5 -177.5 {name=VDDP dir=inout}
 B 5 -2.5 177.5 2.5 182.5 {name=VSS dir=inout}
 L 4 -100 -130 -80 -130 {}
@@ -38,6 +39,8 @@ L 4 -100 30 -80 30 {}
 T {LAST} -75 25 0 0 0.15 0.15 {}
 L 4 -100 110 -80 110 {}
 T {CLAMP} -75 105 0 0 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+T {RWL} -75 65 0 0 0.15 0.15 {}
 L 4 80 -130 100 -130 {}
 T {RSTB} 75 -135 0 1 0.15 0.15 {}
 L 4 80 -90 100 -90 {}

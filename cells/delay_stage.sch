@@ -11,8 +11,8 @@ C {opin.sym} -300 -280 0 0 {name=p3 lab=OUT}
 C {iopin.sym} -300 -250 0 0 {name=p4 lab=VDDP}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=VSS}
 T {starved inverter} -40 -300 0 0 0.25 0.25 {}
-T {return of the slow node} -40 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {return of the slow node within the START low time of a 3.5 ns cycle} -40 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -180 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 20 -210 0 1 {name=l2 lab=VDDP}
 C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=OUT}
@@ -59,3 +59,4 @@ C {lab_pin.sym} -20 1080 0 0 {name=l29 lab=VDDP}
 C {lab_pin.sym} 20 1050 0 1 {name=l30 lab=Z1}
 C {lab_pin.sym} 20 1110 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 1080 0 1 {name=l32 lab=VSS}
+

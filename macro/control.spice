@@ -38,7 +38,7 @@ xd14    CLK  D14  DR14  VDDP  VSS  dff
 xd15    CLK  D15  DR15  VDDP  VSS  dff
 
 * sequencer and drivers
-xtimer  ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START VDDP VSS control_timer
+xtimer  ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START RWL VDDP VSS control_timer
 
 * replica word line
 xrep    WLE CLAMP RWL VDDP VDD VSS control_replica
