@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The control registers the inputs on the rising edge of CLK and runs one self-timed access when CE was high. An access flip-flop (control_start) sets ACT, and a copy of the decode path (an input inverter, the predecode sum gate, the row compare gate, a five-input AND and a driver) turns ACT into WLE, so WLE rises once the address has settled through gates of the same kind. Two inverters after X2 of that copy make START, four gates ahead of WLE, and START starts the eight read stages of the delay line, so that their fixed gates run while the word line rises. WLE drives a replica row (control_replica), built like a row of the decoder and loaded like a word line, and the replica word line RWL starts the write stage of the line. In a read, the stage selected by TRIM fires SAE, SAEB ends WLE directly in the WLE gate, a stop latch holds WLE low and clears ACT, and SAE falls once START has fallen. In a write, the write stage ends WLE instead. Nothing acts on the low phase of CLK, so the duty cycle does not matter.
+The control registers the inputs on the rising edge of CLK and runs one self-timed access when CE was high. An access flip-flop (control_start) sets ACT, and a copy of the decode path (an input inverter, the predecode sum gate, the row compare gate, a five-input AND and a driver) turns ACT into WLE, so WLE rises once the address has settled through gates of the same kind. Two inverters after X2 of that copy make START, four gates ahead of WLE, and START starts the eight read stages of the delay line, so that their fixed gates run while the word line rises. WLE drives a replica row (control_replica), built like a row of the decoder and loaded like a word line, and the replica word line RWL starts the write stage of the line. In a read, the stage selected by TRIM fires SAE, SAEB ends WLE directly in the WLE gate, a stop latch holds WLE low and clears ACT, and SAE falls once START has fallen. In a write, the write stage ends WLE instead. Nothing acts on the low phase of CLK, so the duty cycle does not matter. The sense enable chain, the end of SAE, the precharge restart and the end of a write were later reworked, as described in Control: sense enable edge, word-line end and read end.
 
 The header connects VDDP to VDD through two lv pMOS headers of L = 0.25 um, a small one first and a large one once VDDP is half up. An nMOS empties VDDP while SLEEP is high. CLAMP and QCLAMP are generated on VDD and are released in that order once VDDP is up.
 
@@ -16,7 +16,7 @@ The control takes the shared port order (macro/control.spice). The ports of its 
 |---|---|
 | dff | CLK D Q VDDP VSS |
 | control_start | CLK D RSTB Q VDDP VSS |
-| control_timer | ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START VDDP VSS |
+| control_timer | ACT WER EARLY LATE LAST CLAMP RSTB WLE PCH_B ISO_B SAE WDE START RWL VDDP VSS |
 | control_replica | WLE CLAMP RWL VDDP VDD VSS |
 | delay_stage | IN SEL OUT VDDP VSS |
 | delay_line | RWL START WRITE TRIM0 TRIM1 TRIM2 EARLY LATE LAST VDDP VSS |

@@ -2,9 +2,9 @@
 
 ## 1 Design
 
-The tap of the delay line that fires a read pulls SAEB low through the sense enable gate, as before, but SAEB no longer drives the SAE driver directly. It drives the word-line enable gate, which ends WLE one gate later, and a tapered chain of three stages that makes SAE. The chain is an inverter (SA1, 6/3 um), a NAND2 (SA2B, 16 um devices) whose second input is the off latch, and the driver (80/30 um, drawn as 10 and 4 fingers). The chain's own delay is about what the heavy driver took before, so the trim keeps its place against the word line.
+The tap of the delay line that fires a read pulls SAEB low through the sense enable gate, as before, but SAEB no longer drives the SAE driver directly. It drives the word-line enable gate, which ends WLE one gate later, and a tapered chain of three stages that makes SAE. The chain is an inverter (SA1, 6/3 um), a NAND2 (SA2B, 8 um pMOS and 16 um series nMOS) whose second input is the off latch, and the driver (80/12 um, drawn as 10 and 2 fingers). The chain's own delay is about what the heavy driver took before, so the trim keeps its place against the word line (section 6).
 
-SAE ends on its own once the output latch holds. Three long-channel inverters delay SAE into SAEDB, which sets an off latch (Z and SOFFB, two NAND2). SOFFB low ends the pulse through the NAND2 of the chain. The latch is cleared by SA1 falling, that is once START has fallen, so it can never release a pulse while the chain is still enabled. The pulse is about 0.73 ns wide at ss and 0.47 ns at tt on the column slice.
+SAE ends on its own once the output latch holds. Three long-channel inverters delay SAE into SAEDB, which sets an off latch (Z and SOFFB, two NAND2). SOFFB low ends the pulse through the NAND2 of the chain. The latch is cleared only once both taps have returned low (TAP, the OR of EARLY and LATE), so it can never release a pulse while the chain is still enabled, and a tap that has not yet returned when the next START rises cannot fire that access. The pulse is about 0.73 ns wide at ss and 0.47 ns at tt on the column slice.
 
 The precharge restarts as soon as SAE falls. PCH_B is held high while SAE is high, and from the decode replica until the access is done. Done is STOP set with the replica word line down (DONEB, a NAND2 of STOP and the inverted RWL), so the same gate ends a read at SAE falling and a write once its word line has fallen. RWL is a new input of control_timer. ISO_B is raised by SA1 and held by SAE (ISON is a NOR3 of SA1, SAE and the write busy term), so the isolation devices turn off one driver ahead of SAE and reconnect once SAE has fallen.
 
@@ -34,9 +34,12 @@ The chain of section 1. The driver size was chosen on a bench of its own: the ch
 | 3/1.5, 12/5, 48/18 | 147 | 239 |
 | 4/2, 16/6, 64/24 | 120 | 235 |
 | 5/2.5, 20/8, 80/30 | 101 | 224 |
-| 6/3, NAND2 16, 80/30 (as committed) | 99 | 204 |
+| 6/3, NAND2 16, 80/30 | 99 | 204 |
+| 6/3, NAND2 8 and 16, 80/12 (as committed) | 93 | 172 |
 
 The first runs of this bench drew the drivers as one finger and gave rises of 350 to 430 ps that grew with the driver (section 2).
+
+In the whole macro at ss the committed chain was traced on the cycle sweep's 4.0 ns deck (plain ngspice, 10 ps step limit, the read of word 0 after the first write, commit e7a73d0). SAE at the driver and at the farthest column (SAE15) rose within 2 ps of each other. Measured against 10% and 90% of VDDP at each moment they took 110 ps. Measured against fixed levels of 10% and 90% of 1.08 V they took 247 ps, because VDDP drooped from 1.07 V to 0.975 V behind the header during the read and SAE followed it once the driver was on (SAE went from 0.20 to 0.85 V in 85 ps, then crept up with VDDP for another 0.3 ns). The sharpness of the edge is therefore met, but the level it reaches at 0.1 ns is set by the droop of VDDP, which this design does not own.
 
 ## 4 Word-line end
 
@@ -58,7 +61,8 @@ The attempts ran on the column slice at ss (extracted column, plain ngspice on t
 | 1 | SAE from SAEB through a NOR2, three inverters and the driver | 121 | 212, 256 | 495 |
 | 2 | inverter, NAND2, driver; taps lighter (4 um) | 219 | 4, 147 | 501 |
 | 3 | as 2 with the tap gate at 6 um again | 221 | 144, 172 | 458 |
-| 4 | as 3, shorter SAE pulse (as committed, `signoff sim`) | 260 | 154, 192 | 413 |
+| 4 | as 3, shorter SAE pulse (`signoff sim`) | 260 | 154, 192 | 413 |
+| 4a | as 4 with the lighter chain of section 3.3 (as committed, `signoff sim`) | 330 | 121, 158 | 387 |
 | 5 | as 4 with row_match XM27 at 2.4 um and XM32 at 3 um | 102 | 94, 141 | 597 |
 
 Attempt 1 met the word-line end only because SAE came 0.15 ns later, which moved code 0 to 212 mV. In attempt 2 the tap fired before WLE had risen at code 0, so SAEB held WLE low and no word line rose. Attempt 5 changes row_match, which this design does not own, and shows what the word-line end needs. The added WLE load in it slowed the rise of WLE by about 40 ps, which a larger WLE pull-up would recover.
@@ -72,3 +76,85 @@ SAE stayed high about 1.9 ns at ss, until START fell after ACT was cleared, and 
 ### 5.2 Fix
 
 The off latch, the done term of the precharge gate and the write end of section 1.
+
+### 5.3 Attempts
+
+Every attempt ran the cycle sweep's deck (`python3 benches/sweeps.py write cycle`, then `signoff sim` on cycle_3500 or cycle_4000) at ss, the whole macro with the extracted column. The table gives the bits read wrong out of 80.
+
+| Attempt | Change | 3.5 ns | 4.0 ns |
+|---|---|---|---|
+| 0 | design before this note (Minimum cycle at each corner) | 40 | 32 |
+| 1 | section 1 without the reset pulse and the tap-cleared latch | 40 | not run |
+| 2 | as 1, RSTB a pulse that ends with ACT, STOPB return devices 4 um | 32 | not run |
+| 3 | as 2, off latch cleared by the taps, stage return pMOS 0.6 um | 32 | 0 |
+| 3a | as 3 with the lighter chain (as committed) | not run | 0 |
+
+In attempt 1 every access after a write and after a read was ignored. At ss the write's STOP rose 2.50 ns after the clock edge and RSTB returned 4.06 ns after it, and a read's 4.01 ns after it, because the reset lasted until the decode replica had emptied (READY fell 3.51 ns after the edge) and STOPB had returned through three series devices. In attempt 2 the next access started, but the read's START fell only 0.2 ns into the next cycle and the selected stage had not returned when the following write's START rose, so the old tap fired SAE in the write, set STOP and ended that write before its word line rose. In attempt 3 the off latch holds SAE off until the taps have returned, so nothing fires in a write, but a read whose tap had not returned before its own START got no SAE. The delay line's return (about 1 ns at ss from START falling to EARLY falling, through the 0.3 um pull-up of the stage and the 0.3 um series devices of the tap gate) and the decode replica's clear (0.58 ns at ss from ACT falling to READY falling) now set the cycle.
+
+### 5.4 Result
+
+The minimum cycle is 4.0 ns at ss (attempt 3a, commit e7a73d0), against 4.5 ns before, and 3.5 ns is missed. The slice bench's width of SAE and its precharge restart are listed below (column slice, extracted column, commit e7a73d0, plain ngspice on the slice deck of the `signoff sim` run, read of code 1 after the write).
+
+| Figure | ss | sf |
+|---|---|---|
+| SAE high, 50% to 50% (ps) | 730 | not traced |
+| SAE falling to PCH_B falling (ps) | 210 | not traced |
+| write word line high, 50% to 50% (ps) | 910 | 731 |
+| cell flip after the word line rises, slowest node (ps) | 166 | 140 |
+| lowest undriven bitline while the word line is high (mV) | not traced | 1025 |
+| WDE ahead of the word line (ps) | 440 | 352 |
+
+The write pulse is therefore about 5.2 times the slowest flip at sf and 5.5 times at ss. The part after LAST, about 0.65 ns at ss, is the word-line end through WOK, WLEB, WLE and the row gate, and it is the shortest pulse this path can give. A shorter pulse needs the row gate change of section 4.2. The undriven bitline stayed at 94.9% of VDD at sf.
+
+## 6 Results
+
+The split at SAE and the read-path figures of the committed design are listed below (column slice, extracted column, `signoff sim` at each corner, commit e7a73d0). Before this note the same bench gave 156, 132, 199, 113 and 147 mV at code 0 and 212, 173, 262, 154 and 213 mV at code 1, in the order of the table.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| split at code 0 (mV) | 143 | 121 | 164 | 115 | 122 |
+| split at code 1, split_code1 (mV) | 187 | 158 | 214 | 151 | 168 |
+| split at code 7 (mV) | 461 | 405 | 490 | 383 | 444 |
+| smallest and largest step (mV) | 40, 59 | 37, 52 | 40, 55 | 35, 49 | 43, 55 |
+| SAE to Q, longest (ps) | 472 | 752 | 332 | 567 | 634 |
+| SAE to the word line falling, wl_after_sae (ps) | 206 | 330 | 137 | 238 | 271 |
+| lowest bitline of any read, bitline_low (mV) | 402 | 387 | 480 | 452 | 297 |
+| bits read wrong | 0 | 0 | 0 | 0 | 0 |
+
+Every step rises, between 35 and 59 mV. Code 0 stays above 100 mV at every corner, 115 mV at sf being the lowest, so the aim of a code 0 below 100 mV is still not met. The same bench before this note gave wl_after_sae of 241, 392, 157, 297 and 300 ps and SAE to Q of 523, 836, 359, 628 and 708 ps.
+
+The whole macro (checkerboard, extracted column, fused code 1, `signoff sim`, commit e7a73d0) gave the figures below. The same bench before this note gave an access of 1.57 and 2.54 ns, a split of 259 and 212 mV and a read swing of 702 and 585 mV at tt and ss.
+
+| Figure | tt | ss |
+|---|---|---|
+| bits read wrong | 0 | 0 |
+| access (ns) | 1.51 | 2.44 |
+| smallest split (mV) | 161 | 139 |
+| largest read swing (mV) | 565 | 468 |
+| lowest undriven bitline of a write (mV) | 1104 | 1018 |
+
+The read swing is the split plus 403 mV at tt and 329 mV at ss, against the 150 mV aimed at, because the word line falls 0.2 to 0.33 ns after SAE (section 4.2).
+
+### 6.1 Isolation ahead of SAE
+
+With the lighter chain of commit e7a73d0, ISO_B crossed half supply 27 ps after SAE at ss (column slice, plain ngspice on its deck, the read of code 1 after a read), so the latch fired while the isolation devices still conducted, the fault of Delay line: trim started from the decode replica, section 7.2. No bit was read wrong on the balanced column at any corner. The isolation gate's SA1 pull-down (M116) is now 5 um (was 3 um) and the isolation driver's pMOS 24 um in 3 fingers (was 16 um), so ISO_B leads SAE by 20 ps at ss. With M116 at 8 um it led by 46 ps, but the added load on SA1 delayed SAE and raised code 0 at ss to 168 mV. The checkerboard and power figures of this note are from commit e7a73d0, before this change, and the slice figures of the change are listed below (`signoff sim`, extracted column).
+
+SLICE6
+
+## 7 Energy
+
+The power bench at tt (`signoff sim`, its present window of eleven cycles) printed 477.9 uW on commit e7a73d0 against 451.8 uW for the design before this note (same bench, unchanged checkout of 3ee9b0c), 26 uW more. The supply charge of each cycle of the column slice at tt (plain ngspice, i(vsup) integrated over each 5 ns cycle) shows where it goes.
+
+| Design | write of a 1 (pJ) | read at code 1 (pJ) |
+|---|---|---|
+| before this note | 2.68 | 3.47 |
+| attempt 4 of section 4.3, 80/30 driver and 16/12 precharge driver | 2.95 | 4.26 |
+| the same with the old 16/8 SAE driver | 2.95 | 3.98 |
+| the same with the old precharge gate and driver as well | 2.86 | 3.88 |
+
+The SAE driver that meets the 0.12 ns edge costs about 0.28 pJ a read, and the committed design keeps the old precharge driver and a 12 um pull-down in the SAE driver. The remaining 0.2 to 0.4 pJ an access against the design before this note was not traced to a block. The smaller read swing saves bitline energy, but less than the driver and the new gates add.
+
+## 8 Open
+
+The word line still falls 0.14 to 0.33 ns after SAE, so the read swing exceeds the split by more than 150 mV (section 4). Making the row gate's pull-up XM27 of row_match 2.4 um (from 0.6 um) and the word-line pull-down XM32 3 um (from 1.5 um) brought wl_after_sae to 102 ps at ss on the slice (attempt 5), with a larger WLE pull-up needed to restore the rise of WLE. The minimum cycle is 4.0 ns at ss (section 5). A 3.5 ns cycle needs the delay line's stages and taps to return within the low time of START, and a faster clear of the decode replica. The active power is about 6% above the design before this note (section 7).
+
