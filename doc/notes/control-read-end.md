@@ -4,7 +4,7 @@
 
 The tap of the delay line that fires a read pulls SAEB low through the sense enable gate, as before, but SAEB no longer drives the SAE driver directly. It drives the word-line enable gate, which ends WLE one gate later, and a tapered chain of three stages that makes SAE. The chain is an inverter (SA1, 6/3 um), a NAND2 (SA2B, 8 um pMOS and 16 um series nMOS) whose second input is the off latch, and the driver (80/12 um, drawn as 10 and 2 fingers). The chain's own delay is about what the heavy driver took before, so the trim keeps its place against the word line (section 6).
 
-SAE ends on its own once the output latch holds. Three long-channel inverters delay SAE into SAEDB, which sets an off latch (Z and SOFFB, two NAND2). SOFFB low ends the pulse through the NAND2 of the chain. The latch is cleared only once both taps have returned low (TAP, the OR of EARLY and LATE), so it can never release a pulse while the chain is still enabled, and a tap that has not yet returned when the next START rises cannot fire that access. The pulse is about 0.73 ns wide at ss and 0.47 ns at tt on the column slice.
+SAE ends on its own once the output latch holds. Three long-channel inverters delay SAE into SAEDB, which sets an off latch (Z and SOFFB, two NAND2). SOFFB low ends the pulse through the NAND2 of the chain. The latch is cleared only once both taps have returned low (TAP, the OR of EARLY and LATE), so it can never release a pulse while the chain is still enabled, and a tap that has not yet returned when the next START rises cannot fire that access. The pulse is 0.84 ns wide at ss on the column slice.
 
 The precharge restarts as soon as SAE falls. PCH_B is held high while SAE is high, and from the decode replica until the access is done. Done is STOP set with the replica word line down (DONEB, a NAND2 of STOP and the inverted RWL), so the same gate ends a read at SAE falling and a write once its word line has fallen. RWL is a new input of control_timer. ISO_B is raised by SA1 and held by SAE (ISON is a NOR3 of SA1, SAE and the write busy term), so the isolation devices turn off one driver ahead of SAE and reconnect once SAE has fallen.
 
@@ -93,22 +93,22 @@ In attempt 1 every access after a write and after a read was ignored. At ss the 
 
 ### 5.4 Result
 
-The minimum cycle is 4.0 ns at ss (attempt 3a, commit e7a73d0), against 4.5 ns before, and 3.5 ns is missed. The slice bench's width of SAE and its precharge restart are listed below (column slice, extracted column, commit e7a73d0, plain ngspice on the slice deck of the `signoff sim` run, read of code 1 after the write).
+The minimum cycle is 4.0 ns at ss (attempt 3a, commit e7a73d0), against 4.5 ns before, and 3.5 ns is missed. The width of SAE, the precharge restart and the write are listed below (column slice, extracted column, commit e7a73d0, plain ngspice on the slice deck of the `signoff sim` run, the read of code 1 after a read and the write of a 0).
 
 | Figure | ss | sf |
 |---|---|---|
-| SAE high, 50% to 50% (ps) | 730 | not traced |
-| SAE falling to PCH_B falling (ps) | 210 | not traced |
-| write word line high, 50% to 50% (ps) | 910 | 731 |
-| cell flip after the word line rises, slowest node (ps) | 166 | 140 |
+| SAE high, 50% to 50% (ps) | 837 | not traced |
+| SAE falling to PCH_B falling (ps) | 293 | not traced |
+| write word line high, 50% to 50% (ps) | 934 | 731 |
+| cell flip after the word line rises, slowest node (ps) | 167 | 140 |
 | lowest undriven bitline while the word line is high (mV) | not traced | 1025 |
-| WDE ahead of the word line (ps) | 440 | 352 |
+| WDE ahead of the word line (ps) | 445 | 352 |
 
-The write pulse is therefore about 5.2 times the slowest flip at sf and 5.5 times at ss. The part after LAST, about 0.65 ns at ss, is the word-line end through WOK, WLEB, WLE and the row gate, and it is the shortest pulse this path can give. A shorter pulse needs the row gate change of section 4.2. The undriven bitline stayed at 94.9% of VDD at sf.
+The write pulse is therefore about 5.2 times the slowest flip at sf and 5.6 times at ss, a margin well above the two times that would be enough. The part after LAST, about 0.65 ns at ss, is the word-line end through WOK, WLEB, WLE and the row gate, and it is the shortest pulse this path can give. A shorter pulse needs the row gate change of section 4.2. The undriven bitline stayed at 94.9% of VDD at sf.
 
 ## 6 Results
 
-The split at SAE and the read-path figures of the committed design are listed below (column slice, extracted column, `signoff sim` at each corner, commit e7a73d0). Before this note the same bench gave 156, 132, 199, 113 and 147 mV at code 0 and 212, 173, 262, 154 and 213 mV at code 1, in the order of the table.
+The split at SAE and the read-path figures of commit e7a73d0 are listed below (column slice, extracted column, `signoff sim` at each corner, commit e7a73d0). Before this note the same bench gave 156, 132, 199, 113 and 147 mV at code 0 and 212, 173, 262, 154 and 213 mV at code 1, in the order of the table.
 
 | Figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -137,9 +137,21 @@ The read swing is the split plus 403 mV at tt and 329 mV at ss, against the 150 
 
 ### 6.1 Isolation ahead of SAE
 
-With the lighter chain of commit e7a73d0, ISO_B crossed half supply 27 ps after SAE at ss (column slice, plain ngspice on its deck, the read of code 1 after a read), so the latch fired while the isolation devices still conducted, the fault of Delay line: trim started from the decode replica, section 7.2. No bit was read wrong on the balanced column at any corner. The isolation gate's SA1 pull-down (M116) is now 5 um (was 3 um) and the isolation driver's pMOS 24 um in 3 fingers (was 16 um), so ISO_B leads SAE by 20 ps at ss. With M116 at 8 um it led by 46 ps, but the added load on SA1 delayed SAE and raised code 0 at ss to 168 mV. The checkerboard and power figures of this note are from commit e7a73d0, before this change, and the slice figures of the change are listed below (`signoff sim`, extracted column).
+With the lighter chain of commit e7a73d0, ISO_B crossed half supply 27 ps after SAE at ss (column slice, plain ngspice on its deck, the read of code 1 after a read), so the latch fired while the isolation devices still conducted, the fault of Delay line: trim started from the decode replica, section 7.2. No bit was read wrong on the balanced column at any corner. The isolation gate's SA1 pull-down (M116) is now 5 um (was 3 um) and the isolation driver's pMOS 24 um in 4 fingers (was 16 um), so ISO_B leads SAE by 20 ps at ss. With M116 at 8 um it led by 46 ps, but the added load on SA1 delayed SAE and raised code 0 at ss to 168 mV. The checkerboard and power figures of this note are from commit e7a73d0, before this change, and the slice figures of the change are listed below (column slice, `signoff sim`, extracted column, the tree as committed after e7a73d0).
 
-SLICE6
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| split at code 0 (mV) | 173 | 145 | 194 | 136 | 150 |
+| split at code 1, split_code1 (mV) | 216 | 183 | 247 | 173 | 198 |
+| smallest and largest step (mV) | 40, 56 | 35, 52 | 41, 56 | 36, 48 | 42, 55 |
+| SAE to Q, longest (ps) | 479 | 761 | 338 | 575 | 645 |
+| wl_after_sae (ps) | 199 | 321 | 134 | 231 | 261 |
+| bitline_low (mV) | 388 | 377 | 460 | 440 | 285 |
+| bits read wrong | 0 | 0 | 0 | 0 | 0 |
+
+ISO_B now crosses half supply 20 to 21 ps ahead of SAE at ss (the three reads traced). The added gate on SA1 delays SAE a little, which raised every code by 21 to 30 mV against commit e7a73d0, so code 0 is further from the 100 mV aimed at (136 mV at sf). Every step still rises, between 35 and 56 mV.
+
+Drawn in 3 fingers of 8 um, the 24 um isolation pMOS made the slice at tt stop at 0.84 ns with a time step too small at the supply node vdd_m, during the supply ramp and before any access. In 4 fingers of 6 um (and at 16 um in one finger) the same deck ran through, so the driver is drawn in 4 fingers.
 
 ## 7 Energy
 
