@@ -42,7 +42,9 @@ xbb0  b0    b0_in    vddb vss sg13g2_buf_2
 xbb1  b1    b1_in    vddb vss sg13g2_buf_2
 xbb2  b2    b2_in    vddb vss sg13g2_buf_2
 xbb3  b3    b3_in    vddb vss sg13g2_buf_2
-xbwle wle   wle_in   vddb vss sg13g2_buf_2
+* WLE comes from a buffer of about the control's WLE driver (10/6 um),
+* since sixteen row gates load it.
+xbwle wle   wle_in   vddb vss sg13g2_buf_8
 xbcl  clamp clamp_in vddb vss sg13g2_buf_2
 
 * ----------------------------------------------------------------------------

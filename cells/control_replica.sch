@@ -13,7 +13,7 @@ C {iopin.sym} -300 -220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -190 0 0 {name=p6 lab=VSS}
 T {row gate, match input tied high} -40 -270 0 0 0.25 0.25 {}
 T {as the row gate} -40 -230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -150 0 0 {name=l1 lab=WLE}
 C {lab_pin.sym} 20 -180 0 1 {name=l2 lab=VDDP}
 C {lab_pin.sym} 20 -120 0 1 {name=l3 lab=RWLB}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 440 -180 0 1 {name=l18 lab=VDDP}
 C {lab_pin.sym} 440 -120 0 1 {name=l19 lab=RWL}
 C {lab_pin.sym} 440 -150 0 1 {name=l20 lab=VDDP}
 T {as the row driver} 380 -50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 30 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 30 0 0 {name=M6 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 400 30 0 0 {name=l21 lab=RWLB}
 C {lab_pin.sym} 440 0 0 1 {name=l22 lab=RWL}
 C {lab_pin.sym} 440 60 0 1 {name=l23 lab=VSS}

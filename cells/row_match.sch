@@ -178,9 +178,9 @@ C {lab_pin.sym} 1520 330 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1520 300 0 1 {name=l104 lab=VSS}
 
 T {WLB = nand(WLE, MATCH)} 1740 -400 0 0 0.25 0.25 {}
-T {wide nMOS for the WLE edge, WLE at the output,
-narrow pMOS to keep the WLE load of 16 rows low} 1740 -380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M27 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide nMOS for the WLE edge, WLE at the output; 2.4 um pMOS
+so the word line ends within 0.1 ns of SAE at ss} 1740 -380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=M27 l=0.13u w=2.40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -300 0 0 {name=l105 lab=WLE}
 C {lab_pin.sym} 1820 -330 0 1 {name=l106 lab=VDDP}
 C {lab_pin.sym} 1820 -270 0 1 {name=l107 lab=WLB}
@@ -203,13 +203,14 @@ C {lab_pin.sym} 1820 200 0 1 {name=l120 lab=VSS}
 
 T {word-line driver} 2040 -400 0 0 0.25 0.25 {}
 T {5 um pMOS raises 32 access gates and 6 fF
-of wire in about 50 ps (10 to 90%) at tt} 2040 -380 0 0 0.15 0.15 {}
+of wire in about 50 ps (10 to 90%) at tt;
+3 um nMOS for a fast word-line end} 2040 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -300 0 0 {name=M31 l=0.13u w=5.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 -300 0 0 {name=l121 lab=WLB}
 C {lab_pin.sym} 2120 -330 0 1 {name=l122 lab=VDDP}
 C {lab_pin.sym} 2120 -270 0 1 {name=l123 lab=WL}
 C {lab_pin.sym} 2120 -300 0 1 {name=l124 lab=VDDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M32 l=0.13u w=1.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=M32 l=0.13u w=3.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 100 0 0 {name=l125 lab=WLB}
 C {lab_pin.sym} 2120 70 0 1 {name=l126 lab=WL}
 C {lab_pin.sym} 2120 130 0 1 {name=l127 lab=VSS}
