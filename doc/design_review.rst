@@ -213,3 +213,120 @@ present tree.
        code 1 at every corner, which read right in every sample. Rerun
        with the slice's periphery behind the header, every sample read
        right at every code, with 78.9 mV or more at code 0.
+
+2 Findings on the drawn column
+------------------------------
+
+The waveforms of the drawn column's clean-clone CI run (commit 3c77502) were
+read, and two of its decks were run again, which gave a third set of cases
+and a change of the plan. The table gives them in the form of section 1. The
+figures of the last column come from the clean-clone CI run named in the
+README unless a make target is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - The power bench averaged from the start of the run, eight accesses
+       over eleven cycles, so 452 uW passed while the accesses drew
+       532 uW at tt.
+     - fatal
+     - The window opens at the clock edge of the first access and closes
+       one period after the last; the bench prints the energy of a write
+       and of a read cycle.
+     - Power bench (power_uw, write_energy_pj, read_energy_pj) and its
+       known-answer tests. The row misses and stands in the pending list
+       with its figure. `make energy` gives the breakdown by block
+       (note Energy by block at tt).
+   * - DR20
+     - SAE took about 0.5 ns from 10 to 90% at ss in the whole macro from
+       one 16/8 um driver, and SAE to Q was 0.84 ns at ss.
+     - serious
+     - A tapered chain from SAEB to an 80/12 um driver drawn in fingers
+       (Control: sense enable edge, word-line end and read end).
+     - The checkerboard prints SAE's 10 to 90% at the first and the last
+       column (sense_enable_edge, an aim printed beside the rows); the
+       aim of 0.12 ns is met on the driver's own bench but missed in the
+       whole macro, where VDDP droops behind the header (pending list).
+   * - DR21
+     - Each sense node carries 25 fF, 13.7 fF of it on long Metal4 spines.
+     - serious
+     - Sense-gated latch devices beside the sense amplifier in a redrawn,
+       shorter column.
+     - Later work, with the redrawn column; not built.
+   * - DR22
+     - The word line fell 0.37 ns after SAE at ss, and reads swung the low
+       bitline to half of VDDP.
+     - serious
+     - SAEB, the first stage of the SAE path, ends WLE, and the row gate's
+       pull-up (2.4 um) and the word-line driver's pull-down (3 um) end
+       the word line fast, in the rows and the replica row.
+     - The slice prints wl_after_sae_ps (word_line_end) and the
+       checkerboard read_overshoot_mv (read_swing), both aims printed
+       beside the rows; each miss stands in the pending list.
+   * - DR23
+     - SAE stayed high until START fell, precharge waited for it, and a
+       write's word line stayed high 1.36 ns, so the minimum cycle was
+       4.5 ns at ss.
+     - serious
+     - SAE ends itself once the output latch holds, precharge restarts
+       when SAE falls, and LAST ends a write's word line directly.
+     - `make min-cycle` at 3.0, 3.5 and 4.0 ns (note Minimum cycle at
+       each corner): 4.0 ns at ss, so the 3.5 ns aim stands in the
+       pending list.
+   * - DR24
+     - The timed model was fast at every corner (4.7 to 7.7%), because the
+       block run had no predecode and loads without the drawn wiring.
+     - serious
+     - The slice drives its row through the macro's decoder with a changing
+       address, and its fifteen load columns are the extracted column
+       with each device standing for fifteen.
+     - model_agreement at every corner with the signed error printed
+       beside it (model_error_signed, an aim of plus or minus 3%).
+   * - DR25
+     - The column's wiring is searched by a grid router, not drawn.
+     - serious
+     - Explicit wiring in the redrawn column.
+     - Later work, with the redrawn column; layout/router.py remains.
+   * - DR26
+     - The self-test's flow was clocked at the macro's cycle with Q at the
+       3.5 ns limit, so a faster macro would turn the setup slack negative.
+     - serious
+     - The self-test has its own 5 ns clock, and Q's budget is the
+       macro's access at ss plus 0.5 ns (Self-test through the OpenROAD
+       flow, section 3).
+     - selftest_setup_slack and selftest_hold_slack.
+   * - DR27
+     - The 16x32 variant as planned would exceed the leakage and power rows.
+     - serious
+     - Retention bias or a lower-leakage cell, and budgets, before the
+       variant is built.
+     - The variant's own rows when it is built; not built.
+   * - DR28
+     - The CPU budget falls short of the drawn column's run and of the
+       steps that follow.
+     - serious
+     - The budget is restated before each step is built.
+     - .ci/run's printed CPU and wall time (note CI time of the macro's
+       sign-off); the slice and the block run are now one bench.
+   * - DR29
+     - The command benches listed delay_stage beside delay_line, whose
+       netlist carries it, so the decks defined it twice.
+     - serious
+     - delay_stage is listed in no command bench, and every whole-macro
+       and slice run fails on a subcircuit defined twice.
+     - tests/test_netlists.py and the check in the block run (note Build:
+       a subcircuit defined twice). The drawn macro is later work.
+   * - DR30
+     - Four hand decks were run by no target and drifted from the cells.
+     - minor
+     - benches/column.sp, replaced by the column bench, is removed;
+       `make block-benches` runs the control, delay-line and header
+       benches.
+     - The Makefile.
