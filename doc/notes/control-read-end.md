@@ -170,3 +170,19 @@ The SAE driver that meets the 0.12 ns edge costs about 0.28 pJ a read, and the c
 
 The word line still falls 0.14 to 0.33 ns after SAE, so the read swing exceeds the split by more than 150 mV (section 4). Making the row gate's pull-up XM27 of row_match 2.4 um (from 0.6 um) and the word-line pull-down XM32 3 um (from 1.5 um) brought wl_after_sae to 102 ps at ss on the slice (attempt 5), with a larger WLE pull-up needed to restore the rise of WLE. The minimum cycle is 4.0 ns at ss (section 5). A 3.5 ns cycle needs the delay line's stages and taps to return within the low time of START, and a faster clear of the decode replica. The active power is about 6% above the design before this note (section 7).
 
+
+## 7 Word-line end in the rows
+
+The change to the rows that section 4.2 asked for was made in row_match and in the replica row alike: the row gate's WLE pull-up is 2.4 um (was 0.6 um) and the word-line driver's pull-down 3 um (was 1.5 um). The sixteen wider pull-ups load WLE, so the WLE driver's pMOS is 10 um in two fingers (was 7 um). The decoder bench drives WLE through sg13g2_buf_8 in place of sg13g2_buf_2, near the control's driver, since with the weaker buffer every word line at ss was too slow to rise. The figures below come from the column slice (extracted column, `signoff sim` at each corner, commit 0028e04) and the decoder bench at ss.
+
+| Figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| SAE to the word line falling, wl_after_sae (ps) | 114 | 175 | 78 | 133 | 145 |
+| split at code 0 (mV) | 85 | 91 | 85 | 82 | 16 |
+| split at code 1, split_code1 (mV) | 153 | 137 | 167 | 126 | 130 |
+| WLE to WL (ps) | 120 | 191 | 88 | 153 | 154 |
+| bits read wrong | 0 | 0 | 0 | 0 | 0 |
+
+WLE falling to the word line falling is 139 ps at ss on the decoder bench (325 ps before), with no pair decoded wrong. The word line now ends 175 ps after SAE at ss, which still misses the 100 ps aimed at, because SAEB ends WLE through the WLE gate and driver and then the row gate and driver, four stages, while SAE takes three. Code 0 now lies below 100 mV at every corner and fires SAE on the word line's rise at fs (16 mV), so the step from code 0 to code 1 (68, 46, 82, 44 and 114 mV in the order of the table) exceeds 65 mV at tt, ff and fs. The self-test fuses code 2 wherever code 0 fails the model's 100 mV.
+
+The cycle sweep at ss on commit 0028e04 (`python3 benches/sweeps.py write cycle`, code 7, extracted column) read every bit right at 4.0 ns and 80 of 80 bits wrong at 3.5 ns, so the minimum cycle at ss stays 4.0 ns.

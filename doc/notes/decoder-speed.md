@@ -85,3 +85,9 @@ MATCH keeps one three-high pull-up, with its top device static. Without it the r
 The word line still falls about 0.32 ns after WLE at ss. Ending it sooner needs a wider WLE pMOS in the row gate, which slows WLE and the rise, and the slice's row load would no longer copy it.
 
 The energy rises, so the limit of no more than today is missed. On the race deck at tt (12 read cycles, the D inputs toggling every cycle, PCH_B, ISO_B, SAE and WDE on fixed capacitors, charge from the macro's supply) a read cycle takes 2.904 pJ against 2.670 pJ unchanged, 0.23 pJ more. That deck holds the control, the delay line, the 26 registers and the decoder, not the columns, and it was not split by block. The device width grew in the 25 registers (3.8 um each, the output driver and slave pass gates), the predecode (4 um a bit) and the rows (3 um each), and fell by 1.4 um net in the replica. Most of the rise is expected in the sixteen data registers, whose Q drives only the write drivers but which share the address registers' cell. A register cell of its own for the address (with both polarities of Q) would keep the speed and return that energy, but the register instances lie outside the decoder.
+
+## 6 Changes after this note
+
+The sixteen write data registers now use a cell of their own, dff_data, with the output driver and slave pass gates of the earlier register (1.2/0.8 um and 0.6 um), because their Q drives one write driver off the read path. The address, WE and access registers keep the faster cell. The power bench at tt then read 541.7 uW against 532.0 uW before the decode change (commit 48d04c5 with dff_data), so the faster registers, predecode and rows still cost about 0.1 pJ a cycle (Energy of each block in the power workload, section 5).
+
+The word line's end was then taken up in the rows (Control: sense enable edge, word-line end and read end, section 7): the row gate's WLE pull-up is 2.4 um and the word-line pull-down 3 um, which loads WLE more. CLK to WL on the column slice is then 0.83 ns at tt and 1.32 ns at ss (commit 0028e04), longer than the 0.75 and 1.20 ns of section 5.

@@ -46,3 +46,32 @@ A write spends 0.76 to 0.89 pJ in the registers, where 16 data bits are clocked 
 ## 4 Limits
 
 The split of the column into its blocks is known only on its schematic. The drawn column's wiring is charged from VDDP by the same blocks, but its share of each block is not measured here. The predecode lines and word lines keep the decoder's estimated wire loads.
+
+## 5 After the read-path changes
+
+The breakdown was run again (`python3 benches/energy.py write` and both benches at tt, commit 0028e04) after the faster registers and decode, the tapered SAE chain with its self-timed end, and the fast word-line end. The table sets the extracted variant beside the first run, in pJ a cycle.
+
+| Block | Write, first | Write, now | Read, first | Read, now |
+|---|---|---|---|---|
+| input registers and access flip-flop | 0.888 | 0.994 | 0.491 | 0.576 |
+| control timer and shared-line drivers | 1.527 | 1.731 | 1.848 | 2.443 |
+| delay line and replica word line | 0.088 | 0.137 | 0.143 | 0.157 |
+| sum predecode | 0.285 | 0.297 | 0.275 | 0.276 |
+| row compares and word-line drivers | 0.128 | 0.143 | 0.093 | 0.087 |
+| 16 columns on VDDP | 0.905 | 0.909 | 3.458 | 3.276 |
+| 16 columns on VDD | 0.081 | 0.086 | 0.002 | 0.000 |
+| header, clamps and wake reset | 0.107 | 0.133 | 0.302 | 0.433 |
+| total | 4.009 | 4.428 | 6.612 | 7.248 |
+
+Over the access cycles the macro now draws 583.8 uW, 52 uW more than before (the schematic variant gives 437.4 uW). What each change did is listed below, from these runs and from the power bench at tt (power_uw) on each step.
+
+| Change | power_uw at tt | Effect |
+|---|---|---|
+| first run, window over the access cycles (commit abca05c) | 532.0 | |
+| faster address registers and decode, write data registers kept small (commit 48d04c5 with dff_data) | 541.7 | registers 0.1 pJ more a cycle |
+| tapered SAE chain with an 80/12 um driver, self-timed SAE end, precharge restart, word line ended from SAEB (merge of the control) | not run alone | timer 0.6 pJ more a read, 0.2 pJ more a write |
+| row gate pull-up 2.4 um and word-line pull-down 3 um, WLE driver 10 um (commit 0028e04) | 583.9 | columns 0.18 pJ less a read (read swing 424 against 693 mV) |
+
+The read swing fell as intended, but the sharper SAE costs more than it saves. The SAE driver's own gate and drain capacitance and the tapered chain ahead of it switch in every read. One further attempt was run and not kept: the chain at 4/2, 5 and 10, and 48/8 um with the isolation driver at 16 um (power bench at tt on a copy of commit 0028e04) drew 573.3 uW, 10.6 uW less, but SAE came later, so code 0 rose to 112 to 127 mV at tt, ss and sf and no corner kept code 0 below 100 mV. The sharper chain was kept for the trim.
+
+The columns' read energy (3.3 pJ, most of it the drawn sense nodes and the output latches) and the timer's shared-line drivers are what is left to cut, which the redrawn sense path is to take up.
