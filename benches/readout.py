@@ -231,11 +231,21 @@ def power_figures(table, cycles, period, vdd):
 
 
 def rise_time(time, values, vdd, start, stop):
-    """10 to 90% rise of the first edge in [start, stop], or None."""
-    low = crossing(time, values, 0.1 * vdd, True, start, stop)
+    """10 to 90% rise of the first edge in [start, stop], or None.
+
+    The levels are taken from the edge's own swing, lowest to highest in the
+    window, because VDDP droops behind the header while a read draws current,
+    and a fixed 90% of the supply would time that droop, not the edge. A
+    swing below half the supply is no edge.
+    """
+    inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
+    if not inside or max(inside) - min(inside) < vdd / 2:
+        return None
+    bottom, swing = min(inside), max(inside) - min(inside)
+    low = crossing(time, values, bottom + 0.1 * swing, True, start, stop)
     if low is None:
         return None
-    high = crossing(time, values, 0.9 * vdd, True, low, stop)
+    high = crossing(time, values, bottom + 0.9 * swing, True, low, stop)
     return None if high is None else high - low
 
 

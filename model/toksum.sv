@@ -10,7 +10,7 @@ module toksum #(
   parameter logic [127:0] WL_TO_SAE_PS = `TOKSUM_TT_WL_TO_SAE_PS,
   parameter logic [127:0] SPLIT_MV     = `TOKSUM_TT_SPLIT_MV,
   parameter int           WAKE_PS      = 5000,
-  parameter int           CYCLE_PS     = 5000
+  parameter int           CYCLE_PS     = 4000
 ) (
   input  logic        CLK,
   input  logic        CE,

@@ -472,6 +472,18 @@ def test_charge_outside_the_table_fails():
 # ----------------------------------------------------------------------------
 # Sense-enable edge
 # ----------------------------------------------------------------------------
+def test_rise_time_takes_the_edge_own_swing():
+    # a 100 ps ramp to a drooped 1.0 V never reaches 90% of 1.2 V, but its
+    # own 10 to 90% is 80 ps; with a creep to 1.1 V after it, 88 ps
+    table = sample({"sae": [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0)]}, 2e-9)
+    assert readout.rise_time(table["time"], table["sae"], VDD, 0, 2e-9) == pytest.approx(80e-12, abs=2e-12)
+    table = sample({"sae": [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0), (2e-9, 1.1)]}, 2e-9)
+    assert readout.rise_time(table["time"], table["sae"], VDD, 0, 2e-9) == pytest.approx(88e-12, abs=2e-12)
+    # too small a swing is no edge
+    table = sample({"sae": [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 0.4)]}, 2e-9)
+    assert readout.rise_time(table["time"], table["sae"], VDD, 0, 2e-9) is None
+
+
 def test_rise_time_is_ten_to_ninety():
     # a 100 ps linear ramp rises from 10 to 90% in 80 ps; a fall is not a rise
     table = sample({"sae": [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, VDD), (1.5e-9, VDD), (1.6e-9, 0.0)]}, 2e-9)

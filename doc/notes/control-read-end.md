@@ -186,3 +186,7 @@ The change to the rows that section 4.2 asked for was made in row_match and in t
 WLE falling to the word line falling is 139 ps at ss on the decoder bench (325 ps before), with no pair decoded wrong. The word line now ends 175 ps after SAE at ss, which still misses the 100 ps aimed at, because SAEB ends WLE through the WLE gate and driver and then the row gate and driver, four stages, while SAE takes three. Code 0 now lies below 100 mV at every corner and fires SAE on the word line's rise at fs (16 mV), so the step from code 0 to code 1 (68, 46, 82, 44 and 114 mV in the order of the table) exceeds 65 mV at tt, ff and fs. The self-test fuses code 2 wherever code 0 fails the model's 100 mV.
 
 The cycle sweep at ss on commit 0028e04 (`python3 benches/sweeps.py write cycle`, code 7, extracted column) read every bit right at 4.0 ns and 80 of 80 bits wrong at 3.5 ns, so the minimum cycle at ss stays 4.0 ns.
+
+## 8 Off latch reset at ss
+
+The first clean-clone CI run of the merged control (commit 4880429) stopped the checkerboard and model benches at ss with a time step too small at the macro's supply node, 4.39 ns after a read's clock edge in both, at fused code 2. The same deck run again by hand stopped at the same time (31.389 ns). At that moment TAP falls as the delay line's taps return and resets the off latch (SOFFB and Z), and TAP was driven by a 1/0.5 um inverter into 10 um of the latch's gates, so it fell slowly through the latch's trip point. TAP's inverter is now 3/1.5 um. The same model deck with that change ran to its end with every bit right (access 2.42 ns, split 159 mV). A 200 ps step limit in place of 400 ps also ran through, but it only moves the solver's steps, so the circuit change was kept.
