@@ -243,7 +243,7 @@ README unless a make target is named.
      - Power bench (power_uw, write_energy_pj, read_energy_pj) and its
        known-answer tests. The row misses and stands in the pending list
        with its figure. `make energy` gives the breakdown by block
-       (note Energy by block at tt).
+       (note Energy of each block in the power workload).
    * - DR20
      - SAE took about 0.5 ns from 10 to 90% at ss in the whole macro from
        one 16/8 um driver, and SAE to Q was 0.84 ns at ss.

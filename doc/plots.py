@@ -103,7 +103,7 @@ def butterfly(spec, out):
 def split_by_code(spec, out):
     figure, axis = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     for corner in CORNERS:
-        values = printed(spec / "slice" / corner / "post.log")
+        values = printed(spec / "slice" / corner / "command.log")
         axis.plot(range(8), [values[f"split_code{code}_mv"] for code in range(8)], marker="o", label=corner)
     axis.axhline(100, color="black", linewidth=0.8, linestyle="--")
     axis.set_xlabel("TRIM code")
