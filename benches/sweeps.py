@@ -27,8 +27,8 @@ T_WAKES_PS = (1000, 2000, 2500, 3000, 4000)
 PERIODS_PS = (3000, 3500, 4000)
 STEP_CODE = 1
 SOLVERS = {
-    "fast": (".option reltol=1e-3", "0 400p uic"),
-    "trap": (".option reltol=1e-3 method=trap", "0 400p uic"),
+    "fast": (".option reltol=1e-3", "0 200p uic"),
+    "trap": (".option reltol=1e-3 method=trap", "0 200p uic"),
     "fine": (".option reltol=1e-4", "0 5p uic"),
 }
 
