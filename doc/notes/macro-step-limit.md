@@ -1,0 +1,13 @@
+# Whole-macro decks: time step too small at ss
+
+## 1 What failed
+
+Two clean-clone CI runs of the changed read path stopped whole-macro benches at ss with a time step too small at the macro's supply node vdd_m (5e-22 s). The run of commit 4880429 lost the checkerboard (at 116.38 ns) and the model bench (31.39 ns), and the run of commit e2226b6 the wake bench (15.05 ns). The same model deck run again by hand with signoff's start-up file stopped at the same instant, so the failure is deterministic for a given deck and netlist.
+
+## 2 Cause
+
+The first two stops came 4.39 ns after a read's clock edge, where TAP falls and resets the off latch of the SAE chain; TAP was driven by a 1/0.5 um inverter into 10 um of gate, and TAP's inverter is now 3/1.5 um (Control: sense enable edge, word-line end and read end, section 8). The third came 3 ns after an idle clock edge, with nothing switching, after that change. In each case the solver had stretched its step to the 400 ps limit across a quiet part of a cycle and then failed to cut it back at the supply node, whose 1 ohm and 1 pF make a 1 ps time constant.
+
+## 3 Fix
+
+The whole-macro decks run with a 200 ps step limit (benches/make_decks.py, STEP_LIMIT). With it the model deck at ss that had stopped, before the TAP change, ran to its end with access 2.413 ns, a split of 159.1 mV and no bit wrong, against 2.415 ns and 159.4 mV with the TAP change and the 400 ps limit (plain ngspice on the CI deck, signoff's start-up file). The column slice keeps its 50 ps limit. The cost in CPU time is given in CI time of the macro's sign-off, section 5.
