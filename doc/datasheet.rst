@@ -101,19 +101,22 @@ input registers capture A, B and the control inputs, and the word-line
 enable WLE rises once a replica of the decode has settled, so that WL rises
 on the addressed row alone. Precharge is held until WLE. The addressed cell
 discharges one bitline of each pair, and the delay line, started from the
-decode replica, raises SAE after the time set by TRIM. SAE turns the
-isolation devices off, fires the latch sense amplifiers and ends the word
-line, so that the low bitline stops a few hundred millivolts below VDDP.
-The output latches then drive Q, which holds until the next read.
+decode replica, fires after the time set by TRIM. Its tap ends WLE at once
+and drives SAE through a tapered chain, so the word line falls soon after
+SAE and the low bitline stops a few hundred millivolts below VDDP. SAE
+turns the isolation devices off, fires the latch sense amplifiers and ends
+itself once the output latches hold, and precharge restarts as SAE falls.
+Q holds until the next read.
 
 3.2 Write
 ~~~~~~~~~
 
 A rising edge of CLK with CE and WE high starts a write. The write drivers
 act once precharge is off, pulling one bitline of each pair to VSS and
-holding the other at VDDP, and the word line rises once the drivers are on
-and stays high for a fixed pulse. The isolation devices stay off, so Q
-holds through the write.
+holding the other at VDDP, and the word line rises once the drivers are on.
+The write stage of the delay line ends the word line, and precharge returns
+once it has fallen. The isolation devices stay off, so Q holds through the
+write.
 
 3.3 Sleep and wake
 ~~~~~~~~~~~~~~~~~~
@@ -121,7 +124,7 @@ holds through the write.
 SLEEP may rise once the last access has ended. It clamps the word lines
 and Q to 0, turns the header off and discharges VDDP, while the array keeps
 its data on VDD. When SLEEP falls the header turns on in two steps, which
-keeps the inrush below 9 mA (8.5 mA at ff). A wake reset on VDD holds the control
+keeps the inrush below 10 mA (9.0 mA at ff). A wake reset on VDD holds the control
 idle, precharge on and the output latches at 0 until VDDP is up, and
 releases the Q clamps last. The first clock edge may come t_WAKE = 5 ns
 after SLEEP falls (section 4).
@@ -151,8 +154,8 @@ shorter than the macro's minimum cycle.
 
 At each corner the benches search the code against the timed model
 (section 7), whose read fails below 100 mV of split at SAE. The fused code
-and the split that it gives are listed below (checkerboard bench, CI run
-of section 9).
+and the split that it gives are listed below (checkerboard bench and
+column slice, CI run of section 9).
 
 .. list-table::
    :header-rows: 1
@@ -163,38 +166,36 @@ of section 9).
      - Split at the fused code (mV)
      - Model split at the fused code (mV)
    * - tt, 1.2 V, 27 C
-     - 1
+     - 2
      - 0
-     - 259
-     - 212
+     - 180
+     - 200
    * - ss, 1.08 V, 0 C
-     - 1
+     - 2
      - 0
-     - 212
-     - 173
+     - 157
+     - 176
    * - ff, 1.32 V, 85 C
-     - 1
+     - 2
      - 0
-     - 305
-     - 262
+     - 198
+     - 219
    * - sf, 1.08 V, 0 C
-     - 1
+     - 2
      - 0
-     - 189
-     - 154
+     - 147
+     - 162
    * - fs, 1.08 V, 85 C
-     - 1
+     - 2
      - 0
-     - 253
-     - 213
+     - 162
+     - 185
 
-Code 0 passes at every corner, so the search always fuses code 1. The
-delay line was meant to place code 0 below 100 mV at one corner at least,
-so that the search could stop short of code 1, but its fixed part (stage
-switch, tap gate, SAE gate and driver) still gives 113 mV or more at every
-corner on the drawn column (sf), after eight recorded attempts (pending
-list, code0). Every code that the search can fuse, code 1 included, meets
-the split row.
+Code 0 lies below 100 mV at every corner (86, 91, 85, 83, 16 mV in the
+order of the table, column slice), so the search passes first at code 1
+and fuses code 2. The step from code 0 to code 1 is larger than the others
+at tt, ff and fs, because code 0 fires SAE while the word line is still
+rising.
 
 4 Timing
 --------
@@ -214,49 +215,55 @@ to Q at 50%.
      - t_WAKE (ns)
      - Wake-up, code 7 (ns)
    * - tt, 1.2 V, 27 C
-     - 1.57
+     - 1.52
      - 0.84
-     - at most 3.5
+     - 3.0 or less
      - 5
-     - 6.71
+     - 6.61
    * - ss, 1.08 V, 0 C
-     - 2.54
-     - 1.35
-     - 4.5
-     - 5
-     - 7.73
-   * - ff, 1.32 V, 85 C
-     - 1.11
-     - 0.60
-     - at most 3.5
-     - 5
-     - 6.21
-   * - sf, 1.08 V, 0 C
-     - 1.95
-     - 1.07
-     - at most 3.5
-     - 5
-     - 7.17
-   * - fs, 1.08 V, 85 C
-     - 2.08
-     - 1.09
+     - 2.43
+     - 1.34
      - 4.0
      - 5
-     - 7.21
+     - 7.57
+   * - ff, 1.32 V, 85 C
+     - 1.08
+     - 0.61
+     - 3.0 or less
+     - 5
+     - 6.16
+   * - sf, 1.08 V, 0 C
+     - 1.89
+     - 1.07
+     - 3.5 or less
+     - 5
+     - 7.06
+   * - fs, 1.08 V, 85 C
+     - 1.99
+     - 1.10
+     - 3.5 or less
+     - 5
+     - 7.08
 
 The minimum cycle is the shortest period at which back-to-back accesses
-(every pairing of read and write) all complete, found by `make min-cycle`.
-An access that comes sooner is ignored by the macro, which the timed model
-marks as unknown data. t_WAKE is the time from SLEEP falling to the first
-clock edge, found by `make t-wake` (3.0 ns at ss) with 2 ns of margin.
+(every pairing of read and write, at code 7) all complete, found by
+`make min-cycle` at 3.0, 3.5 and 4.0 ns (note Minimum cycle at each
+corner, section 3). An access that comes sooner is ignored by the macro,
+which the timed model marks as unknown data. t_WAKE is the time from SLEEP
+falling to the first clock edge, found by `make t-wake` (3.0 ns at ss)
+with 2 ns of margin.
 
 5 Power
 -------
 
 Active power is drawn from VDD at 100 MHz, with writes and reads of a
-checkerboard alternating, at the fused code. Leakage is the supply current
-with the periphery gated and the array retained. Both exclude the bench's
-drivers and loads, which sit on their own supply.
+checkerboard alternating, at the fused code, averaged over the access
+cycles alone (from the clock edge of the first access to one period after
+the last). Leakage is the supply current with the periphery gated and the
+array retained. Both exclude the bench's drivers and loads, which sit on
+their own supply. Active power misses its limit and stands in the pending
+list; `make energy` gives its breakdown by block (note Energy of each block
+in the power workload).
 
 .. list-table::
    :header-rows: 1
@@ -267,15 +274,23 @@ drivers and loads, which sit on their own supply.
      - Limit
    * - active power at 100 MHz, fused code
      - tt
-     - 452 uW
+     - 585 uW
      - at most 500 uW
+   * - energy of a write cycle
+     - tt
+     - 4.44 pJ
+     -
+   * - energy of a read cycle
+     - tt
+     - 7.26 pJ
+     -
    * - leakage, periphery gated, array retained
      - ff
-     - 0.590 uA
+     - 0.599 uA
      - at most 1 uA
    * - inrush at header release
      - ff
-     - 8.6 mA
+     - 9.0 mA
      -
 
 6 Mismatch and margins
@@ -349,38 +364,39 @@ split are given at codes 0, 1 and 7.
      - WL_TO_SAE_PS, codes 0, 1, 7
      - SPLIT_MV, codes 0, 1, 7
    * - tt
-     - 804
-     - 523
-     - 91, 147, 362
-     - 156, 212, 500
+     - 834
+     - 572
+     - 63, 119, 324
+     - 86, 153, 419
    * - ss
-     - 1267
-     - 836
-     - 149, 231, 569
-     - 132, 173, 420
+     - 1322
+     - 847
+     - 122, 206, 529
+     - 91, 137, 368
    * - ff
-     - 573
-     - 359
-     - 77, 119, 279
-     - 199, 262, 566
+     - 605
+     - 399
+     - 40, 84, 231
+     - 85, 166, 444
    * - sf
-     - 1004
-     - 628
-     - 117, 185, 484
-     - 113, 154, 396
+     - 1048
+     - 679
+     - 95, 163, 447
+     - 83, 126, 348
    * - fs
-     - 1033
-     - 708
-     - 105, 181, 452
-     - 147, 213, 498
+     - 1083
+     - 789
+     - 29, 135, 391
+     - 16, 130, 399
 
-WAKE_PS is 5000, the t_WAKE of section 4, and CYCLE_PS is 5000, the
-benches' cycle, 0.5 ns above the minimum cycle at ss; a chip that clocks the
-macro faster at a known corner may set CYCLE_PS from section 4. The model bench
-compares the model's access with a whole-macro read of two complementary
-words at the fused code. The model is 4.7 to 7.7% fast at every corner
-(model_agreement, at most 10%), because the slice has no sum predecode and
-measures one bit where the macro's worst of 16 is taken.
+WAKE_PS is 5000, the t_WAKE of section 4, and CYCLE_PS is 4000, the
+minimum cycle at ss; a chip that clocks the macro faster at a known corner
+may set CYCLE_PS from section 4. The block run drives its row through the
+macro's decoder with a changing address, and its fifteen load columns carry
+the drawn column's wiring. The model bench compares the model's access with
+a whole-macro read of two complementary words at the fused code. The model
+is +2.6, -0.3, +2.6, +1.7, +2.5% off the transistors at tt, ss, ff, sf and fs
+(model_agreement, at most 10%), a positive figure meaning the model is slow.
 
 8 Layout
 --------
@@ -401,12 +417,12 @@ columns. The farthest N+ point lies 8.85 um from a substrate tie (LU.b,
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit 297fa19 on 2026-12-25, unless its source says otherwise.
+of commit d6acd13 on 2026-12-25, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
-benches (checkerboard, power, model) as met on the schematic, because it
-cannot see what a command simulates. Their netlist is the one that signoff
-hands over, which holds the extracted column.
+benches (checkerboard, power, model, slice) as met on the schematic,
+because it cannot see what a command simulates. Their netlist is the one
+that signoff hands over, which holds the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -420,18 +436,18 @@ hands over, which holds the extracted column.
      - fs
      - Source
    * - read_access (ns), at most 3.5
-     - 1.57
-     - 2.54
-     - 1.11
-     - 1.95
-     - 2.08
+     - 1.52
+     - 2.43
+     - 1.08
+     - 1.89
+     - 1.99
      - extracted column
    * - bitline_split (mV), at least 100
-     - 259
-     - 212
-     - 305
-     - 189
-     - 253
+     - 180
+     - 157
+     - 198
+     - 147
+     - 162
      - extracted column
    * - function, bits wrong, 0
      - 0
@@ -455,32 +471,32 @@ hands over, which holds the extracted column.
      -
      - schematic, 30 samples
    * - wakeup (ns), at most 10
-     - 6.71
-     - 7.73
-     - 6.21
-     - 7.17
-     - 7.21
+     - 6.61
+     - 7.57
+     - 6.16
+     - 7.06
+     - 7.08
      - extracted column
    * - sleep_leakage (uA), at most 1
      -
      -
-     - 0.590
+     - 0.599
      -
      -
      - extracted column
-   * - active_power (uW), at most 500
-     - 452
+   * - active_power (uW), at most 500, missed
+     - 585
      -
      -
      -
      -
      - extracted column
    * - model_agreement (%), at most 10
-     - 5.8
-     - 7.7
-     - 4.7
-     - 6.6
-     - 7.3
+     - 2.6
+     - 0.3
+     - 2.6
+     - 1.7
+     - 2.5
      - model against extracted column
    * - selftest_bench, failures, 0
      - 0
@@ -497,14 +513,14 @@ hands over, which holds the extracted column.
      -
      - RTL
    * - selftest_setup_slack (ns), at least 0
-     - 0.1168
+     - 1.0873
      -
      -
      -
      -
      - routed netlist
    * - selftest_hold_slack (ns), at least 0
-     - 0.0715
+     - 0.0678
      -
      -
      -
@@ -525,11 +541,11 @@ hands over, which holds the extracted column.
      - 0
      - schematic
    * - split_code1 (mV), at least 100
-     - 212
-     - 173
-     - 262
-     - 154
-     - 213
+     - 153
+     - 137
+     - 166
+     - 126
+     - 130
      - extracted column
    * - selftest_pass, FAIL, 0
      - 0
@@ -546,11 +562,11 @@ hands over, which holds the extracted column.
      - 0
      - extracted column
    * - wake_q_low (mV), at most 108
-     - 9.3
-     - 8.1
-     - 15.6
-     - 9.0
-     - 7.5
+     - 8.9
+     - 7.8
+     - 12.7
+     - 8.6
+     - 7.1
      - extracted column
 
 The plots below come from the same run, made by doc/plots.py. The first

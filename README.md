@@ -42,95 +42,105 @@ whole-macro bench simulates its extracted netlist in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit 297fa19 on 2026-12-25, which ended SIGNOFF PASS for the drawn column
-and SIGNOFF PASS for the macro. In that run the bit column is its extracted
-netlist in every macro bench, and every other block is its schematic. Each
-reading bench first simulates the column slice at its corner for the timed
-model's parameters, runs the self-test's search against the model in
-Icarus, and then simulates the whole macro at the fused code, which was
-code 1 at every corner. The wake and leakage benches run at code 7, the
-longest. Two later clean-clone runs, of commits 8531a01 and 25b4a0a, whose
-changes since 297fa19 are documents, plots, comments and the regenerated
-model defaults (the same values), printed every figure unchanged.
+commit d6acd13 on 2026-12-25, which ended SIGNOFF PASS for the drawn column
+and SIGNOFF OPEN for the macro, whose one failed row, active power, stands in
+the pending list. In that run the bit column is its extracted netlist in
+every macro bench, and every other block is its schematic. Each reading
+bench first simulates the column slice at its corner for the timed model's
+parameters, runs the self-test's search against the model in Icarus, and
+then simulates the whole macro at the fused code, which was code 2 at every
+corner. The wake and leakage benches run at code 7, the longest.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
-| read_access (CLK to Q), extracted | at most 3.5 | 1.57 | 2.54 | 1.11 | 1.95 | 2.08 | ns |
-| read_access_typical (stretch), extracted | at most 2.5 | 1.57 |  |  |  |  | ns |
-| bitline_split, extracted | at least 100 | 259 | 212 | 305 | 189 | 253 | mV |
+| read_access (CLK to Q), extracted | at most 3.5 | 1.52 | 2.43 | 1.08 | 1.89 | 1.99 | ns |
+| read_access_typical (stretch), extracted | at most 2.5 | 1.52 |  |  |  |  | ns |
+| bitline_split, extracted | at least 100 | 180 | 157 | 198 | 147 | 162 | mV |
 | function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | function_typical, extracted | 0 | 0 |  |  |  |  |  |
 | read_snm, schematic | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
 | sense_offset_sigma (30 samples), schematic | at most 12 | 5.25 | | | | | mV |
-| wakeup (code 7), extracted | at most 10 | 6.71 | 7.73 | 6.21 | 7.17 | 7.21 | ns |
-| sleep_leakage, extracted | at most 1 |  |  | 0.590 |  |  | uA |
-| active_power (100 MHz), extracted | at most 500 | 452 |  |  |  |  | uW |
-| model_agreement (model against extracted) | at most 10 | 5.8 | 7.7 | 4.7 | 6.6 | 7.3 | % |
+| wakeup (code 7), extracted | at most 10 | 6.61 | 7.57 | 6.16 | 7.06 | 7.08 | ns |
+| sleep_leakage, extracted | at most 1 |  |  | 0.599 |  |  | uA |
+| active_power (100 MHz, access cycles), extracted | at most 500 | 585 |  |  |  |  | uW |
+| model_agreement (model against extracted) | at most 10 | 2.6 | 0.3 | 2.6 | 1.7 | 2.5 | % |
 | selftest_bench (failures) | 0 | 0 |  |  |  |  |  |
 | selftest_reset (unknown outputs) | 0 | 0 |  |  |  |  |  |
-| selftest_setup_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.1168 |  |  |  |  | ns |
-| selftest_hold_slack (slow and fast, 5% derate, 4.5 ns) | at least 0 | 0.0715 |  |  |  |  | ns |
+| selftest_setup_slack (slow and fast, 5% derate, 5 ns) | at least 0 | 1.087 |  |  |  |  | ns |
+| selftest_hold_slack (slow and fast, 5% derate, 5 ns) | at least 0 | 0.068 |  |  |  |  | ns |
 | selftest_routing (violations) | 0 | 0 |  |  |  |  |  |
 
-The project's own rows ran in the same CI run, as did the two stretch rows
-on access, which gate nothing.
+The project's own rows ran in the same CI run. The stretch rows on access
+and the aims of the read path are printed and gate nothing; each aim that
+is missed stands in the pending list.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
 | decoder_function (256 pairs), schematic | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| split_code1 (column slice), extracted | at least 100 | 212 | 173 | 262 | 154 | 213 | mV |
+| split_code1 (column slice), extracted | at least 100 | 153 | 137 | 166 | 126 | 130 | mV |
 | selftest_pass (FAIL after the search) | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| wake_q_low, extracted | at most 108 | 9.3 | 8.1 | 15.6 | 9.0 | 7.5 | mV |
-| access_speed_typical (stretch) | at most 1.1 | 1.57 |  |  |  |  | ns |
-| access_speed_slow (stretch) | at most 1.75 |  | 2.54 |  |  |  | ns |
+| wake_q_low, extracted | at most 108 | 8.9 | 7.8 | 12.7 | 8.6 | 7.1 | mV |
+| access_speed_typical (stretch) | at most 1.1 | 1.52 |  |  |  |  | ns |
+| access_speed_slow (stretch) | at most 1.75 |  | 2.43 |  |  |  | ns |
+| sense_enable_edge (aim) | at most 120 |  | 190 |  |  |  | ps |
+| read_swing (aim) | at most 150 | 253 | 198 | 276 | 181 | 254 | mV |
+| word_line_end (aim) | at most 100 |  | 175 |  |  |  | ps |
+| clock_to_word_line_typical (aim) | at most 0.65 | 0.84 |  |  |  |  | ns |
+| clock_to_word_line_slow (aim) | at most 1.0 |  | 1.34 |  |  |  | ns |
+| model_error_signed (aim) | -3 to 3 | +2.6 | -0.3 | +2.6 | +1.7 | +2.5 | % |
 
 The benches print further figures beside the rows, taken from the same run.
 
 | Figure | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|
-| fused code (checkerboard search) | 1 | 1 | 1 | 1 | 1 |  |
-| CLK to WL, checkerboard | 0.84 | 1.35 | 0.60 | 1.07 | 1.09 | ns |
-| WLE to WL, decoder bench | 0.095 | 0.160 | 0.065 | 0.123 | 0.122 | ns |
-| largest bitline swing of a read | 702 | 585 | 755 | 532 | 673 | mV |
-| lowest undriven bitline of a write | 1085 | 1006 | 1165 | 1004 | 974 | mV |
-| model access at the fused code | 1.47 | 2.33 | 1.05 | 1.82 | 1.92 | ns |
-| transistor access, model bench | 1.56 | 2.53 | 1.10 | 1.95 | 2.07 | ns |
-| split at code 0, column slice | 156 | 132 | 199 | 113 | 147 | mV |
-| split at code 7, column slice | 500 | 420 | 566 | 396 | 498 | mV |
-| WL to SAE at code 1, column slice | 147 | 231 | 119 | 185 | 181 | ps |
-| SAE to Q, column slice | 523 | 836 | 359 | 628 | 708 | ps |
-| inrush at header release | 5.0 | 3.0 | 8.6 | 3.6 | 3.5 | mA |
+| fused code (checkerboard search) | 2 | 2 | 2 | 2 | 2 |  |
+| CLK to WL, checkerboard | 0.84 | 1.34 | 0.61 | 1.07 | 1.10 | ns |
+| WLE to WL, decoder bench | 0.100 | 0.158 | 0.074 | 0.126 | 0.129 | ns |
+| WLE falling to WL falling, decoder bench | 0.087 | 0.139 | 0.061 | 0.109 | 0.111 | ns |
+| SAE 10 to 90%, first column | 125 | 186 | 97 | 136 | 171 | ps |
+| SAE 10 to 90%, last column | 128 | 190 | 99 | 139 | 174 | ps |
+| largest bitline swing of a read | 433 | 355 | 474 | 329 | 415 | mV |
+| lowest undriven bitline of a write | 1115 | 1023 | 1204 | 1021 | 1003 | mV |
+| model access at the fused code | 1.55 | 2.41 | 1.10 | 1.92 | 2.03 | ns |
+| transistor access, model bench | 1.51 | 2.42 | 1.07 | 1.89 | 1.98 | ns |
+| split at code 0, column slice | 86 | 91 | 85 | 83 | 16 | mV |
+| split at code 7, column slice | 419 | 368 | 444 | 348 | 399 | mV |
+| WL to SAE at code 1, column slice | 119 | 206 | 84 | 163 | 135 | ps |
+| SAE to Q, column slice | 572 | 847 | 399 | 679 | 789 | ps |
+| SAE to the word line falling, column slice | 114 | 175 | 78 | 134 | 145 | ps |
+| inrush at header release | 5.5 | 3.0 | 9.0 | 3.9 | 3.8 | mA |
+| write cycle energy | 4.44 |  |  |  |  | pJ |
+| read cycle energy | 7.26 |  |  |  |  | pJ |
 
 At ff the bench supply drew 0.690 uA beside the macro's leakage, and
-24 uW beside the macro's power at tt. The drawn column is 2.70 by
-151.46 um, and its LU.b and wide-metal spacing, measured by layout/rules.py
-on its GDS, show no violation (the farthest N+ point lies 8.85 um from a
-substrate tie). The self-test routed in the OpenROAD flow with no
-violation at a 4.5 ns clock, the minimum cycle at ss, with 0.1168 ns of
-setup slack and 0.0715 ns of hold slack (Self-test through the OpenROAD
-flow).
+30 uW beside the macro's power at tt. Active power is the average over
+the eight access cycles of the power bench alone; `make energy` splits it
+by block (note Energy of each block in the power workload). The drawn
+column is 2.70 by 151.46 um, and its LU.b and wide-metal spacing, measured
+by layout/rules.py on its GDS, show no violation (the farthest N+ point
+lies 8.85 um from a substrate tie). The self-test routed in the OpenROAD
+flow with no violation on its own 5 ns clock, with Q's budget at the
+macro's access at ss plus 0.5 ns (Self-test through the OpenROAD flow).
 
-The CI run took 9,463 CPU seconds and 1,664 s of wall time on 8 cores, as
-.ci/run printed them; the runs of 8531a01 and 25b4a0a, with the same
-figures, took 9,519 and 9,152 CPU seconds and 1,669 and 1,612 s. That
-meets the 30 minutes aimed at on eight cores but misses the 8,000 CPU
-seconds (pending list, and the note CI time of the macro's sign-off). On
-two cores it would take about 80 minutes. The two circuit faults are each
-tried at one corner: the miswired decoder row at tt (32 lines wrong) and
-the unstarved delay stage on the column slice at sf (split_code1 79.5 mV).
-signoff's tables label the figures of the command benches (checkerboard,
-power, model) as met on the schematic, because it cannot see what a
-command simulates. Their netlist is the one that signoff hands over, with
-the column extracted.
+The CI run took 12,248 CPU seconds and 2,115 s of wall time on 8 cores, as
+.ci/run printed them. That is over the 8,000 CPU seconds budgeted and over
+the 30 minutes aimed at, mostly because the whole-macro decks now run with a
+200 ps step limit (pending list, and the note CI time of the macro's
+sign-off). The two circuit faults
+are each tried at one corner: the miswired decoder row at tt and the
+unstarved delay stage on the column slice at sf. signoff's tables label
+the figures of the command benches (checkerboard, power, model, slice) as
+met on the schematic, because it cannot see what a command simulates.
+Their netlist is the one that signoff hands over, with the column
+extracted.
 
-Runs outside CI gave the t_WAKE of 5 ns (3.0 ns at ss plus 2 ns of margin,
-in the note Wake-up: shortest time from SLEEP falling to the first clock
-edge), the minimum cycle (4.5 ns at ss, 4.0 ns at fs and 3.5 ns or less
-elsewhere, in the note Minimum cycle at each corner), and the comparison of
-the benches' solver settings with reltol=1e-4 and a 5 ps step limit, which
-made access at most 2.4% longer and moved the split by at most 1.2% (Whole-macro
-decks against a tight solver).
+Runs outside CI gave the minimum cycle (4.0 ns at ss, 3.5 ns or less at sf
+and fs, 3.0 ns or less at tt and ff, in the note Minimum cycle at each
+corner) and the energy breakdown by block. The t_WAKE of 5 ns (3.0 ns at ss
+plus 2 ns of margin, in the note Wake-up: shortest time from SLEEP falling
+to the first clock edge) and the mismatch run of the column slice come from
+the read path before this change and were not run again.
 
 ## 2 Set-up
 
@@ -161,8 +171,11 @@ seconds and wall time. Runs kept outside CI are make targets:
 `make crossings` (each block's shortest bench at the crossings of the
 ranges), `make read-mismatch` (the column slice with 30 mismatch samples),
 `make t-wake`, `make min-cycle` and `make step-check` (the sweeps above),
-`make flow` (the self-test's flow alone) and `make plots` (the datasheet's
-plots from the last `make check`, which needs matplotlib).
+`make flow` (the self-test's flow alone), `make energy` (the power
+workload at tt with each block on its own supply), `make block-benches`
+(the hand-written benches of the control, the delay line and the header)
+and `make plots` (the datasheet's plots from the last `make check`, which
+needs matplotlib).
 
 ## 3 Layout of the tree
 

@@ -42,3 +42,7 @@ Tried in the same session and not adopted, each on copies of CI decks at tt run 
 ## 4 State
 
 The wall time on eight cores is now within the 30 minutes aimed at; the CPU time is not, and the miss stays on the pending list with 9,152 CPU seconds as its best figure. The whole-macro runs are set by device evaluation: at tt a short read spends 111 of its 121 s of analysis loading the devices (about 4,500 PSP transistors at about 34 ms a Newton iteration), in 3,224 iterations over 551 time points, and a checkerboard cycle takes about 90 time points with the 400 ps limit, nearly all of them at its edges. Reaching 8,000 CPU seconds needs about 1,500 s more, which would take the checkerboard's whole-macro run near half its cost, a looser solver tolerance (which moves the decoder's and the read path's timing by up to 8.5%), or fewer corners or faults, and none of these was taken. One change that weakens nothing was not tried: a block run that reads the delay line's eight taps in one read at code 7, in place of eight reads, would save roughly half of each of the 21 slice runs (about 800 s), but it changes how the model's WL to SAE and split are measured at every code but the fused one.
+
+## 5 The read path's change
+
+The block bench and the committed slice deck simulated the same column slice twice at every corner, so the slice is now one command bench that also writes the timed model's parameters (about 500 CPU seconds fewer). The whole-macro decks run with a 200 ps step limit in place of 400 ps, because the step collapsed at the supply node at ss with 400 ps (Whole-macro decks: time step too small at ss). The clean-clone run of commit d6acd13 took 12,248 CPU seconds and 2,115 s of wall time on 8 cores, as .ci/run printed them, against 9,152 to 9,681 CPU seconds for the drawn column on this machine, so the 200 ps limit cost about 2,600 CPU seconds and took the wall time past the 30 minutes aimed at. During that run the machine was otherwise idle. ci_cpu stays on the pending list with this figure. Finding the cause of the step collapse at the supply node, so that the limit can return to 400 ps, is the first move left.
