@@ -142,15 +142,6 @@ def read_cycle(table, index, cycle, period, vdd, previous):
     return splits, access, to_word_line, errors
 
 
-def sae_rise(table, index, period, vdd, column):
-    """10 to 90% rise of SAE at one column in a read; a read without one fails."""
-    edge = stimulus.edge_time(index, period)
-    rise = rise_time(vector(table, "time"), vector(table, column), vdd, edge, edge + period)
-    if rise is None:
-        raise ReadoutError(f"{column} does not rise in the read at {edge * 1e9:.2f} ns")
-    return rise
-
-
 def lowest(time, values, start, stop):
     inside = [value for moment, value in zip(time, values) if start <= moment <= stop]
     if not inside:
@@ -286,11 +277,16 @@ def figures(table, cycles, period, vdd):
     result["read_swing_mv"] = max(swings) * 1e3
     # against the plan's aim of the split plus 150 mV
     result["read_overshoot_mv"] = result["read_swing_mv"] - result["split_mv"]
+    # A read without SAE is counted in errors; it gives no edge to time.
+    time = vector(table, "time")
     for column, name in (("sae0", "first"), ("sae15", "last")):
         if column in table:
-            rises = [sae_rise(table, index, period, vdd, column) for index, cycle in enumerate(cycles)
-                     if cycle.op == "read"]
-            result[f"sae_rise_{name}_ps"] = max(rises) * 1e12
+            rises = [rise_time(time, table[column], vdd, stimulus.edge_time(index, period),
+                               stimulus.edge_time(index + 1, period))
+                     for index, cycle in enumerate(cycles) if cycle.op == "read"]
+            rises = [rise for rise in rises if rise is not None]
+            if rises:
+                result[f"sae_rise_{name}_ps"] = max(rises) * 1e12
     if holds:
         result["write_hold_mv"] = min(holds) * 1e3
     if to_word_line:

@@ -492,20 +492,22 @@ def test_rise_time_is_ten_to_ninety():
 
 
 def test_sae_rise_takes_the_slowest_read():
-    cycles = [stimulus.Cycle("read"), stimulus.Cycle("read")]
+    cycles = [stimulus.Cycle("read", data=stimulus.checker(0)), stimulus.Cycle("read", data=stimulus.checker(1))]
     for slow in (0, 1):
+        table = build(cycles, [1e-9, 1e-9], [0.2, 0.2])
         points = [(0.0, 0.0)]
         for index in range(2):
             start = stimulus.edge_time(index, PERIOD) + 1e-9
             edge(points, start, VDD, rise=400e-12 if index == slow else 100e-12)
             edge(points, start + 1e-9, 0.0, rise=100e-12)
-        table = sample({"sae15": points}, stimulus.edge_time(2, PERIOD))
-        rises = [readout.sae_rise(table, index, PERIOD, VDD, "sae15") for index in range(2)]
-        assert max(rises) == pytest.approx(320e-12, abs=5e-12)
-        assert min(rises) == pytest.approx(80e-12, abs=5e-12)
+        table["sae15"] = [ramp(points, moment) for moment in table["time"]]
+        result = readout.figures(table, cycles, PERIOD, VDD)
+        assert result["sae_rise_last_ps"] == pytest.approx(320, abs=5)
+        assert "sae_rise_first_ps" not in result
 
 
-def test_sae_that_never_rises_fails():
-    table = sample({"sae15": [(0.0, 0.0)]}, stimulus.edge_time(1, PERIOD))
-    with pytest.raises(readout.ReadoutError):
-        readout.sae_rise(table, 0, PERIOD, VDD, "sae15")
+def test_read_without_sae_gives_no_edge():
+    cycles = [stimulus.Cycle("read", data=stimulus.checker(0))]
+    table = build(cycles, [1e-9], [0.2])
+    table["sae15"] = [0.0] * len(table["time"])
+    assert "sae_rise_last_ps" not in readout.figures(table, cycles, PERIOD, VDD)
