@@ -45,4 +45,10 @@ The wall time on eight cores is now within the 30 minutes aimed at; the CPU time
 
 ## 5 The read path's change
 
-The block bench and the committed slice deck simulated the same column slice twice at every corner, so the slice is now one command bench that also writes the timed model's parameters (about 500 CPU seconds fewer). The whole-macro decks run with a 200 ps step limit in place of 400 ps, because the step collapsed at the supply node at ss with 400 ps (Whole-macro decks: time step too small at ss). The clean-clone run of commit d6acd13 took 12,248 CPU seconds and 2,115 s of wall time on 8 cores, as .ci/run printed them, against 9,152 to 9,681 CPU seconds for the drawn column on this machine, so the 200 ps limit cost about 2,600 CPU seconds and took the wall time past the 30 minutes aimed at. During that run the machine was otherwise idle. ci_cpu stays on the pending list with this figure. Finding the cause of the step collapse at the supply node, so that the limit can return to 400 ps, is the first move left.
+The block bench and the committed slice deck simulated the same column slice twice at every corner, so the slice is now one command bench that also writes the timed model's parameters (about 500 CPU seconds fewer). The whole-macro decks run with a 200 ps step limit in place of 400 ps, because the step collapsed at the supply node at ss with 400 ps (Whole-macro decks: time step too small at ss). The clean-clone run of commit d6acd13 took 12,248 CPU seconds and 2,115 s of wall time on 8 cores, as .ci/run printed them, against 9,152 to 9,681 CPU seconds for the drawn column on this machine. During that run the machine was otherwise idle.
+
+That run's growth was first put down to the 200 ps limit, which was wrong. The checkerboard's whole-macro deck at tt from that run, run alone by hand with signoff's start-up file, took 741 CPU seconds with the 200 ps limit and 724 s with 400 ps (3,749 and 3,609 time points), so the limit costs about 2%. The wake deck at ss took 150 s with 200 ps and 176 s with 400 ps once it ran through. The growth comes from the slice, which now holds the whole decoder and fifteen load columns copied from the extracted column: a slice run takes 144 to 182 s in CI against 82 to 128 s before, and each of the eleven block runs inside the checkerboard, model and power benches is the same run. The benches also run slower side by side than alone (the checkerboard's whole-macro run at tt took 914 s in CI against 741 s alone).
+
+## 6 The planted faults' tail
+
+signoff plants the faults after every bench has run, and a fault that runs a command first runs it on a clean copy. In the run of d6acd13 the decoder fault ran the decoder bench at tt twice in a row (280 and 244 s), and for those 524 s of wall time at most two of the eight cores were busy. The decoder bench is therefore a command bench (benches/decoder.py) that runs the 256 pairs as four runs of 64 side by side, each led by the last pair of the run before. At tt it printed the same figures as the single run to five digits (errors 0, WLE to WL 0.0998 ns, fall 0.0875 ns, decode 0.379 ns, word-line rise 0.0515 ns, clamp errors 0) in 65 s of wall time and 236 CPU seconds, and with the planted fault it counted 32 errors, as the single run did. The slice fault's two runs (about 150 s each at sf) are then the longest part of the tail.

@@ -10,4 +10,8 @@ The first two stops came 4.39 ns after a read's clock edge, where TAP falls and 
 
 ## 3 Fix
 
-The whole-macro decks run with a 200 ps step limit (benches/make_decks.py, STEP_LIMIT). With it the model deck at ss that had stopped, before the TAP change, ran to its end with access 2.413 ns, a split of 159.1 mV and no bit wrong, against 2.415 ns and 159.4 mV with the TAP change and the 400 ps limit (plain ngspice on the CI deck, signoff's start-up file). The column slice keeps its 50 ps limit. The cost in CPU time is given in CI time of the macro's sign-off, section 5.
+The whole-macro decks run with a 200 ps step limit (benches/make_decks.py, STEP_LIMIT). With it the model deck at ss that had stopped, before the TAP change, ran to its end with access 2.413 ns, a split of 159.1 mV and no bit wrong, against 2.415 ns and 159.4 mV with the TAP change and the 400 ps limit (plain ngspice on the CI deck, signoff's start-up file). The column slice keeps its 50 ps limit. The cost in CPU time, about 2% of a whole-macro run, is given in CI time of the macro's sign-off, section 5.
+
+## 4 Later runs
+
+The wake deck at ss from the clean-clone run of commit d6acd13, run again by hand with a 400 ps limit, stopped at the same 15.05 ns. The steps before the stop were near 100 ps, not 400 ps, 0.5 ns after an idle cycle's clock had fallen, while the input registers followed their new inputs and VDDP sagged by 8 mV, so a long step across a quiet stretch is not the whole cause. The same deck without the 1 pF at the pin ran through with 400 ps (inrush 3.008 mA against 3.005 mA with the pin capacitor and 200 ps), and so did a 300 ps limit. The 200 ps limit stays, because it costs little: the checkerboard's whole-macro run at tt took 741 CPU seconds with it and 724 s with 400 ps (CI time of the macro's sign-off, section 5).
