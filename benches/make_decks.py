@@ -286,6 +286,7 @@ def slice_deck(includes, load):
               f"cq1 Q1 0 {10 * LOAD_COLUMNS}f"]
     pairs = [("clk", "clk"), ("act", "xctl.act"), ("wle", "wle"), ("rwl", "xctl.rwl"),
              ("wl0", "wl0"), ("sae", "sae"), ("bl0", "xcol0.bl"), ("blb0", "xcol0.blb"),
+             ("sat0", "xcol0.sat"), ("saf0", "xcol0.saf"),
              ("q0", "q0"), ("pch_b", "pch_b"), ("iso_b", "iso_b"), ("wde", "wde")]
     lines += ["", "* " + "-" * 76, "* Run", "* " + "-" * 76,
               "* reltol=1e-3 keeps a corner near a minute. The 50 ps step limit",

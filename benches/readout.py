@@ -412,6 +412,8 @@ def slice_read(table, index, cycle, period, vdd, previous):
         read["split"] = sign * (value_at(time, line, fire) - value_at(time, line_bar, fire))
         low = line_bar if wanted else line
         read["lowest"] = min(value for moment, value in zip(time, low) if start <= moment <= end)
+        winner = vector(table, "sat0" if wanted else "saf0")
+        read["sense_low"] = min(value for moment, value in zip(time, winner) if fire <= moment <= end)
         word_line_off = crossing(time, vector(table, "wl0"), half, False, fire, end)
         if word_line_off is not None:
             read["wl_after_sae"] = word_line_off - fire
@@ -430,7 +432,7 @@ def slice_figures(table, cycles, period, vdd):
 
     A code whose read has no SAE gets a split of zero.
     """
-    splits, to_sense, to_output, late, lowest = {}, {}, [], [], []
+    splits, to_sense, to_output, late, lowest, sensed = {}, {}, [], [], [], []
     stages = {"clk_to_act_ps": [], "act_to_wle_ps": [], "wle_to_wl_ps": []}
     errors, previous, read_index = 0, False, -1
     for index, cycle in enumerate(cycles):
@@ -449,6 +451,7 @@ def slice_figures(table, cycles, period, vdd):
             late.append(read["wl_after_sae"])
         if "lowest" in read:
             lowest.append(read["lowest"])
+            sensed.append(read["sense_low"])
         if read_index == 0:
             for name, first, second in (("clk_to_act_ps", "clk", "act"), ("act_to_wle_ps", "act", "wle"),
                                         ("wle_to_wl_ps", "wle", "wl0")):
@@ -475,6 +478,7 @@ def slice_figures(table, cycles, period, vdd):
         result["wl_after_sae_ps"] = max(late) * 1e12
     if lowest:
         result["bitline_low_mv"] = min(lowest) * 1e3
+        result["sense_low_mv"] = min(sensed) * 1e3
     result["errors"] = errors
     return result
 

@@ -281,13 +281,15 @@ def test_no_wakeup_time_when_a_read_is_wrong():
 SLICE = readout.SLICE_PERIOD
 
 
-def slice_table(cycles, split, to_sense, to_output, fire_at=None):
+def slice_table(cycles, split, to_sense, to_output, fire_at=None, dip=None):
     """Read r has split[r] at SAE, SAE to_sense[r] after WL0 and Q to_output[r]
-    after SAE. fire_at=None fires SAE in every read; a set fires only those reads."""
+    after SAE, and its winning sense node dips by dip[r] after SAE. fire_at=None
+    fires SAE in every read; a set fires only those reads."""
     stop = stimulus.edge_time(len(cycles), SLICE)
     names = ("clk", "act", "wle", "wl0", "sae", "q0")
     waves = {name: [(0.0, 0.0)] for name in names}
-    waves["bl0"], waves["blb0"] = [(0.0, VDD)], [(0.0, VDD)]
+    for name in ("bl0", "blb0", "sat0", "saf0"):
+        waves[name] = [(0.0, VDD)]
     read, held = 0, 0.0
     for index, cycle in enumerate(cycles):
         start = stimulus.edge_time(index, SLICE)
@@ -306,6 +308,11 @@ def slice_table(cycles, split, to_sense, to_output, fire_at=None):
         if fire_at is None or read in fire_at:
             edge(waves["sae"], fire - 25e-12, VDD)
             edge(waves["sae"], fire + 0.4e-9, 0.0)
+            winner, loser = ("sat0", "saf0") if cycle.data & 1 else ("saf0", "sat0")
+            edge(waves[winner], fire + 50e-12, VDD - (dip[read] if dip else 0.1))
+            edge(waves[winner], fire + 0.15e-9, VDD)
+            edge(waves[loser], fire + 0.1e-9, 0.0)
+            edge(waves[loser], fire + 0.6e-9, VDD)
             level = VDD * (cycle.data & 1)
             if level != held:
                 edge(waves["q0"], fire + to_output[read] - 25e-12, level)
@@ -314,13 +321,13 @@ def slice_table(cycles, split, to_sense, to_output, fire_at=None):
     return sample(waves, stop)
 
 
-def slice_known(split=None, to_sense=None, to_output=None, fire_at=None):
+def slice_known(split=None, to_sense=None, to_output=None, fire_at=None, dip=None):
     cycles = readout.slice_cycles(code=3)
     reads = sum(cycle.op == "read" for cycle in cycles)
     split = split or [0.05 + 0.04 * cycle.trim for cycle in cycles if cycle.op == "read"]
     to_sense = to_sense or [(20 + 25 * cycle.trim) * 1e-12 for cycle in cycles if cycle.op == "read"]
     to_output = to_output or [150e-12] * reads
-    table = slice_table(cycles, split, to_sense, to_output, fire_at)
+    table = slice_table(cycles, split, to_sense, to_output, fire_at, dip)
     return readout.slice_figures(table, cycles, SLICE, VDD), cycles
 
 
@@ -343,7 +350,19 @@ def test_slice_known_answer():
     assert result["clk_to_act_ps"] == pytest.approx(175, abs=3)
     assert result["act_to_wle_ps"] == pytest.approx(300, abs=3)
     assert result["wle_to_wl_ps"] == pytest.approx(100, abs=3)
+    assert result["sense_low_mv"] == pytest.approx(1000 * VDD - 100, abs=2)
     assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(0.25, 0.4), (0.4, 0.25)])
+def test_slice_sense_low_worst_read_either_order(first, last):
+    # The first read wins on SAT (a 1) and the last on SAF (a 0).
+    cycles = readout.slice_cycles(code=3)
+    reads = sum(cycle.op == "read" for cycle in cycles)
+    dip = [0.1] * reads
+    dip[0], dip[-1] = first, last
+    result, _ = slice_known(dip=dip)
+    assert result["sense_low_mv"] == pytest.approx(1000 * (VDD - 0.4), abs=2)
 
 
 @pytest.mark.parametrize("first, last", [(120e-12, 200e-12), (200e-12, 120e-12)])
@@ -390,11 +409,12 @@ def test_slice_without_any_sae_runs():
     assert result["errors"] >= 1
 
 
-def test_slice_missing_vector_fails():
+@pytest.mark.parametrize("name", ["wl0", "sat0"])
+def test_slice_missing_vector_fails(name):
     cycles = readout.slice_cycles(code=3)
     reads = sum(cycle.op == "read" for cycle in cycles)
     table = slice_table(cycles, [0.1] * reads, [1e-10] * reads, [1.5e-10] * reads)
-    del table["wl0"]
+    del table[name]
     with pytest.raises(readout.ReadoutError):
         readout.slice_figures(table, cycles, SLICE, VDD)
 
