@@ -123,11 +123,11 @@ lies 8.85 um from a substrate tie). The self-test routed in the OpenROAD
 flow with no violation on its own 5 ns clock, with Q's budget at the
 macro's access at ss plus 0.5 ns (Self-test through the OpenROAD flow).
 
-The CI run took 12,248 CPU seconds and 2,115 s of wall time on 8 cores, as
-.ci/run printed them. That is over the 8,000 CPU seconds budgeted and over
-the 30 minutes aimed at, mostly because the whole-macro decks now run with a
-200 ps step limit (pending list, and the note CI time of the macro's
-sign-off). The two circuit faults
+The clean-clone CI run of commit f30954e, whose figures are those of the
+run above to the last digit, took 10,319 CPU seconds and 1,602 s of wall
+time on 8 cores, as .ci/run printed them. That is within the 30 minutes
+aimed at and over the 8,000 CPU seconds budgeted (pending list, and the
+note CI time of the macro's sign-off). The two circuit faults
 are each tried at one corner: the miswired decoder row at tt and the
 unstarved delay stage on the column slice at sf. signoff's tables label
 the figures of the command benches (checkerboard, power, model, slice) as
