@@ -12,7 +12,7 @@ CONFIG   := signoff/toksum.toml
 BENCH    ?= checkerboard
 CORNER   ?= tt
 
-.PHONY: all netlists layout rules decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check block-benches energy flow plots clean
+.PHONY: all netlists layout rules capacitance decks typical signoff pending test check crossings read-mismatch t-wake min-cycle step-check block-benches energy flow plots clean
 
 all: netlists
 
@@ -148,6 +148,11 @@ block-benches: netlists
 	cat build/block-benches/*.txt
 
 # ----------------------------------------------------------------------------
+# Wiring capacitance of the sense nodes and bitlines, from the extraction
+# that `signoff run signoff/column.toml` leaves behind
+capacitance:
+	python3 layout/capacitance.py build/signoff/column/netlists/column.spice
+
 # LU.b and wide-metal space, measured flat on the drawn column
 # ----------------------------------------------------------------------------
 rules: build/layout/column.gds
