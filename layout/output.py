@@ -87,13 +87,13 @@ def latch(drawing, set_reset_n, set_reset_p, inverter_p):
         ("latch.QT",  1,     S[3],   y_clamp_qt,        S[4],  y_clamp_qt,        "",    ""),
         ("Q",         2,     S[1],   q_p.middle,        S[1],  clamp.middle,      "",    ""),
         ("Q",         2,     S[3],   q_p.middle,        S[3],  q_n.middle,        "",    ""),
-        ("Q",         2,     S[1],   y_qn_n,            S[1],  y_qn_n,            "2",   ""),
-        ("Q",         2,     S[3],   y_qn_n,            S[3],  y_qn_n,            "2",   ""),
+        ("Q",         2,     S[1],   y_qn_n,            S[1],  y_qn_n,            "2h",  ""),
+        ("Q",         2,     S[3],   y_qn_n,            S[3],  y_qn_n,            "2h",  ""),
         ("QCLAMP",    1,     S[2],   y_clamp,           S[2],  y_clamp,           "12",  ""),
         ("VDDP",      1,     vdd_x,  keep_p.middle,     vdd_x, keep_p.middle,     "12",  ""),
         ("VDDP",      3,     S[0],   keep_p.middle,     S[4],  keep_p.middle,     "3",   "3"),
-        ("VSS",       1,     vdd_x,  keep_n.middle,     vdd_x, keep_n.middle,     "123", ""),
-        ("VSS",       1,     S[2],   q_n.middle,        S[2],  q_n.middle,        "123", ""),
+        ("VSS",       1,     vdd_x,  keep_n.middle,     vdd_x, keep_n.middle,     "123h", ""),
+        ("VSS",       1,     S[2],   q_n.middle,        S[2],  q_n.middle,        "123h", ""),
         ("VSS",       1,     S[2],   tie_p.y,           S[2],  tie_p.y,           "123", ""),
     ])
     w.port("Q", y_qn_n)

@@ -8,6 +8,9 @@ import wiring
 
 L_PAIR = 0.40
 PAIR_LEFT, PAIR_RIGHT = 0.45, 2.01   # outer stripes of the latch pair
+EDGE = 0.11                          # VSS rails beside the latch pair, Metal1
+# Bars in the pair's zones stop on the outer stripes' straps, to clear the
+# rails; "-" ends a line square.
 
 # ----------------------------------------------------------------------------
 # Devices, top to bottom
@@ -16,8 +19,9 @@ PAIR_LEFT, PAIR_RIGHT = 0.45, 2.01   # outer stripes of the latch pair
 # side on the left and SAF's on the right. A row is (name, kind, w, l,
 # stripes, gates, first stripe or None to centre it, space above in um).
 # Rows named alike share a height. The latch pair (sense.M8, sense.M9) is
-# four rows of one finger a side in the order A B B A, between dummy rows
-# on sense.TAIL.
+# A B over a double-width B A over A B, between dummy rows on VSS, so that
+# the two devices share a centroid and each node has one outer and one inner
+# zone.
 ROWS = [
     ("precharge",   "p", 0.5, 0.13, ["VDDP", "SAT", "SAF", "VDDP"], ["PCH_B"] * 3,       None, 1.00),
     ("well tie",    "ntap"),
@@ -27,13 +31,12 @@ ROWS = [
     ("zero one n",  "n", 0.3, 0.13, ["latch.ZERO", "VSS"], ["SAT"],                   S[0], 1.00),
     ("zero one n",  "n", 0.3, 0.13, ["VSS", "latch.ONE"], ["SAF"],                    S[3], 1.00),
     ("substrate tie", "ptap"),
-    ("dummy top",   "n", 0.75, L_PAIR, ["sense.TAIL"] * 3, ["sense.TAIL"] * 2,        None, 0.85),
-    ("pair 1",      "n", 0.75, L_PAIR, ["SAT", "sense.TAIL", "SAF"], ["SAF", "SAT"],  None, 0.81),
-    ("pair 2",      "n", 0.75, L_PAIR, ["SAF", "sense.TAIL", "SAT"], ["SAT", "SAF"],  None, 1.02),
-    ("pair 3",      "n", 0.75, L_PAIR, ["SAF", "sense.TAIL", "SAT"], ["SAT", "SAF"],  None, 0.62),
-    ("pair 4",      "n", 0.75, L_PAIR, ["SAT", "sense.TAIL", "SAF"], ["SAF", "SAT"],  None, 1.02),
-    ("dummy bottom", "n", 0.75, L_PAIR, ["sense.TAIL"] * 3, ["sense.TAIL"] * 2,       None, 0.81),
-    ("tail",        "n", 2.0, 0.13, ["sense.TAIL", "VSS", "sense.TAIL"], ["SAE"] * 2,  None, 1.05),
+    ("dummy top",   "n", 0.75, L_PAIR, ["VSS"] * 3, ["VSS"] * 2,                      None, 0.85),
+    ("pair 1",      "n", 0.75, L_PAIR, ["SAT", "sense.TAIL", "SAF"], ["SAF", "SAT"],  None, 1.02),
+    ("pair 2",      "n", 1.5, L_PAIR, ["SAF", "sense.TAIL", "SAT"], ["SAT", "SAF"],   None, 1.02),
+    ("pair 3",      "n", 0.75, L_PAIR, ["SAT", "sense.TAIL", "SAF"], ["SAF", "SAT"],  None, 1.02),
+    ("dummy bottom", "n", 0.75, L_PAIR, ["VSS"] * 3, ["VSS"] * 2,                     None, 1.02),
+    ("tail",        "n", 2.0, 0.13, ["VSS", "sense.TAIL", "VSS"], ["SAE"] * 2,        None, 1.05),
     ("set reset n", "n", 1.5, 0.13, ["latch.QN", "latch.N1", "VSS", "latch.N2", "latch.QT"],
                                     ["latch.ONE", "SAE", "SAE", "latch.ZERO"],        None, 1.00),
     ("sae inverter n", "n", 1.0, 0.13, ["latch.SAE_B", "VSS"], ["SAE"],               S[1], 0.65),
@@ -89,7 +92,7 @@ def region(drawing, bitline, y_top):
     zo_n_left, zo_n_right = rows["zero one n"]
     tie_p = rows["substrate tie"]
     dummy_top, dummy_bottom = rows["dummy top"], rows["dummy bottom"]
-    pair = [rows[f"pair {k}"] for k in range(1, 5)]
+    pair = [rows["pair 1"], rows["pair 2"], rows["pair 3"]]
     tail, sr_n, sr_p = rows["tail"], rows["set reset n"], rows["set reset p"]
     sb_n, sb_p = rows["sae inverter n"], rows["sae inverter p"]
     iso = bitline.rows["isolation BL"]
@@ -140,30 +143,27 @@ def region(drawing, bitline, y_top):
         w.contact(S[2], y, pad=False)
         for stripe in range(3):
             w.strap(dummy, stripe, y)
-    for row in pair + [dummy_top, dummy_bottom]:
-        w.stripe_cut(row, 1)
+    w.strap(dummy_top, 0, tie_p.y)
+    w.strap(dummy_top, 2, tie_p.y)
+    for x in (EDGE, wiring.flip(EDGE)):
+        drawing.box("metal1", x - 0.08, y_dummy_bottom, x + 0.08, y_dummy_top)
 
-    y_first, y_last = pair[0].above(1), pair[3].below(1)
-    y_upper = (pair[0].y0 + pair[1].y1) / 2
-    y_middle = (pair[1].y0 + pair[2].y1) / 2
-    y_lower = (pair[2].y0 + pair[3].y1) / 2
-    w.gate(pair[0], 1, y_first, pad=False)
-    w.strap(pair[0], 0, y_first)
-    w.gate(pair[0], 0, y_upper, pad=False)
-    w.strap(pair[0], 2, y_upper)
-    w.gate(pair[1], 1, y_upper, pad=False)
-    w.strap(pair[1], 0, y_upper)
-    w.join(pair[1], pair[2], 0)
-    w.join(pair[1], pair[2], 1)
-    w.contact(0.84, y_middle, pad=False)
-    w.strap(pair[1], 2, y_middle)
-    w.strap(pair[2], 2, y_middle)
-    w.gate(pair[2], 1, y_lower, pad=False)
-    w.strap(pair[2], 0, y_lower)
-    w.gate(pair[3], 0, y_lower, pad=False)
-    w.strap(pair[3], 2, y_lower)
-    w.gate(pair[3], 1, y_last, pad=False)
-    w.strap(pair[3], 0, y_last)
+    upper, middle, lower = pair
+    y_first, y_last = upper.y1 + 0.51, lower.y0 - 0.51
+    y_saf_pair = (upper.y0 + middle.y1) / 2
+    y_sat_pair = (middle.y0 + lower.y1) / 2
+    w.gate(upper, 1, y_first, pad=False)                # SAT above the first row
+    w.strap(upper, 0, y_first)
+    w.gate(upper, 0, y_saf_pair, pad=False)             # SAF between first and middle
+    w.gate(middle, 1, y_saf_pair, pad=False)
+    w.strap(upper, 2, y_saf_pair)
+    w.strap(middle, 0, y_saf_pair)
+    w.gate(middle, 0, y_sat_pair, pad=False)            # SAT between middle and last
+    w.gate(lower, 1, y_sat_pair, pad=False)
+    w.strap(middle, 2, y_sat_pair)
+    w.strap(lower, 0, y_sat_pair)
+    w.gate(lower, 0, y_last, pad=False)                 # SAF below the last row
+    w.strap(lower, 2, y_last)
 
     # ------------------------------------------------------------------------
     # Tail, set and reset stacks, SAE_B inverter
@@ -172,6 +172,7 @@ def region(drawing, bitline, y_top):
     # into the inverter, whose output SAE_B goes on Metal1 to the pMOS stacks.
     w.strap(tail, 0, y_dummy_bottom)
     w.strap(tail, 2, y_dummy_bottom)
+    w.stripe_cut(tail, 1)
     w.join(tail, sr_n, 0, 1)
     w.join(tail, sr_n, 1, 2)
     w.join(sr_n, sb_n, 1, 0)
@@ -206,34 +207,47 @@ def region(drawing, bitline, y_top):
         ("SAT",    1,     G[0],  y_sat_low,         S[1],  y_sat_low,         "",    ""),
         ("VDDP",   1,     S[0],  tie_n.y,           S[0],  tie_n.y,           "123", ""),
     ]
+    # ZERO and ONE run down Metal3 on the outer tracks, beside and above
+    # nothing of the sense nodes, to the nMOS set and reset stacks
+    y_zero_jog, y_one_jog = y_zero + 0.45, y_one + 0.45
+    left += [
+        ("latch.ZERO", 2,  S[0],  zo_p_left.middle,  S[0],  zo_p_left.middle - 0.45, "",  "2"),
+        ("latch.ZERO", 2,  S[0],  zo_n_left.middle,  S[0],  zo_n_left.middle - 0.45, "",  "2"),
+        ("latch.ZERO", 3,  S[0],  zo_p_left.middle - 0.45, S[0], y_zero_jog,        "",    ""),
+    ]
     w.run(left)
     w.run(wiring.mirrored(left))
+    w.run([
+        ("latch.ZERO", 2,  S[0],  y_zero_jog,        S[0],  y_zero,            "2",   "1"),
+        ("latch.ONE",  2,  S[4],  y_one_jog,         S[4],  y_one,             "2",   "1"),
+        ("latch.ONE",  3,  S[4],  y_zero_jog,        S[4],  y_one_jog,         "",    ""),
+    ])
+    for row in pair:
+        w.line(1, S[2], row.middle, S[2], row.middle, "12")
+
     w.run([
         # net         layer  x0         y0              x1          y1              cuts0  cuts1
         ("SAT",       1,     G[0],      y_sat,          G[2],       y_sat,          "",    ""),
         ("SAT",       2,     S[1],      y_sat,          S[1],       y_sat,          "1",   ""),
         ("SAF",       1,     G[1],      y_saf,          G[3],       y_saf,          "",    ""),
         ("SAF",       2,     S[3],      y_saf,          S[3],       y_saf,          "1",   ""),
-        ("SAT",       1,   PAIR_LEFT,   y_first,        1.62,       y_first,        "",    ""),
+        ("SAT",       1,   PAIR_LEFT + 0.025, y_first,  1.62,       y_first,        "-",   ""),
         ("SAT",       2,     S[1],      y_first,        S[1],       y_first,        "1",   ""),
-        ("SAF",       1,   PAIR_LEFT,   y_upper,    PAIR_RIGHT,     y_upper,        "",    ""),
-        ("SAF",       2,     S[3],      y_upper,        S[3],       y_upper,        "1",   ""),
-        ("SAT",       1,     S[1],      y_middle,   PAIR_RIGHT,     y_middle,       "1",   ""),
-        ("SAF",       1,   PAIR_LEFT,   y_lower,    PAIR_RIGHT,     y_lower,        "",    ""),
-        ("SAF",       2,     S[3],      y_lower,        S[3],       y_lower,        "1",   ""),
-        ("SAT",       1,   PAIR_LEFT,   y_last,         1.62,       y_last,         "",    ""),
-        ("SAT",       2,     S[1],      y_last,         S[1],       y_last,         "1",   ""),
+        ("SAF",       1,   PAIR_LEFT + 0.025, y_saf_pair, PAIR_RIGHT - 0.025, y_saf_pair, "-", "-"),
+        ("SAF",       2,     S[3],      y_saf_pair,     S[3],       y_saf_pair,     "1",   ""),
+        ("SAT",       1,   PAIR_LEFT + 0.025, y_sat_pair, PAIR_RIGHT - 0.025, y_sat_pair, "-", "-"),
+        ("SAT",       2,     S[1],      y_sat_pair,     S[1],       y_sat_pair,     "1",   ""),
+        ("SAF",       1,     0.84,      y_last,   PAIR_RIGHT - 0.025, y_last,       "",    "-"),
+        ("SAF",       2,     S[3],      y_last,         S[3],       y_last,         "1",   ""),
         ("PCH_B",     2,     S[2],      bitline.y_pch,  S[2],       y_pch,          "",    "1"),
-        ("sense.TAIL", 1,  PAIR_LEFT,   y_dummy_top, PAIR_RIGHT,    y_dummy_top,    "",    ""),
-        ("sense.TAIL", 1,  PAIR_LEFT,   y_dummy_bottom, PAIR_RIGHT, y_dummy_bottom, "",    ""),
-        ("sense.TAIL", 2,    S[2],      dummy_top.middle, S[2],  dummy_bottom.middle, "",  ""),
+        ("VSS",       1,     EDGE,      y_dummy_top,  wiring.flip(EDGE), y_dummy_top, "-",  "-"),
+        ("VSS",       1,     EDGE,      y_dummy_bottom, wiring.flip(EDGE), y_dummy_bottom, "-", "-"),
+        ("sense.TAIL", 3,    S[2],      upper.middle,   S[2],       lower.middle,   "",    ""),
+        ("sense.TAIL", 2,    S[2],      lower.middle,   S[2],       tail.middle,    "",    ""),
         ("VSS",       1,     S[2],      tie_p.y,        S[2],       tie_p.y,        "123", ""),
-        ("VSS",       1,     S[2],      tail.middle,    S[2],       tail.middle,    "123", ""),
         ("VSS",       1,     S[2],      sr_n.middle,    S[2],       sr_n.middle,    "123", ""),
         ("VSS",       1,     S[2],      sb_n.middle,    S[2],       sb_n.middle,    "123", ""),
-        ("latch.ZERO", 2,    S[0],      zo_p_left.middle, S[0],     y_zero,         "",    "1"),
         ("latch.ZERO", 1,    S[0],      y_zero,         G[3],       y_zero,         "",    ""),
-        ("latch.ONE",  2,    S[4],      zo_p_right.middle, S[4],    y_one,          "",    "1"),
         ("latch.ONE",  1,    G[0],      y_one,          S[4],       y_one,          "",    ""),
         ("SAE",       1,   wiring.LEFT_EDGE + 0.145, y_sae, wiring.RIGHT_EDGE - 0.145, y_sae, "", ""),
         ("latch.SAE_B", 1,   S[1],      y_sae_b,        G[1],       y_sae_b,        "",    ""),

@@ -12,7 +12,7 @@ BAR   = 0.30         # height of a poly bar joining fingers, and of its pad
 
 # Pads of a stacked cut on the metals that carry no line there: Metal1 just
 # encloses the cut, the upper metals reach the minimum area (0.144 um2).
-PAD = {1: (0.21, 0.21), 2: (0.29, 0.50), 3: (0.50, 0.29), 4: (0.29, 0.50)}
+PAD = {1: (0.21, 0.21), 2: (0.29, 0.50), 3: (0.29, 0.50), 4: (0.29, 0.50)}
 POINT = (0.32, 0.29)  # Metal1 under a stack on a stripe, for the minimum area
 
 # Mirror images: each net and the one that takes its place across the centre
@@ -98,13 +98,16 @@ class Wiring:
     # Tables
     # ------------------------------------------------------------------------
     def cut(self, levels, x, y, line_layer=None):
-        """Stacked cuts at (x, y); levels such as "12" for Via1 and Via2."""
-        for level in (int(c) for c in levels):
+        """Stacked cuts at (x, y); levels such as "12" for Via1 and Via2, with
+        "h" to lay the Metal3 pad across instead of along the column."""
+        for level in (int(c) for c in levels if c.isdigit()):
             self.drawing.square(CUTS[level - 1], x, y, 0.19)
             for metal in (level, level + 1):
                 if metal == line_layer:
                     continue
                 w, h = PAD[metal]
+                if metal == 3 and "h" in levels:
+                    w, h = h, w
                 self.drawing.box(METALS[metal - 1], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
     def line(self, layer, x0, y0, x1, y1, cuts0="", cuts1="", width=None):
