@@ -83,6 +83,7 @@ def write_driver(drawing):
     y_wde = stack_n.y1 + 0.51                     # WDE bar over the nMOS stack
     w.bar([(stack_n, (0, 3))], y_wde)
     w.contact(S[1], y_wde)
+    w.contact(S[3], y_wde)
     w.join(stack_n, inv_b_n, 0)
     w.join(inv_b_n, inv_b_p, 0)
     w.join(stack_n, inv_d_n, 2)
@@ -124,9 +125,12 @@ def write_driver(drawing):
     # ------------------------------------------------------------------------
     # Tracks
     # ------------------------------------------------------------------------
+    # VDDP on S3 reaches up beside BLB as far as WDE_B on S1 does beside BL,
+    # so that the two bitlines see the same neighbours.
     w.run([
         # net            layer  x0     y0               x1     y1               cuts0  cuts1
         ("WDE",          1,     S[1],  y_wde,           S[1],  y_wde,           "12",  ""),
+        ("WDE",          1,     S[3],  y_wde,           S[3],  y_wde,           "12",  ""),
         ("VSS",          1,     S[0],  y_vss,           S[3],  y_vss,           "",    ""),
         ("VSS",          2,     S[2],  0.0,             S[2],  stack_n.middle,  "",    ""),
         ("VSS",          2,     S[2],  stack_n.middle + 0.40, S[2], stack_n.middle + 0.40, "23", ""),
@@ -136,7 +140,7 @@ def write_driver(drawing):
         ("write.WDE_B",  2,     S[1],  inv_b_n.middle,  S[1],  y_wdeb,          "",    "1"),
         ("D",            1,     G[2],  y_d,             S[3],  y_d,             "",    "12"),
         ("VDDP",         1,     S[0],  y_vddp,          S[3],  y_vddp,          "",    "1"),
-        ("VDDP",         2,     S[3],  y_vddp,          S[3],  rail.y,          "",    "1"),
+        ("VDDP",         2,     S[3],  y_d - 0.56,      S[3],  rail.y,          "-",   "1"),
         ("VDDP",         1,     S[2],  rail.y,          S[2],  rail.y,          "12",  ""),
         ("VDDP",         3,     S[0],  rail.y,          S[4],  rail.y,          "3",   "3"),
     ])
@@ -178,6 +182,7 @@ def bitline(drawing, y_rail):
     y_iso = iso_left.y1 + 0.51
     w.bar([(iso_left, (0,)), (iso_right, (0,))], y_iso)
     w.contact(S[1], y_iso)
+    w.contact(S[3], y_iso)
 
     # supplies to the rail above, bitlines and sense nodes on their tracks
     w.strap(pre_left, 1, y_rail)
@@ -195,6 +200,7 @@ def bitline(drawing, y_rail):
         ("BLB",    2,     S[4],  -0.13,   S[4],  iso_left.middle, "-",  ""),
         ("PCH_B",  1,     S[2],  y_pch,   S[2],  y_pch,          "12",  ""),
         ("ISO_B",  1,     S[1],  y_iso,   S[1],  y_iso,          "12",  ""),
+        ("ISO_B",  1,     S[3],  y_iso,   S[3],  y_iso,          "12",  ""),
         ("BL",     1,     S[0],  y_eq,    G[1],  y_eq,           "1",   ""),
         ("BLB",    1,     G[2],  y_eq,    S[4],  y_eq,           "",    "1"),
     ])
