@@ -82,9 +82,6 @@ class Row:
     def edge_toward(self, y):
         return self.y1 if y > self.middle else self.y0
 
-    def net_stripes(self, net):
-        return [x for x, name in zip(self.stripe_x, self.stripes) if name == net]
-
 
 class Tap:
     """A row of substrate (p+) or well (n+) contacts across the column with a

@@ -67,19 +67,6 @@ class Drawing:
         index = self.layout.layer(number, LABEL_DATATYPE)
         self.top.shapes(index).insert(db.Text(text, nm(x), nm(y)))
 
-    def via(self, lower, x, y):
-        """A cut between metal `lower` (1 to 3) and the one above, with square pads."""
-        self.square(CUTS[lower - 1], x, y, 0.19)
-        self.square(METALS[lower - 1], x, y, 0.29)
-        self.square(METALS[lower], x, y, 0.29)
-
-    def contact(self, x, y, on="activ"):
-        """One contact with Metal1 and either diffusion or a poly pad around it."""
-        self.square("cont", x, y, 0.16)
-        if on == "poly":
-            self.square("poly", x, y, 0.30)
-        self.box("metal1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
-
     # ------------------------------------------------------------------------
     # Kit PCells
     # ------------------------------------------------------------------------

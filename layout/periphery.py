@@ -2,7 +2,7 @@
 # periphery.py  write driver, precharge, isolation and wells
 # ----------------------------------------------------------------------------
 from devices import GATE as G, STRIPE as S, Row, Tap
-from wiring import END, Wiring
+from wiring import Wiring
 
 # The periphery is drawn downward from the array's floor at y = 0. Every
 # block takes the lower edge of the block above and returns its own.

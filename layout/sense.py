@@ -2,7 +2,7 @@
 # sense.py  sense amplifier and the latch devices on its nodes
 # ----------------------------------------------------------------------------
 from devices import GATE as G, STRIPE as S, Row, Tap
-from periphery import Block, well
+from periphery import Block
 import output
 import wiring
 
@@ -15,8 +15,9 @@ EDGE = 0.11                          # VSS rails beside the latch pair, Metal1
 # ----------------------------------------------------------------------------
 # Devices, top to bottom
 # ----------------------------------------------------------------------------
-# Every row is a mirror image of itself about the column centre, with SAT's
-# side on the left and SAF's on the right. A row is (name, kind, w, l,
+# The sense amplifier's rows and the latch devices gated by SAT and SAF are
+# mirror images of themselves about the column centre, SAT's side on the
+# left and SAF's on the right. A row is (name, kind, w, l,
 # stripes, gates, first stripe or None to centre it, space above in um).
 # Rows named alike share a height. The latch pair (sense.M8, sense.M9) is
 # A B over a double-width B A over A B, between dummy rows on VSS, so that
@@ -173,9 +174,9 @@ def region(drawing, bitline, y_top):
     w.strap(tail, 0, y_dummy_bottom)
     w.strap(tail, 2, y_dummy_bottom)
     w.stripe_cut(tail, 1)
-    w.join(tail, sr_n, 0, 1)
-    w.join(tail, sr_n, 1, 2)
-    w.join(sr_n, sb_n, 1, 0)
+    w.join(tail, sr_n, 0)
+    w.join(tail, sr_n, 1)
+    w.join(sr_n, sb_n, 1)
     w.join(sb_n, sb_p, 0)
     y_zero, y_one = sr_n.above(1), sr_n.above(2)
     w.gate(sr_n, 3, y_zero, pad=False)

@@ -71,9 +71,9 @@ class Wiring:
                 xs += list(row.fingers[finger])
         self.drawing.box("poly", min(xs), y - BAR / 2, max(xs), y + BAR / 2)
 
-    def join(self, upper, lower, finger, finger_below=None):
-        """A finger carried straight down into the same finger of the row below."""
-        finger_below = finger if finger_below is None else finger_below
+    def join(self, upper, lower, finger):
+        """Finger `finger` of upper carried straight down into the finger of
+        the row below that lies under it."""
         left, right = upper.fingers[finger]
         self.drawing.box("poly", left, lower.poly_high, right, upper.poly_low)
 
