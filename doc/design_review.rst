@@ -259,7 +259,9 @@ README unless a make target is named.
      - serious
      - Sense-gated latch devices beside the sense amplifier in a redrawn,
        shorter column.
-     - Later work, with the redrawn column; not built.
+     - The column's capacitance table (`make capacitance`, note Drawn bit
+       column): periphery 50.93 um tall, sense nodes 9.81 and 9.73 fF and
+       0.75 % apart; the 6 fF aim stands in the pending list.
    * - DR22
      - The word line fell 0.37 ns after SAE at ss, and reads swung the low
        bitline to half of VDDP.
@@ -293,7 +295,8 @@ README unless a make target is named.
      - The column's wiring is searched by a grid router, not drawn.
      - serious
      - Explicit wiring in the redrawn column.
-     - Later work, with the redrawn column; layout/router.py remains.
+     - The column's wiring tables in layout/; DRC, LVS and the capacitance
+       table of the redrawn column (note Drawn bit column).
    * - DR26
      - The self-test's flow was clocked at the macro's cycle with Q at the
        3.5 ns limit, so a faster macro would turn the setup slack negative.

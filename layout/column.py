@@ -22,9 +22,10 @@ def build(path):
     write, y = periphery.write_driver(drawing)
     blocks.append(("write driver", 0.0, y))
     bitline, y_low = periphery.bitline(drawing, y)
-    blocks.append(("bitline", y, y_low))
+    blocks.append(("precharge and isolation", y, y_low))
     region, y_bottom = sense.region(drawing, bitline, y_low)
-    blocks.append(("sense amplifier and latch", y_low, y_bottom))
+    blocks.append(("sense amplifier", y_low, region.sense_bottom))
+    blocks.append(("output latch", region.sense_bottom, y_bottom))
     array_top = bitcell.draw_array(drawing, 0.0, 0.0)
 
     # wells: one from the write driver's pMOS to the sense amplifier's load
@@ -55,7 +56,7 @@ def build(path):
 if __name__ == "__main__":
     blocks, array_floor, array_top = build(sys.argv[1])
     for name, top, bottom in blocks:
-        print(f"{name:28s} {bottom:7.2f} to {top:7.2f} um, {top - bottom:6.2f} um")
-    print(f"{'array':28s} {array_floor:7.2f} to {array_top:7.2f} um, {array_top - array_floor:6.2f} um")
+        print(f"{name:24s} {bottom:7.2f} to {top:7.2f} um, {top - bottom:6.2f} um")
+    print(f"{'array':24s} {array_floor:7.2f} to {array_top:7.2f} um, {array_top - array_floor:6.2f} um")
     print(f"periphery: {array_floor - MARGIN:.2f} um; column: width {bitcell.WIDTH:.2f} um, "
           f"height {array_top + MARGIN:.2f} um")

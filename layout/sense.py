@@ -262,6 +262,7 @@ def region(drawing, bitline, y_top):
     block.well = (bitline.pmos() + [pre, zo_p_left, zo_p_right, load], [tie_n])
     out = output.latch(drawing, sr_n, sr_p, sb_p)
     block.out = out
+    block.sense_bottom = sr_p.y0
     block.lowest_vss = out.lowest_vss
     block.lowest_vddp = out.lowest_vddp
     return block, out.bottom

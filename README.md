@@ -33,9 +33,10 @@ datasheet (doc/datasheet.rst) gives the pins, operation, trim procedure,
 timing, power and the model's parameters at each corner.
 
 One bit column (16 cells, precharge and equalize, write driver, isolation
-and sense amplifier, output latch) is drawn by layout/column.py. It is
-2.70 um wide, the bitcell's pitch, and 151.46 um tall, and every
-whole-macro bench simulates its extracted netlist in all sixteen columns.
+and sense amplifier, output latch) is drawn by layout/column.py, with its
+wiring drawn net by net. It is 2.70 um wide, the bitcell's pitch, and
+97.09 um tall, and every whole-macro bench simulates its extracted netlist
+in all sixteen columns.
 
 ![drawn column, four slices from bottom (left) to top (right)](doc/column_layout.png)
 
@@ -117,9 +118,10 @@ At ff the bench supply drew 0.690 uA beside the macro's leakage, and
 30 uW beside the macro's power at tt. Active power is the average over
 the eight access cycles of the power bench alone; `make energy` splits it
 by block (note Energy of each block in the power workload). The drawn
-column is 2.70 by 151.46 um, and its LU.b and wide-metal spacing, measured
+column is 2.70 by 97.09 um, and its LU.b and wide-metal spacing, measured
 by layout/rules.py on its GDS, show no violation (the farthest N+ point
-lies 8.85 um from a substrate tie). The self-test routed in the OpenROAD
+lies 14.49 um from a substrate tie). The results above were made with the
+column drawn before, 151.46 um tall. The self-test routed in the OpenROAD
 flow with no violation on its own 5 ns clock, with Q's budget at the
 macro's access at ss plus 0.5 ns (Self-test through the OpenROAD flow).
 

@@ -2,128 +2,100 @@
 
 ## 1 Design
 
-One bit column is drawn by a KLayout Python script (layout/column.py and its modules) from the kit's MOS PCells and its own wiring, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 151.46 um tall. The two pMOS pairs on the bitlines (isolation and write pull-up) reach 0.19 um past each column edge with their n-well, which merges with the neighbour's in the array of columns, so the bounding box is 3.08 um wide and column.area_um2 = 465.45. The sixteen bitcells sit at the top and the periphery below them, so the column grows in height only.
+One bit column is drawn by layout/column.py and its modules from the kit's MOS PCells, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 97.09 um tall, of which 50.93 um is periphery. The pMOS wells reach 0.13 um past each column edge and merge with the neighbour's well of the same net, so the bounding box is 2.96 um wide and column.area_um2 = 286.74. The sixteen bitcells (layout/bitcell.py, unchanged) sit at the top and the periphery below them.
 
-The bitcell is 2.70 by 2.86 um (7.72 um2). Each cell holds one n-type diffusion strip (true access, true pull-down, complement pull-down, complement access) whose inner contacts are shared, and a pull-up pair above it in the n-well, with both gate pairs jogged by 30 nm across the well gap. Odd cells are mirrored in y, so that each pair shares its n-well, its VDD rail and its well tie, and each VSS boundary shares one substrate tie between the two cells that meet there. The bitlines run on Metal2 at x = 0.15 and 2.31 um, mirror images about the cell centre, with the ground line on Metal2 between them. Each word line is a Metal3 line across the column, fed through a contact at each access gate, and VDD is carried by two Metal4 straps.
+The periphery is built in rows across the column. Each row is one kit PCell, unturned, so that its fingers run along the column and its source and drain stripes lie on five tracks at the PCell's own pitch of 0.51 um (S0 to S4, mirror images about the column centre). Devices in series or with a common node share the diffusion of one row, and wide devices are folded into fingers. Between two rows lies a zone where gate contacts and Metal1 bars sit at one of two levels, 0.30 or 0.70 um from the diffusion, and where stripes reach supply rails on Metal1 straps. Gates of one net in one row are joined by a poly bar. Where consecutive rows share a gate net at the same finger, the finger runs on in poly from one row into the next (D and WDE through the write driver's inverters, SAE from the tail through the set and reset stacks into the SAE_B inverter).
 
-Below the array the bitlines run straight down the outer tracks on Metal2, mirror images of each other, as far as the isolation devices. Every device with a terminal on a bitline (write pull-down and pull-up, precharge, equalize, isolation) is drawn unturned as a pair of mirror images, or as one device centred on the column, with its outer contacts tied straight onto the two lines and its gate contact on the centre track. The other devices between the array and the isolation devices keep to the three inner tracks, and no net may take Metal2 beside a bitline except within one row of its own pin.
+The bitline devices (write stacks, precharge, equalize, isolation) are mirror pairs on BL and BLB, which run down the outer tracks on Metal2 from the array to the isolation devices. The sense amplifier and every output latch device gated by SAT or SAF are mirror images of themselves about the column centre, with SAT's side on the left and SAF's on the right. SAT and SAF run down Metal2 on tracks S1 and S3.
 
-The rest of the periphery is built from the same PCells turned by 90 degrees, so that fingers run across the column. Every device has its gates joined in a poly bar and its drains in a Metal1 bar on the left, and its sources in a Metal1 bar on the right. Devices wider than 0.97 um use the two outer routing tracks and are folded into fingers of at most 1.51 um. A grid router on Metal1 to Metal5, at a pitch of 0.54 um across and 0.5 um along the column, joins all pins of the periphery and the array's ground.
-
-The sense amplifier and every output latch device gated by SAT or SAF are drawn as mirror images about the column centre. SAT is joined on the left track and SAF on the right, each by one Metal4 spine that runs from the output latch's nMOS inverters up to the isolation devices. Every pin on a spine's track climbs to it through Metal2 and Metal3 pads that reach inward, so that they keep clear of the next column. A device gated by SAT is drawn with its gate on the left and its twin gated by SAF is its mirror image, placed directly above it. The tail device, which has no twin, is split into two mirrored halves that LVS merges again. The precharge and equalize devices of the sense nodes are drawn like those of the bitlines, and the isolation devices' inner stripes run down to the spines' top ends. Above the sense nMOS, the spines run between two ground shields on Metal4. No switching net may take Metal4 beside a spine, Metal5 above it, or Metal2 and Metal3 below it, except for a cut onto its own pin.
-
-The sense amplifier's latch pair is one 10-finger device of 0.75/0.4 um fingers. Each node drains two inner stripes, each shared by two fingers, so the two nodes carry the same diffusion, and the fingers lie A A B B B B A A between two dummies, so that both devices share one centroid. The dummies and the outer stripes are on the tail (sense.TAIL), and each dummy's gate is tied to it through a contact at its end, so LVS drops them as shorted devices. Each node's fingers meet its cross-coupled gate bar on the far side, both bars span the same fingers, and the tail stripes are joined on Metal2 over the centre track. The pMOS pair (sense.M6, sense.M7) is drawn the same way in eight 0.25 um fingers with the sources on VDDP, and without dummies.
+The latch pair (sense.M8, sense.M9, 3/0.4 um) is three rows of one finger a side: A B, then B A at double width, then A B, between two dummy rows on VSS. The two devices share a centroid along and across the column, each row is a mirror image of itself with the nodes exchanged, and the source stripes are on the centre track. Each zone between rows carries exactly one node on one Metal1 bar, which holds that node's gate contacts, the straps from its outer stripes and one cut onto its track. SAT has the zone above the pair and the inner zone below the wide row, SAF the other two, so each node has one outer and one inner zone and sees the same neighbours. Metal1 rails on VSS run down both sides of the pair and join the dummies.
 
 ## 2 Floorplan
 
-The table gives the blocks from the bottom of the column upward, from the run of `make layout`.
+The blocks are listed from the bottom of the column upward, from the run of `make layout` on commit 849cf6c. Boundaries lie in the middle of the zones between blocks.
 
 | Block | From (um) | To (um) | Height (um) | Contents |
 |---|---|---|---|---|
-| latch nMOS | 0.20 | 18.93 | 18.73 | Q and QCLAMP ports, output latch nMOS except the ONE and ZERO inverters |
-| latch pMOS | 18.93 | 27.89 | 8.96 | keepers, Q driver, SAE_B inverter |
-| sense nMOS | 27.89 | 45.43 | 17.54 | ONE and ZERO inverter nMOS, SAE port, tail halves, latch pair |
-| sense and bitline pMOS | 45.43 | 89.39 | 43.96 | ONE and ZERO inverter pMOS, output latch set and reset stacks, latch pMOS, precharge and equalize of SAT and SAF, well tie, isolation pair, ISO_B port, equalize, precharge, PCH_B and VDDP ports, write pull-up pair, write driver inverters and pull-up stacks |
-| write nMOS | 89.39 | 104.93 | 15.54 | write pull-down pair and stacks, write driver inverters, D and WDE ports |
-| array | 105.50 | 151.26 | 45.76 | 16 bitcells |
+| output latch | 0.30 | 8.40 | 8.10 | Q driver, keepers, clamps, QCLAMP and Q ports |
+| latch set and reset | 8.40 | 16.60 | 8.20 | set and reset stacks (nMOS, pMOS), SAE_B inverter, SAE port |
+| sense amplifier | 16.60 | 37.18 | 20.58 | tail, latch pair, ZERO and ONE inverters, pMOS load, precharge and equalize of SAT and SAF |
+| precharge and isolation | 37.18 | 42.33 | 5.15 | isolation, equalize and precharge pairs, ISO_B and PCH_B ports |
+| write driver | 42.33 | 51.13 | 8.80 | pMOS and nMOS stacks, D and WDE inverters, D, WDE and VDDP ports |
+| array | 51.13 | 96.89 | 45.76 | 16 bitcells |
 
-The output latch devices gated by SAT and SAF are placed in the sense amplifier's own wells, so that the sense nodes stay within two blocks. Every port is a labelled Metal3 line across the column, except VSS (the Metal2 ground line) and VDD (a Metal4 strap).
+The sense amplifier region is drawn by layout/sense.py (and its output latch remainder by layout/output.py) from its own list of rows, each row given by its devices' width, length, stripe nets, gate nets and its space to the row above. The write driver and the bitline devices (layout/periphery.py) take no part in it, so the region can be redrawn for changed cells by editing its row list and its wiring table.
 
-## 3 Rules
+## 3 Wiring
 
-The kit's KLayout deck passes with no violation (`signoff run signoff/column.toml`, drc). The rules are met by construction as follows.
+No net is searched for. Each block states its wiring as a table with one line for each piece of metal: net, layer, start and end point, and the cuts at either end (for example `("SAT", 2, S1, iso.middle, S1, y_sat_low, "", "1")`, SAT down Metal2 on track S1 from the isolation device to a Via1 at the set and reset pMOS). Heights in the tables are taken from the placed rows, so a change of device size moves the wiring with it. Tables of the sense amplifier that are mirror images are written once for SAT's side and mirrored with the nets exchanged.
 
-- Substrate ties sit on every VSS boundary of the array, 5.72 um apart, and at both ends of each nMOS block of the periphery. The tallest nMOS block is 18.73 um, so every n+ diffusion lies within about 9.5 um of a tie, well inside the 20 um of LU.b.
-- Well ties sit on every VDD boundary of the array and at both ends of each pMOS block. The sense and bitline pMOS block, 43.96 um tall, has a third row of ties below the isolation devices, because LU.a allows at most 20 um from a p+ diffusion to a well tie. Each pMOS block has one n-well and a pSD field between each two rows of ties, kept 0.33 um off the n+ of the ties.
-- The array's well (VDD) and the periphery's wells (VDDP) are more than 1.8 um apart (NW.b1).
-- Every routed wire and pad is on the grid and 0.29 um wide, except Metal1 wires, which are 0.21 um wide so that they keep 0.22 um from lines wider than 0.15 um (M1.e). Gate contact pads are 0.29 by 0.32 um, above the Metal1 minimum area, and a route never stacks two cuts on one pad, which would leave a bare pad below the Metal2 minimum area.
+The layers are used as follows.
 
-LVS matches the schematic (the cell netlists from xschem with the column of macro/column.spice, less its two estimated wire capacitors, built by `make layout`). The planted fault tests/faults/column_missing_contact.patch removes the contact between the true node's jumper and the complement gates and is caught by LVS.
+| Layer | Use |
+|---|---|
+| Poly | fingers carried on between rows, bars joining one net's gates |
+| Metal1 | stripes, straps to rails, bars and gate contacts in the zones, VSS rails beside the latch pair, SAE port |
+| Metal2 | BL and BLB on S0 and S4, SAT and SAF on S1 and S3, write driver controls, QN, QT and Q in the output latch |
+| Metal3 | ports across the column, ZERO and ONE on S0 and S4, TAIL within the latch pair |
+| Metal4 | VSS on S2 and VDDP on S0 and S4, down the whole periphery |
 
-## 4 Function
+Every port is a labelled line across the column, on Metal3 but for SAE, which is a Metal1 line between the set and reset nMOS stack and the SAE_B inverter, and VSS and VDD, which are the array's.
 
-The bench column_function drives the extracted column from kit buffers with 50 ps edges and the timing of the column testbench (the word line 0.31 ns ahead of SAE), writes 1 and 0 into cells 0 and 15, reads both, writes the opposite values and reads both again. The expected Q alternates, so a read that does not happen counts as an error. The table gives the run of `signoff run signoff/column.toml` on the extracted column.
+## 4 Rules and matching
+
+`signoff run signoff/column.toml` on commit 849cf6c passes DRC (the kit's deck), LVS (169 devices, 78 nets, unique match), extraction, column_function at every corner and the planted layout fault. `make rules` finds no violation of LU.b or of the wide-metal spacing rules, and the farthest N+ point lies 14.49 um from a substrate tie.
+
+The smallest bitline split at SAE in column_function, on the extracted column, is given below in mV.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
-| smallest split at SAE (mV) | 395 | 211 | 558 | 234 | 315 |
+| smallest split at SAE (mV) | 434 | 229 | 610 | 259 | 341 |
 
-The table below gives the capacitance of the sense nodes and the bitlines in the extracted netlist, now and before the repair of section 5.6 (`signoff extract signoff/column.toml column`). Wiring is the sum of the extracted capacitors on the net. Total is the small-signal capacitance of the net at 100 MHz with the tt models at 27 C, with the net driven at 1.2 V, the other three nets and every port held, and PCH_B and ISO_B high, so that it holds the devices as well.
+The table below gives the wiring capacitance of the sense nodes and the bitlines in the extracted netlist of that run, printed by `make capacitance` (layout/capacitance.py). Wiring is the sum of the extracted capacitors on the net.
 
-| Net | Wiring (fF) | Total (fF) | Wiring before 5.6 (fF) | Total before 5.6 (fF) |
+| Net | Wiring (fF) | Target |
+|---|---|---|
+| SAT | 9.81 | 6 fF or less, missed |
+| SAF | 9.73 | 6 fF or less, missed |
+| SAT against SAF | 0.75 % apart | within 2 %, met |
+| BL | 11.59 | |
+| BLB | 11.52 | |
+| BL against BLB | 0.60 % apart | within 2 %, met |
+
+Each switching net couples to SAT as its mirror couples to SAF, within the amounts below (fF). The largest difference is 0.100 fF, against 0.25 fF aimed at.
+
+| Net to SAT | SAT | Mirror to SAF | SAF | Difference |
 |---|---|---|---|---|
-| SAT | 13.68 | 25.04 | 17.13 | 33.78 |
-| SAF | 14.05 | 25.42 | 14.77 | 25.91 |
-| BL | 14.79 | 21.77 | 15.16 | 22.14 |
-| BLB | 14.44 | 21.44 | 16.14 | 23.14 |
+| latch.SAE_B | 0.135 | latch.SAE_B | 0.035 | +0.100 |
+| sense.TAIL | 1.258 | sense.TAIL | 1.277 | -0.018 |
+| latch.ZERO | 0.590 | latch.ONE | 0.580 | +0.010 |
+| SAE | 0.033 | SAE | 0.038 | -0.004 |
+| latch.QN | 0.753 | latch.QT | 0.753 | 0.000 |
+| PCH_B | 0.227 | PCH_B | 0.227 | 0.000 |
+| ISO_B | 0.062 | ISO_B | 0.062 | 0.000 |
+| BL | 0.185 | BLB | 0.185 | 0.000 |
 
-The largest couplings of the sense nodes in the same netlist are listed below, in fF.
-
-| SAT to | fF | SAF to | fF |
-|---|---|---|---|
-| VSS | 8.59 | VSS | 6.60 |
-| VDDP | 1.97 | VDDP | 4.39 |
-| SAF | 0.85 | SAT | 0.85 |
-| sense.TAIL | 0.50 | latch.ONE | 0.61 |
-| latch.ZERO | 0.46 | latch.QT | 0.48 |
-| latch.QN | 0.25 | sense.TAIL | 0.47 |
-| latch.SAE_B | 0.21 | BLB | 0.16 |
-| SAE | 0.20 | latch.ZERO | 0.13 |
-| BL | 0.16 | latch.P1 | 0.10 |
-| latch.ONE | 0.15 | PCH_B | 0.09 |
-
-The coupling of each sense node to each switching net is given below beside that of the other node to the mirror net, in fF. The largest difference is 0.23 fF.
-
-| Net coupled to SAT | SAT | Mirror net coupled to SAF | SAF |
-|---|---|---|---|
-| SAE | 0.20 | SAE | 0.04 |
-| latch.SAE_B | 0.21 | latch.SAE_B | 0.03 |
-| ISO_B | 0.03 | ISO_B | 0.03 |
-| PCH_B | 0.10 | PCH_B | 0.09 |
-| latch.ZERO | 0.46 | latch.ONE | 0.61 |
-| latch.ONE | 0.15 | latch.ZERO | 0.13 |
-| latch.QN | 0.25 | latch.QT | 0.48 |
-| latch.QT | 0.02 | latch.QN | 0.03 |
-| Q | 0 | Q | 0 |
-| sense.TAIL | 0.50 | sense.TAIL | 0.47 |
-
-When the router still took the bitlines through the periphery, BL carried 26.8 fF of wiring and BLB 23.5 fF, and the smallest split at ss was 140 mV.
+Of SAT's 9.81 fF, 3.32 fF is to VSS (the substrate, the dummies and the rails), 2.03 fF to SAF, 1.26 fF to TAIL, 1.07 fF to VDDP and 0.75 fF to QN. SAT runs 27 um down Metal2, from the isolation device to the set and reset pMOS stack below the tail, because that stack's gates are on the sense nodes and it sits in the output latch's well. The last 11 to 12 um of that run, and all of the coupling to QN, lie below the latch pair. The 6 fF target needs the set and reset pMOS beside the load, which takes QN, QT and SAE_B across the latch pair on tracks that the sense nodes, ZERO and ONE, TAIL and the supply spines hold today. That move waits for the sense amplifier and output latch cells now being redrawn, which put these devices into the sense amplifier.
 
 ## 5 Design failures
 
-### 5.1 Bitcell spacing
+### 5.1 Sense nodes at 11 fF
 
-The first bitcell failed Gat.b (the two gate contact pads 0.146 um apart at their corners), Cnt.b (substrate tie contacts 0.14 um apart), pSD.k (tie pSD below 0.25 um2) and M1.d (word line and bitline pads below 0.09 um2). The storage node strips were narrowed to the pull-up contact width, so that the jumpers and their pads could move 60 nm apart, the tie was widened to 0.66 um with contacts 0.34 um apart, and the pads were lengthened. A second pass then found the tie's Metal1 0.165 um from the word line pads (M1.b), and the tie's Metal1 was trimmed to 0.50 um.
+The first complete column carried 11.07 fF on SAT and 10.83 fF on SAF. ZERO ran down Metal2 on S0 beside SAT for about 20 um (2.78 fF), TAIL ran down Metal2 on S2 between the nodes (2.08 fF to SAT), and QN ran beside SAT below the pair (0.75 fF). ZERO and ONE were first lifted to Metal4 over the nodes' tracks and TAIL to Metal3 within the pair, and SAT fell to 8.99 fF with 0.60 fF to ZERO. ZERO and ONE then went to Metal3 on the outer tracks, which couples as little (0.59 fF) and needs no jog across the nodes' tracks.
 
-### 5.2 Routing capacity
+### 5.2 TAIL coupled more to SAT
 
-The first floorplan put every pMOS in one well and every nMOS below it. The router, net by net with rip-up, could not complete SAT and then the output latch's QN, because most signal nets of the periphery crossed the one boundary between the two regions, where Metal2 and Metal4 give only 10 vertical tracks. Each block now has its own pMOS and nMOS, Metal5 was added as a third vertical layer, and the router negotiates for shared nodes instead of routing once in order. It now completes in 7 passes.
+With four rows A B B A between dummies on TAIL, both outer zones were SAT's, and their bars faced the dummies' TAIL stripes, so TAIL coupled 0.27 fF more to SAT than to SAF, over the 0.25 fF aimed at. The pair was then drawn as two rows of 1.5 um fingers (A B over B A) between dummies on VSS. TAIL coupled equally, but the outer zones were still both SAT's and faced the VSS dummies, so SAT carried 0.32 fF more to VSS and the nodes were 4.4 % apart. With three rows (A B, B A at double width, A B) each node has one outer and one inner zone, and the nodes came within 1 %.
 
-### 5.3 Metal1 after routing
+### 5.3 Bottom dummy shorted SAT to VSS
 
-The first routed column failed M1.d at 39 gate pads (0.29 um squares, 0.084 um2) and M1.e once, where two 0.29 um Metal1 wires ran side by side 0.21 um apart for more than 1 um. Gate pads were made 30 nm longer, routed Metal1 was narrowed to 0.21 um, and the router keeps Metal1 wires 0.22 um from fixed shapes.
+The bottom dummy's VSS bar first went down to the Metal4 spine through a cut on track S1, which SAT passes on its way to the set and reset pMOS, so LVS found SAT and SAF on VSS. The dummy now reaches the top dummy and its substrate tie through Metal1 rails beside the pair.
 
-### 5.4 Read of a 1 at ss
+### 5.4 Bitlines 2.5 % apart
 
-The first extracted column read both 1 values wrong at ss (errors = 2). The split at SAE was 99 mV for a 1 against 200 mV for a 0, and before SAE the sense nodes saw only 41 mV. SAT and SAF carried about 20 fF of wiring each, and ISO_B (1.6 fF to SAF) and SAE_B (2.4 fF to SAT) switch at SAE, so the two nodes were kicked by different amounts and the small input changed sign. The output latch devices gated by SAT and SAF were moved into the sense amplifier's wells, and the router was made to charge any switching net for each track it took beside SAT or SAF. The rules of section 1 for the spines' neighbours have since replaced that charge (section 5.6). The coupling of either node to any other switching net fell to 1.2 fF or less, and the column read correctly with at least 140 mV of split at every corner, 191 mV once the bitlines were drawn straight.
+WDE_B ran 4.6 um down Metal2 beside BL and VDDP only 3.2 um beside BLB, and the WDE and ISO_B contacts were taken up on the left track only. BL carried 11.59 fF and BLB 11.30 fF. Both contacts were doubled onto the right track, and VDDP on S3 was extended up as far as WDE_B runs on S1. The bitlines came within 0.60 %.
 
-### 5.5 Well of the bitline pairs
+### 5.5 Rules
 
-The isolation and write pull-up pairs put their outer contacts on the bitline tracks, so their n-well reaches 0.19 um past the column edge. Moving the two devices inward by that much left the isolation pair's SAT and SAF pins 0.125 um from the bitline contacts, and the router could not reach SAT. The devices were left on the bitline tracks, and the overhang is kept, because it merges with the neighbouring column's well of the same net.
-
-### 5.6 Sense nodes out of balance
-
-On the column slice at tt, with the extracted column in the macro, a read of 0 right after a write of 0 came out wrong with 171 mV of bitline split at SAE. At SAE the sense nodes carried only about 50 mV (SAT 1.218 V, SAF 1.270 V), and once the tail opened, SAF, the lighter node, fell faster than SAT and crossed it. At sf the same read took 972 ps from SAE to Q.
-
-The two nodes differed by 7.9 fF in total (33.78 fF on SAT, 25.91 fF on SAF in the measure of section 4), which gives the latch a systematic offset towards 1. Of this, 2.4 fF was wiring, because the router took the two nets by different paths beside different nets (PCH_B, for example, coupled 0.51 fF to SAT and 1.21 fF to SAF). The rest was diffusion. The latch pair's pattern gave SAT three drain stripes against two for SAF, and the two dummies, with all terminals on SAT, added the outer stripes, which the extraction lumped into one 4.72 um2 source area on SAT.
-
-The sense amplifier and the output latch devices gated by the sense nodes were redrawn as mirror pairs joined by the spines of section 1, and the latch pair was redrawn with two inner drain stripes for each node and its dummies on the tail. The first mirror pair still left SAF 2.8 fF heavier, because the router ran VSS and VDDP down Metal4 beside the SAF spine and switching nets down Metal2 and Metal3 under the SAT spine (SAE 0.42 fF to SAT against 0.06 fF to SAF). Ground shields and the rules of section 1 for the spines' neighbours closed the gap. The bitlines then differed by 9% (BLB 24.01 fF, BL 21.89 fF), because VSS and VDDP ran down Metal2 beside BLB, and the write driver's D and D_B beside BL. The tracks beside the bitlines are now left to stubs at pins.
-
-The extracted column now carries 25.04 fF on SAT and 25.42 fF on SAF (1.5% apart) and 21.77 fF on BL and 21.44 fF on BLB (1.5% apart), with every switching net within 0.23 fF of its mirror. On the column slice (`signoff sim signoff/toksum.toml slice`) errors = 0 at tt and sf. The read of 0 after the write of 0 enters the latch with SAT 1.174 V and SAF 1.245 V at tt, and SAT 1.054 V and SAF 1.123 V at sf, and reads 0 at both corners. The sense node levels were read from a copy of the slice deck that saves the two nodes as well. The table gives the slice's own figures at the trim code of the bench.
-
-| Figure | tt | sf |
-|---|---|---|
-| errors | 0 | 0 |
-| split_code1 (mV) | 108.6 | 82.3 |
-| sae_to_q (ps) | 453 | 552 |
+The first runs of the kit's deck found an nMOS gate 0.22 um from the pSD of a substrate tie (pSD.j, 0.30 um), stripes of small devices under the Metal1 area with a lone Via1 patch, Metal2 notches where a line's end overran the corner into its jog, and bars within 0.18 um of a neighbouring via patch. Substrate ties now have their centre 0.50 um from an nMOS row, so their pSD keeps 0.32 um from its gates, cuts on stripes get a 0.32 by 0.29 um Metal1 patch, lines that turn a corner end square, and a cut on a bar adds only a 0.21 um square of Metal1.

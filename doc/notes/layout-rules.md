@@ -46,6 +46,7 @@ rule's limit.
 
 ## 3 Status
 
-The column's GDS did not exist when the measurement was written, so no
-figure of the column is recorded yet. The tests build their own small GDS
-files with known answers.
+On the column of commit 849cf6c, `make rules` finds no violation. The
+farthest N+ point lies 14.49 um from a substrate tie, and no Metal1 to
+Metal4 line is wide enough for the wide-metal rules to apply. The tests
+build their own small GDS files with known answers.
