@@ -47,14 +47,6 @@ ROWS = [
 ]
 TIE_SPACE = {"well tie": 0.50, "substrate tie": 0.50}
 
-wiring.MIRROR.update({
-    "SAT": "SAF", "SAF": "SAT", "BL": "BLB", "BLB": "BL",
-    "latch.ZERO": "latch.ONE", "latch.ONE": "latch.ZERO",
-    "latch.QN": "latch.QT", "latch.QT": "latch.QN",
-    "latch.P1": "latch.P2", "latch.P2": "latch.P1",
-    "latch.N1": "latch.N2", "latch.N2": "latch.N1",
-})
-
 
 def place(drawing, block, y_top):
     """Place ROWS downward from y_top; returns rows by name, a list for
