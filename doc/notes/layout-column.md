@@ -78,24 +78,37 @@ Each switching net couples to SAT as its mirror couples to SAF, within the amoun
 
 Of SAT's 9.81 fF, 3.32 fF is to VSS (the substrate, the dummies and the rails), 2.03 fF to SAF, 1.26 fF to TAIL, 1.07 fF to VDDP and 0.75 fF to QN. SAT runs 27 um down Metal2, from the isolation device to the set and reset pMOS stack below the tail, because that stack's gates are on the sense nodes and it sits in the output latch's well. The last 11 to 12 um of that run, and all of the coupling to QN, lie below the latch pair. The 6 fF target needs the set and reset pMOS beside the load, which takes QN, QT and SAE_B across the latch pair on tracks that the sense nodes, ZERO and ONE, TAIL and the supply spines hold today. That move waits for the sense amplifier and output latch cells now being redrawn, which put these devices into the sense amplifier.
 
-## 5 Design failures
+## 5 In the macro
 
-### 5.1 Sense nodes at 11 fF
+`signoff run signoff/toksum.toml` was run once with this column (commit 849cf6c) in all sixteen columns of every whole-macro bench. The table compares it with the clean-clone CI run of commit d6acd13, which had the column drawn before.
+
+| Figure | Column before | This column |
+|---|---|---|
+| read access tt, ss (ns) | 1.516, 2.429 | 1.258, 2.020 |
+| active power at tt (uW) | 585.0 | 457.0 |
+| SAE 10 to 90 % at ss (ps) | 190 | 139 |
+| split at code 1, tt ss ff sf fs (mV) | 153, 137, 166, 126, 130 | 129, 122, 137, 112, 97 |
+
+SAE now carries 1.26 fF of wiring in each column instead of 14.75 fF, and SAE_B 0.95 fF instead of 14.45 fF, so SAE rises sooner after the same delay-line code and the bitlines have less time to split. At fs the split at the fused code falls below the specification's 100 mV, and the trim is to be re-centred. The wake bench at fs stopped 0.35 ns into the run with a time step too small at the header's node vdd_m, which it did not with the column before. Both stand in the pending list. The other rows of that run were met.
+
+## 6 Design failures
+
+### 6.1 Sense nodes at 11 fF
 
 The first complete column carried 11.07 fF on SAT and 10.83 fF on SAF. ZERO ran down Metal2 on S0 beside SAT for about 20 um (2.78 fF), TAIL ran down Metal2 on S2 between the nodes (2.08 fF to SAT), and QN ran beside SAT below the pair (0.75 fF). ZERO and ONE were first lifted to Metal4 over the nodes' tracks and TAIL to Metal3 within the pair, and SAT fell to 8.99 fF with 0.60 fF to ZERO. ZERO and ONE then went to Metal3 on the outer tracks, which couples as little (0.59 fF) and needs no jog across the nodes' tracks.
 
-### 5.2 TAIL coupled more to SAT
+### 6.2 TAIL coupled more to SAT
 
 With four rows A B B A between dummies on TAIL, both outer zones were SAT's, and their bars faced the dummies' TAIL stripes, so TAIL coupled 0.27 fF more to SAT than to SAF, over the 0.25 fF aimed at. The pair was then drawn as two rows of 1.5 um fingers (A B over B A) between dummies on VSS. TAIL coupled equally, but the outer zones were still both SAT's and faced the VSS dummies, so SAT carried 0.32 fF more to VSS and the nodes were 4.4 % apart. With three rows (A B, B A at double width, A B) each node has one outer and one inner zone, and the nodes came within 1 %.
 
-### 5.3 Bottom dummy shorted SAT to VSS
+### 6.3 Bottom dummy shorted SAT to VSS
 
 The bottom dummy's VSS bar first went down to the Metal4 spine through a cut on track S1, which SAT passes on its way to the set and reset pMOS, so LVS found SAT and SAF on VSS. The dummy now reaches the top dummy and its substrate tie through Metal1 rails beside the pair.
 
-### 5.4 Bitlines 2.5 % apart
+### 6.4 Bitlines 2.5 % apart
 
 WDE_B ran 4.6 um down Metal2 beside BL and VDDP only 3.2 um beside BLB, and the WDE and ISO_B contacts were taken up on the left track only. BL carried 11.59 fF and BLB 11.30 fF. Both contacts were doubled onto the right track, and VDDP on S3 was extended up as far as WDE_B runs on S1. The bitlines came within 0.60 %.
 
-### 5.5 Rules
+### 6.5 Rules
 
 The first runs of the kit's deck found an nMOS gate 0.22 um from the pSD of a substrate tie (pSD.j, 0.30 um), stripes of small devices under the Metal1 area with a lone Via1 patch, Metal2 notches where a line's end overran the corner into its jog, and bars within 0.18 um of a neighbouring via patch. Substrate ties now have their centre 0.50 um from an nMOS row, so their pSD keeps 0.32 um from its gates, cuts on stripes get a 0.32 by 0.29 um Metal1 patch, lines that turn a corner end square, and a cut on a bar adds only a 0.21 um square of Metal1.
