@@ -48,7 +48,6 @@ RAILS = {
     "precharge":       {"VDDP": "vddp_precharge"},
     "write_driver":    {"VDDP": "vddp_write"},
     "sense_amp":       {"VDDP": "vddp_sense"},
-    "output_latch":    {"VDDP": "vddp_latch", "VDD": "vdd_latch"},
     "bitcell":         {"VDD": "vdd_array"},
 }
 
@@ -66,8 +65,7 @@ SHARED = (
 COLUMNS = (
     ("precharge",  "precharge and equalize, 16 columns",    ("vddp_precharge",)),
     ("write",      "write drivers, 16 columns",             ("vddp_write",)),
-    ("sense",      "sense amplifiers, 16 columns",          ("vddp_sense",)),
-    ("latch",      "output latches and Q, 16 columns",      ("vddp_latch", "vdd_latch")),
+    ("sense",      "sense paths, 16 columns",               ("vddp_sense",)),
     ("array",      "array, 256 cells",                      ("vdd_array",)),
 )
 # The extracted column has one VDDP and one VDD net, so its sixteen copies

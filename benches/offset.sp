@@ -43,8 +43,9 @@ xbsae  sae    sae_in vddb vss sg13g2_buf_2
 * ----------------------------------------------------------------------------
 * Sense amplifier and its load
 * ----------------------------------------------------------------------------
-xsense sae iso_b pch_b bl blb sat saf vddp vss sense_amp
-xlatch sae sat saf vss q vddp vddp vss output_latch
+xsense sae iso_b pch_b bl blb vss q vddp vss sense_amp
+cwsat  xsense.sat 0 6f
+cwsaf  xsense.saf 0 6f
 xflop  qflop vss q vddb vddb vss sg13g2_dfrbpq_1
 cwireq q 0 10f
 
@@ -62,8 +63,8 @@ while step < 13
   alterparam split = $&middle
   reset
   tran 5p 3.2n
-  let last = length(v(sat)) - 1
-  if v(sat)[last] > v(saf)[last]
+  let last = length(v(xsense.sat)) - 1
+  if v(xsense.sat)[last] > v(xsense.saf)[last]
     let high = middle
   else
     let low = middle

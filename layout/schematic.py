@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-CELLS = ["bitcell", "precharge", "write_driver", "sense_amp", "output_latch"]
+CELLS = ["bitcell", "precharge", "write_driver", "sense_amp"]
 PIN = re.compile(r"^\*\.(?:i|o|io)pin\s+(\S+)")
 
 

@@ -31,6 +31,5 @@ cwire_blb BLB VSS 10f
 * periphery on VDDP
 xprecharge PCH_B BL BLB VDDP                       precharge
 xwrite     WDE D BL BLB VDDP VSS                   write_driver
-xsense     SAE ISO_B PCH_B BL BLB SAT SAF VDDP VSS sense_amp
-xlatch     SAE SAT SAF QCLAMP Q VDDP VDD VSS       output_latch
+xsense     SAE ISO_B PCH_B BL BLB QCLAMP Q VDDP VSS sense_amp
 .ends column
