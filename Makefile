@@ -128,10 +128,10 @@ crossings: netlists layout
 	    --out build/crossings/column-$$1-$$2-$$3 | grep "^column " ; \
 	done > build/crossings/column.txt
 
-# Hand-written benches of the control, the delay line and the header alone,
-# outside CI, at each of BLOCK_CORNERS. Each run's figures go to
+# Hand-written benches of the control, the delay line, the header and the
+# sense path alone, outside CI, at each of BLOCK_CORNERS. Each run's figures go to
 # build/block-benches/BENCH.txt.
-BLOCK_BENCHES ?= control delay_line header
+BLOCK_BENCHES ?= control delay_line header sense_path
 BLOCK_CORNERS ?= tt ss ff
 block-benches: netlists
 	mkdir -p build/block-benches
