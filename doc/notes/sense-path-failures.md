@@ -16,7 +16,7 @@ With the latch pair at 3/0.25 um, 30 fixed-seed samples at tt (benches/offset.sp
 
 ## 3 Latch input well below the bitline split
 
-On the sense path bench the sense nodes see about a third of the bitline split at SAE (47 of 149 mV at ss, 9 to 11 mV with the cells before). ISO_B rises with SAE, so the isolation devices begin to close about 100 ps before SAE's 50% crossing, while the bitline split is still forming, and the split that develops afterwards stays on the bitlines. The 2 um isolation devices and the lighter sense nodes raised the latch's share from 23 to 47 mV at ss. An earlier ISO_B cannot help, so the figure is set by the time between the word line and SAE, that is by the trim code.
+On the sense path bench the sense nodes see about a third of the bitline split at SAE (47 of 149 mV at ss, 9 to 11 mV with the cells before). ISO_B rises with SAE, so the isolation devices begin to close about 100 ps before SAE's 50% crossing, while the bitline split is still forming, and the split that develops afterwards stays on the bitlines. The 2 um isolation devices and the lighter sense nodes raised the latch's share from 23 to 47 mV at ss. ISO_B cannot rise later without the latch pulling on the bitlines, so a larger share needs more time between the word line and SAE, that is a later trim code.
 
 ## 4 Placement of SAE on the bench
 
