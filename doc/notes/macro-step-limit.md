@@ -15,3 +15,7 @@ The whole-macro decks run with a 200 ps step limit (benches/make_decks.py, STEP_
 ## 4 Later runs
 
 The wake deck at ss from the clean-clone run of commit d6acd13, run again by hand with a 400 ps limit, stopped at the same 15.05 ns. The steps before the stop were near 100 ps, not 400 ps, 0.5 ns after an idle cycle's clock had fallen, while the input registers followed their new inputs and VDDP sagged by 8 mV, so a long step across a quiet stretch is not the whole cause. The same deck without the 1 pF at the pin ran through with 400 ps (inrush 3.008 mA against 3.005 mA with the pin capacitor and 200 ps), and so did a 300 ps limit. The 200 ps limit stays, because it costs little: the checkerboard's whole-macro run at tt took 741 CPU seconds with it and 724 s with 400 ps (CI time of the macro's sign-off, section 5).
+
+## 5 The capacitor at the pin removed
+
+With the redrawn column the wake bench stopped at fs 0.35 ns into the run, again with a time step too small at vdd_m, this time with the 200 ps limit. The same deck without the 1 pF at the pin ran through at fs (wake-up 6.82 ns, no bit lost), and at ss it gave the same wake-up as with the capacitor (7.261 ns, inrush 2.85 mA; plain ngspice on the decks of that run, signoff's start-up file). 1 pF behind 1 ohm is a 1 ps pole, far faster than any edge in the macro, so it filtered nothing and only gave the solver a node it could not step across. The whole-macro decks and the slice now feed the macro through 1 ohm alone. The bench supply keeps its 1 pF, since its source needs it to converge.
