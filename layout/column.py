@@ -24,8 +24,10 @@ def build(path):
     bitline, y_low = periphery.bitline(drawing, y)
     blocks.append(("precharge and isolation", y, y_low))
     region, y_bottom = sense.region(drawing, bitline, y_low)
-    blocks.append(("sense amplifier", y_low, region.sense_bottom))
-    blocks.append(("output latch", region.sense_bottom, y_bottom))
+    for name, y_end in region.parts:
+        blocks.append((name, y_low, y_end))
+        y_low = y_end
+    blocks.append(("output stage", y_low, y_bottom))
     array_top = bitcell.draw_array(drawing, 0.0, 0.0)
 
     # wells: one from the write driver's pMOS to the sense amplifier's load

@@ -167,8 +167,8 @@ def bitline(drawing, y_rail):
     block.rows[pre_left.name] = pre_left.below_of(drawing, top)
     block.rows[pre_right.name] = pre_right.below_of(drawing, top)
     equalize = block.below(Row("equalize", "p", 0.5, 0.13, ["BL", "BLB"], ["PCH_B"]), pre_left.y0 - 0.90)
-    iso_left = Row("isolation BL", "p", 1.0, 0.13, ["BL", "SAT"], ["ISO_B"], x=S[0])
-    iso_right = Row("isolation BLB", "p", 1.0, 0.13, ["SAF", "BLB"], ["ISO_B"], x=S[3])
+    iso_left = Row("isolation BL", "p", 2.0, 0.13, ["BL", "SAT"], ["ISO_B"], x=S[0])
+    iso_right = Row("isolation BLB", "p", 2.0, 0.13, ["SAF", "BLB"], ["ISO_B"], x=S[3])
     top = equalize.y0 - 1.25
     block.rows[iso_left.name] = iso_left.below_of(drawing, top)
     block.rows[iso_right.name] = iso_right.below_of(drawing, top)

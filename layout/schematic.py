@@ -8,6 +8,11 @@ from pathlib import Path
 CELLS = ["bitcell", "precharge", "write_driver", "sense_amp"]
 PIN = re.compile(r"^\*\.(?:i|o|io)pin\s+(\S+)")
 
+# The sense cell is placed flat in the column, so that its inner nets keep
+# their own names (SAT, SAF) in the extracted netlist, where benches probe
+# them as xcol.sat and xcol.saf.
+FLAT = "sense_amp"
+
 
 def wrapped(name, text):
     """An xschem top-level netlist as a subcircuit, ports in pin order."""
@@ -41,9 +46,35 @@ def column(text):
     return "\n".join(lines) + "\n"
 
 
+def flattened(cell, text):
+    """The column's instance of cell replaced by the cell's own devices."""
+    ports, devices = None, []
+    for line in cell.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == FLAT:
+            ports = words[2:]
+        elif ports is not None and words and words[0][0] in "xXmM":
+            devices.append(words)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not (words and words[-1] == FLAT and words[0][0] in "xX"):
+            lines.append(line)
+            continue
+        instance, nets = words[0], dict(zip(ports, words[1:-1]))
+        inner = {net for words in devices for net in words[1:5]} - set(ports)
+        if inner & {word for line in lines for word in line.split()}:
+            raise SystemExit(f"{FLAT}: inner nets {sorted(inner)} clash with the column's")
+        for name, *terminals in devices:
+            pins = [nets.get(net, net) for net in terminals[:4]]
+            lines.append(" ".join([f"{instance}_{name[1:]}"] + pins + terminals[4:]))
+    return "\n".join(lines) + "\n"
+
+
 def main(cells_folder, column_path, output):
-    parts = [wrapped(name, (Path(cells_folder) / f"{name}.spice").read_text()) for name in CELLS]
-    parts.append(column(Path(column_path).read_text()))
+    texts = {name: (Path(cells_folder) / f"{name}.spice").read_text() for name in CELLS}
+    parts = [wrapped(name, texts[name]) for name in CELLS if name != FLAT]
+    parts.append(flattened(wrapped(FLAT, texts[FLAT]), column(Path(column_path).read_text())))
     Path(output).write_text("\n".join(parts))
 
 

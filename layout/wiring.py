@@ -101,11 +101,13 @@ class Wiring:
     # ------------------------------------------------------------------------
     def cut(self, levels, x, y, line_layer=None):
         """Stacked cuts at (x, y); levels such as "12" for Via1 and Via2, with
-        "h" to lay the Metal3 pad across instead of along the column."""
-        for level in (int(c) for c in levels if c.isdigit()):
+        "h" to lay the Metal3 pad across instead of along the column and "t"
+        where the top cut lands on a track, which needs no pad."""
+        steps = [int(c) for c in levels if c.isdigit()]
+        for level in steps:
             self.drawing.square(CUTS[level - 1], x, y, 0.19)
             for metal in (level, level + 1):
-                if metal == line_layer:
+                if metal == line_layer or "t" in levels and metal == steps[-1] + 1:
                     continue
                 w, h = PAD[metal]
                 if metal == 3 and "h" in levels:
