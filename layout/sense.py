@@ -112,8 +112,6 @@ def region(drawing, bitline, y_top):
     w.contact(S[3], y_gate, pad=False)
     for stripe in (0, 2, 4):
         w.strap(read, stripe, y_set)
-    w.stripe_cut(read, 0)
-    w.stripe_cut(read, 4)
 
     # ------------------------------------------------------------------------
     # Latch pair
@@ -175,15 +173,13 @@ def region(drawing, bitline, y_top):
     w.strap(inverter_p, 1, setter.middle)
     w.bar([(setter, (0, 1, 2, 3))], y_sae_b)
     w.contact(G[0], y_sae_b, pad=False)
-    w.stripe_cut(setter, 1)
-    w.stripe_cut(setter, 3)
 
     # ------------------------------------------------------------------------
     # Tracks
     # ------------------------------------------------------------------------
-    # SET comes down Metal2 on the outer tracks under QB and P1 on Metal3 and
-    # turns in to S1 and S3 once the sense nodes have ended. SAT runs on to
-    # the last zone of the pair, as far as SAF, to keep the two alike.
+    # SET crosses the latch pair on Metal4 over the sense nodes' tracks, two
+    # levels up, and comes back to Metal3 once the nodes have ended. SAT runs
+    # on to the last zone of the pair, as far as SAF, to keep the two alike.
     y_jog = y_dummy_bottom - 0.30
     y_turn = inverter_n.middle
     left = [
@@ -193,8 +189,9 @@ def region(drawing, bitline, y_top):
         ("SAT",    1,     S[1],  y_gate,            S[1],  y_gate,            "1",   ""),
         ("VDDP",   1,     S[0],  tie_n.y,           S[0],  tie_n.y,           "123", ""),
         ("QB",     1,     S[0],  y_out,             S[1],  y_out,             "12",  ""),
-        ("SET",    2,     S[0],  read.middle,       S[0],  y_jog,             "",    "-"),
-        ("SET",    2,     S[0],  y_jog,             S[1],  y_jog,             "-",   "-"),
+        ("SET",    4,     S[1],  read.middle,       S[1],  y_jog,             "",    ""),
+        ("SET",    3,     S[1],  y_jog,             S[1],  setter.middle,     "3",   ""),
+        ("SET",    1,     S[1],  setter.middle,     S[1],  setter.middle,     "12",  ""),
     ]
     w.run(left)
     w.run(wiring.mirrored(left))
@@ -206,8 +203,8 @@ def region(drawing, bitline, y_top):
         ("SAT",       1,     S[1],      y_sat,          G[2],       y_sat,          "1",   ""),
         ("SAF",       1,     G[1],      y_saf,          S[3],       y_saf,          "",    "1"),
         ("SET",       1,     S[0],      y_set,          S[4],       y_set,          "",    ""),
-        ("SET",       2,     S[1],      y_jog,          S[1],       setter.middle,  "-",   ""),
-        ("SET",       2,     S[3],      y_jog,          S[3],       setter.middle,  "-",   ""),
+        ("SET",       1,     S[2],      read.middle,    S[2],       read.middle,    "12",  ""),
+        ("SET",       3,     S[1],      read.middle,    S[3],       read.middle,    "3",   "3"),
         ("QB",        3,     S[0],      y_out,          S[0],       y_turn,         "",    "2"),
         ("P1",        3,     S[4],      y_out,          S[4],       reset.middle,   "",    ""),
         ("P1",        1,     S[4],      reset.middle,   S[4],       reset.middle,   "12",  ""),
