@@ -7,7 +7,6 @@ import output
 import wiring
 
 L_PAIR = 0.30
-EDGE   = 0.11        # VSS rails beside the latch pair, Metal1
 
 # ----------------------------------------------------------------------------
 # Devices, top to bottom
@@ -128,8 +127,6 @@ def region(drawing, bitline, y_top):
             w.strap(dummy, stripe, y)
     w.strap(dummy_top, 0, tie_p.y)
     w.strap(dummy_top, 2, tie_p.y)
-    for x in (EDGE, wiring.flip(EDGE)):
-        drawing.box("metal1", x - 0.08, y_dummy_bottom, x + 0.08, y_dummy_top)
 
     upper, middle, lower = pair
     pair_left, pair_right = upper.stripe_x[0] + 0.025, upper.stripe_x[-1] - 0.025
@@ -154,10 +151,13 @@ def region(drawing, bitline, y_top):
     # ------------------------------------------------------------------------
     # SAE runs on poly from the tail into both inverter devices. SAE_B comes
     # back up on Metal1 to the P1 reset, whose finger reaches down beside the
-    # inverter's nMOS.
+    # inverter's nMOS. The bottom dummy and the tail reach VSS through the
+    # P1 reset's stripe, since a rail beside the pair added 0.6 fF to each
+    # sense node.
     w.strap(tail, 0, y_dummy_bottom)
     w.strap(tail, 2, y_dummy_bottom)
-    w.stripe_cut(tail, 1)
+    w.stripe_cut(tail, 2)
+    w.stripe_cut(reset, 0)
     w.join(tail, inverter_n, 0)
     w.join(inverter_n, inverter_p, 0)
     y_sae = tail.below(1)
@@ -219,10 +219,11 @@ def region(drawing, bitline, y_top):
         ("SAF",       1,     lower.gate_x[0], y_last,   pair_right, y_last,         "",    "-"),
         ("SAF",       2,     S[3],      y_last,         S[3],       y_last,         "1",   ""),
         ("PCH_B",     2,     S[2],      bitline.y_pch,  S[2],       y_pch,          "",    "1"),
-        ("VSS",       1,     EDGE,      y_dummy_top,  wiring.flip(EDGE), y_dummy_top, "-",  "-"),
-        ("VSS",       1,     EDGE,      y_dummy_bottom, wiring.flip(EDGE), y_dummy_bottom, "-", "-"),
-        ("TAIL",      3,     S[2],      upper.middle,   S[2],       lower.middle,   "",    ""),
-        ("TAIL",      2,     S[2],      lower.middle,   S[2],       tail.middle,    "",    ""),
+        ("VSS",       1,     S[0],      y_dummy_top,    S[4],       y_dummy_top,    "",    ""),
+        ("VSS",       1,     S[0],      y_dummy_bottom, S[4],       y_dummy_bottom, "",    ""),
+        ("TAIL",      3,     S[2],      upper.middle,   S[2],       tail.middle,    "",    ""),
+        ("TAIL",      1,     S[2],      tail.middle,    S[2],       tail.middle,    "12",  ""),
+        ("VSS",       2,     S[3],      tail.middle,    S[3],       reset.middle,   "",    ""),
         ("VSS",       1,     S[2],      tie_p.y,        S[2],       tie_p.y,        "123", ""),
         ("SAE",       1,   wiring.LEFT_EDGE + 0.145, y_sae, wiring.RIGHT_EDGE - 0.145, y_sae, "", ""),
         ("VSS",       1,     S[3],      reset.middle,   S[2],       reset.middle,   "",    "123"),
