@@ -187,8 +187,7 @@ def bitline(drawing, y_rail):
     # supplies to the rail above, bitlines and sense nodes on their tracks
     w.strap(pre_left, 1, y_rail)
     w.strap(pre_right, 0, y_rail)
-    for row, stripe in ((pre_left, 0), (pre_right, 1), (iso_left, 0), (iso_left, 1),
-                        (iso_right, 0), (iso_right, 1)):
+    for row, stripe in ((pre_left, 0), (pre_right, 1), (iso_left, 0), (iso_right, 1)):
         w.stripe_cut(row, stripe)
     y_eq = equalize.below(1)
     w.strap(equalize, 0, y_eq)

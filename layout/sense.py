@@ -77,6 +77,8 @@ def region(drawing, bitline, y_top):
     pair = [rows["pair 1"], rows["pair 2"], rows["pair 3"]]
     tail, (inverter_n, reset), inverter_p, setter = rows["tail"], rows["enable n"], rows["enable p"], rows["set"]
     iso = bitline.rows["isolation BL"]
+    w.stripe_cut(iso, 1, iso.y0 + 0.20)
+    w.stripe_cut(bitline.rows["isolation BLB"], 0, iso.y0 + 0.20)
 
     # ------------------------------------------------------------------------
     # Precharge and equalize of the sense nodes
@@ -184,7 +186,7 @@ def region(drawing, bitline, y_top):
     y_turn = inverter_n.middle
     left = [
         # net      layer  x0     y0                 x1     y1                 cuts0  cuts1
-        ("SAT",    2,     S[1],  iso.middle,        S[1],  y_last,            "",    ""),
+        ("SAT",    2,     S[1],  iso.y0 + 0.20,     S[1],  y_last,            "",    ""),
         ("SAT",    2,     G[1],  pre.middle,        S[1],  pre.middle,        "",    ""),
         ("SAT",    1,     S[1],  y_gate,            S[1],  y_gate,            "1",   ""),
         ("VDDP",   1,     S[0],  tie_n.y,           S[0],  tie_n.y,           "123", ""),
