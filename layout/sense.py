@@ -233,8 +233,8 @@ def region(drawing, bitline, y_top):
         ("SAE_B",     1,     G[0],      y_sae_b,        S[1],       y_sae_b,        "",    ""),
     ])
     drawing.label("metal1", "SAE", 1.23, y_sae)
-    drawing.label("metal2", "sat", S[1], iso.middle)
-    drawing.label("metal2", "saf", S[3], iso.middle)
+    drawing.label("metal2", "sat", S[1], pre.middle)
+    drawing.label("metal2", "saf", S[3], pre.middle)
 
     block.well = (bitline.pmos() + [pre, load, read], [tie_n])
     out = output.stage(drawing, setter, [inverter_p, setter])
