@@ -180,13 +180,18 @@ def region(drawing, bitline, y_top):
     # Tracks
     # ------------------------------------------------------------------------
     # SET crosses the latch pair on Metal4 over the sense nodes' tracks, two
-    # levels up, and comes back to Metal3 once the nodes have ended. SAT runs
-    # on to the last zone of the pair, as far as SAF, to keep the two alike.
+    # levels up, and comes back to Metal3 once the nodes have ended. Both
+    # tracks end on their node's stripe at the top of the last pair row, so
+    # SAF's last zone needs no track of its own.
     y_jog = y_dummy_bottom - 0.30
+    y_end = lower.y1 - 0.20
+    for x in (S[1], S[3]):
+        drawing.box("metal1", x - 0.16, y_end - 0.145, x + 0.16, y_end + 0.145)
+        drawing.square("via1", x, y_end, 0.19)
     y_turn = inverter_n.middle
     left = [
         # net      layer  x0     y0                 x1     y1                 cuts0  cuts1
-        ("SAT",    2,     S[1],  iso.y0 + 0.20,     S[1],  y_last,            "",    ""),
+        ("SAT",    2,     S[1],  iso.y0 + 0.20,     S[1],  y_end,             "",    ""),
         ("SAT",    2,     G[1],  pre.middle,        S[1],  pre.middle,        "",    ""),
         ("SAT",    1,     S[1],  y_gate,            S[1],  y_gate,            "1",   ""),
         ("VDDP",   1,     S[0],  tie_n.y,           S[0],  tie_n.y,           "123", ""),
@@ -219,7 +224,6 @@ def region(drawing, bitline, y_top):
         ("SAT",       1,     pair_left, y_sat_pair,     pair_right, y_sat_pair,     "-",   "-"),
         ("SAT",       2,     S[1],      y_sat_pair,     S[1],       y_sat_pair,     "1",   ""),
         ("SAF",       1,     lower.gate_x[0], y_last,   pair_right, y_last,         "",    "-"),
-        ("SAF",       2,     S[3],      y_last,         S[3],       y_last,         "1",   ""),
         ("PCH_B",     2,     S[2],      bitline.y_pch,  S[2],       y_pch,          "",    "1"),
         ("VSS",       1,     S[0],      y_dummy_top,    S[4],       y_dummy_top,    "",    ""),
         ("VSS",       1,     S[0],      y_dummy_bottom, S[4],       y_dummy_bottom, "",    ""),
