@@ -24,19 +24,19 @@ ROWS = [
     ("load",         "p", 1.0,  0.13,   ["SAT", "VDDP", "SAF"], ["SAF", "SAT"],                   None, 0.35),
     ("read",         "p", 1.0,  0.13,   ["SET", "QB", "SET", "P1", "SET"], ["SAT", "SAT", "SAF", "SAF"],
                                                                                                    None, 1.40),
-    ("substrate tie", "ptap"),
-    ("dummy top",    "n", 1.0,  L_PAIR, ["VSS"] * 3, ["VSS"] * 2,                                 None, 0.85),
+    ("dummy top",    "n", 1.0,  L_PAIR, ["VSS"] * 3, ["VSS"] * 2,                                 None, 1.75),
     ("pair 1",       "n", 1.0,  L_PAIR, ["SAT", "TAIL", "SAF"], ["SAF", "SAT"],                   None, 1.02),
     ("pair 2",       "n", 2.0,  L_PAIR, ["SAF", "TAIL", "SAT"], ["SAT", "SAF"],                   None, 1.02),
     ("pair 3",       "n", 1.0,  L_PAIR, ["SAT", "TAIL", "SAF"], ["SAF", "SAT"],                   None, 1.02),
     ("dummy bottom", "n", 1.0,  L_PAIR, ["VSS"] * 3, ["VSS"] * 2,                                 None, 1.02),
-    ("tail",         "n", 1.5,  0.13,   ["VSS", "TAIL", "VSS"], ["SAE"] * 2,                      None, 1.05),
+    ("substrate tie", "ptap"),
+    ("tail",         "n", 1.5,  0.13,   ["VSS", "TAIL", "VSS"], ["SAE"] * 2,                      None, 0.50),
     ("enable n",     "n", 1.0,  0.13,   ["SAE_B", "VSS"], ["SAE"],                                S[1], 1.00),
     ("enable n",     "n", 0.3,  0.13,   ["VSS", "P1"], ["SAE_B"],                                 S[3], 1.00),
     ("enable p",     "p", 0.5,  0.13,   ["SAE_B", "VDDP"], ["SAE"],                               S[1], 0.70),
     ("set",          "p", 0.75, 0.13,   ["VDDP", "SET", "VDDP", "SET", "VDDP"], ["SAE_B"] * 4,    None, 1.10),
 ]
-TIE_SPACE = {"well tie": 0.50, "substrate tie": 1.30}
+TIE_SPACE = {"well tie": 0.50, "substrate tie": 0.94}
 
 
 def place(drawing, block, y_top):
@@ -127,8 +127,6 @@ def region(drawing, bitline, y_top):
         w.contact(S[2], y, pad=False)
         for stripe in range(3):
             w.strap(dummy, stripe, y)
-    w.strap(dummy_top, 0, tie_p.y)
-    w.strap(dummy_top, 2, tie_p.y)
 
     upper, middle, lower = pair
     pair_left, pair_right = upper.stripe_x[0] + 0.025, upper.stripe_x[-1] - 0.025
@@ -230,12 +228,12 @@ def region(drawing, bitline, y_top):
         ("TAIL",      3,     S[2],      upper.middle,   S[2],       tail.middle,    "",    ""),
         ("TAIL",      1,     S[2],      tail.middle,    S[2],       tail.middle,    "12",  ""),
         ("VSS",       2,     S[3],      tail.middle,    S[3],       reset.middle,   "",    ""),
-        ("VSS",       1,     S[2],      tie_p.y,        S[2],       tie_p.y,        "123", ""),
         ("SAE",       1,   wiring.LEFT_EDGE + 0.145, y_sae, wiring.RIGHT_EDGE - 0.145, y_sae, "", ""),
         ("VSS",       1,     S[3],      reset.middle,   S[2],       reset.middle,   "",    "123"),
         ("SAE_B",     1,     S[1],      y_reset,        G[3],       y_reset,        "",    ""),
         ("SAE_B",     1,     G[0],      y_sae_b,        S[1],       y_sae_b,        "",    ""),
     ])
+    w.cut("123", S[2], y_dummy_top, line_layer=1)
     drawing.label("metal1", "SAE", 1.23, y_sae)
     drawing.label("metal2", "sat", S[1], pre.middle)
     drawing.label("metal2", "saf", S[3], pre.middle)
