@@ -19,7 +19,7 @@ L_PAIR = 0.30
 # between dummy rows on VSS, so that the two devices share a centroid and
 # each node has one outer and one inner zone.
 ROWS = [
-    ("precharge",    "p", 0.5,  0.13,   ["VDDP", "SAT", "SAF", "VDDP"], ["PCH_B"] * 3,            None, 1.00),
+    ("precharge",    "p", 0.5,  0.13,   ["VDDP", "SAT", "SAF", "VDDP"], ["PCH_B"] * 3,            None, 0.87),
     ("well tie",     "ntap"),
     ("load",         "p", 1.0,  0.13,   ["SAT", "VDDP", "SAF"], ["SAF", "SAT"],                   None, 0.35),
     ("read",         "p", 1.0,  0.13,   ["SET", "QB", "SET", "P1", "SET"], ["SAT", "SAT", "SAF", "SAF"],
@@ -83,7 +83,7 @@ def region(drawing, bitline, y_top):
     # ------------------------------------------------------------------------
     # Precharge and equalize of the sense nodes
     # ------------------------------------------------------------------------
-    y_pch = pre.above(1) + 0.21
+    y_pch = pre.above(1) + 0.10
     w.bar([(pre, (0, 1, 2))], y_pch)
     w.contact(S[2], y_pch)
     w.strap(pre, 0, tie_n.y)
