@@ -7,6 +7,7 @@ import output
 import wiring
 
 L_PAIR = 0.30
+X_LOW  = 0.52        # SAT's track below the read pair, away from SAF's
 
 # ----------------------------------------------------------------------------
 # Devices, top to bottom
@@ -130,6 +131,7 @@ def region(drawing, bitline, y_top):
 
     upper, middle, lower = pair
     pair_left, pair_right = upper.stripe_x[0] + 0.025, upper.stripe_x[-1] - 0.025
+    x_high = wiring.flip(X_LOW)
     y_first, y_last = upper.y1 + 0.51, lower.y0 - 0.51
     y_saf_pair = (upper.y0 + middle.y1) / 2
     y_sat_pair = (middle.y0 + lower.y1) / 2
@@ -183,13 +185,15 @@ def region(drawing, bitline, y_top):
     # SAF's last zone needs no track of its own.
     y_jog = y_dummy_bottom - 0.30
     y_end = lower.y1 - 0.20
-    for x in (S[1], S[3]):
+    for x in (X_LOW, wiring.flip(X_LOW)):
         drawing.box("metal1", x - 0.16, y_end - 0.145, x + 0.16, y_end + 0.145)
         drawing.square("via1", x, y_end, 0.19)
     y_turn = inverter_n.middle
     left = [
         # net      layer  x0     y0                 x1     y1                 cuts0  cuts1
-        ("SAT",    2,     S[1],  iso.y0 + 0.20,     S[1],  y_end,             "",    ""),
+        ("SAT",    2,     S[1],  iso.y0 + 0.20,     S[1],  y_gate,            "",    "-"),
+        ("SAT",    2,     S[1],  y_gate,            X_LOW, y_gate,            "-",   "-"),
+        ("SAT",    2,     X_LOW, y_gate,            X_LOW, y_end,             "-",   ""),
         ("SAT",    2,     G[1],  pre.middle,        S[1],  pre.middle,        "",    ""),
         ("SAT",    1,     S[1],  y_gate,            S[1],  y_gate,            "1",   ""),
         ("VDDP",   1,     S[0],  tie_n.y,           S[0],  tie_n.y,           "123", ""),
@@ -215,12 +219,9 @@ def region(drawing, bitline, y_top):
         ("P1",        1,     S[4],      reset.middle,   S[4],       reset.middle,   "12",  ""),
         ("QB",        2,     S[0],      y_turn,         S[0],       setter.y1,      "",    ""),
         ("P1",        2,     S[4],      reset.middle,   S[4],       setter.y1,      "",    ""),
-        ("SAT",       1,     pair_left, y_first,        upper.gate_x[1], y_first,   "-",   ""),
-        ("SAT",       2,     S[1],      y_first,        S[1],       y_first,        "1",   ""),
-        ("SAF",       1,     pair_left, y_saf_pair,     pair_right, y_saf_pair,     "-",   "-"),
-        ("SAF",       2,     S[3],      y_saf_pair,     S[3],       y_saf_pair,     "1",   ""),
-        ("SAT",       1,     pair_left, y_sat_pair,     pair_right, y_sat_pair,     "-",   "-"),
-        ("SAT",       2,     S[1],      y_sat_pair,     S[1],       y_sat_pair,     "1",   ""),
+        ("SAT",       1,     X_LOW,     y_first,        upper.gate_x[1], y_first,   "1",   ""),
+        ("SAF",       1,     pair_left, y_saf_pair,     x_high,     y_saf_pair,     "-",   "1"),
+        ("SAT",       1,     X_LOW,     y_sat_pair,     pair_right, y_sat_pair,     "1",   "-"),
         ("SAF",       1,     lower.gate_x[0], y_last,   pair_right, y_last,         "",    "-"),
         ("PCH_B",     2,     S[2],      bitline.y_pch,  S[2],       y_pch,          "",    "1"),
         ("VSS",       1,     S[0],      y_dummy_top,    S[4],       y_dummy_top,    "",    ""),
