@@ -20,10 +20,7 @@ from pathlib import Path
 PAIRS = [
     ("sat", "saf"),
     ("bl", "blb"),
-    ("xlatch_zero", "xlatch_one"),
-    ("xlatch_qn", "xlatch_qt"),
-    ("xlatch_p1", "xlatch_p2"),
-    ("xlatch_n1", "xlatch_n2"),
+    ("qb", "p1"),
     ("xwrite_n1", "xwrite_n2"),
     ("xwrite_p1", "xwrite_p2"),
     ("xwrite_d_b", "d"),

@@ -16,8 +16,7 @@ PAD = {1: (0.21, 0.21), 2: (0.29, 0.50), 3: (0.29, 0.50), 4: (0.29, 0.50)}
 POINT = (0.32, 0.29)  # Metal1 under a stack on a stripe, for the minimum area
 
 # Mirror images: each net and the one that takes its place across the centre
-PAIRS = [("SAT", "SAF"), ("BL", "BLB"), ("latch.ZERO", "latch.ONE"), ("latch.QN", "latch.QT"),
-         ("latch.P1", "latch.P2"), ("latch.N1", "latch.N2")]
+PAIRS = [("SAT", "SAF"), ("BL", "BLB"), ("QB", "P1")]
 MIRROR = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 

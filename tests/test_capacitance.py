@@ -50,7 +50,7 @@ def test_known_answer(capsys):
     assert wiring["SAF"] == pytest.approx(1.825, abs=1e-3)
     assert wiring["BL"] == pytest.approx(10.0, abs=1e-3)
     assert wiring["BLB"] == pytest.approx(10.1, abs=1e-3)
-    assert rows["xlatch_zero"] == pytest.approx((0.125, "xlatch_one", 0.025, 0.100), abs=1e-3)
+    assert rows["qb"] == pytest.approx((0.125, "p1", 0.025, 0.100), abs=1e-3)
     assert rows["sae"] == pytest.approx((0.25, "sae", 0.30, -0.05), abs=1e-3)
     assert "BLB/BL  1.0100, apart 1.00 %" in out.out
     # SAT and SAF are 2.74 % apart, over the 2 % target
@@ -80,16 +80,16 @@ def test_swapped_nodes_follow_their_names(tmp_path, capsys):
 def test_worst_coupling_either_order(tmp_path, capsys, order):
     big, small = ("0.4f", "0.1f") if order == "sat heavier" else ("0.1f", "0.4f")
     text = BALANCED.replace(".ends column", f"""\
-C6 xlatch_qn sat {big}
-C7 xlatch_qt saf {small}
+C6 qb sat {big}
+C7 p1 saf {small}
 C8 PCH_B sat 0.3f
 C9 PCH_B saf 0.1f
 .ends column""")
     status, _, rows, out = run(capsys, write(tmp_path, text))
     assert status == 1
     worst = re.search(r"worst coupling difference: (\w+) against (\w+), (\S+) fF", out.out)
-    assert worst.group(1) == "xlatch_qn"
-    assert worst.group(2) == "xlatch_qt"
+    assert worst.group(1) == "qb"
+    assert worst.group(2) == "p1"
     sign = 1 if order == "sat heavier" else -1
     assert float(worst.group(3)) == pytest.approx(sign * 0.3, abs=1e-3)
     assert rows["pch_b"][3] == pytest.approx(0.2, abs=1e-3)
