@@ -184,7 +184,7 @@ def bitline(drawing, y_rail):
     w.contact(S[1], y_iso)
     w.contact(S[3], y_iso)
 
-    # supplies to the rail above, bitlines and sense nodes on their tracks
+    # supplies to the rail above, bitlines onto their tracks
     w.strap(pre_left, 1, y_rail)
     w.strap(pre_right, 0, y_rail)
     for row, stripe in ((pre_left, 0), (pre_right, 1), (iso_left, 0), (iso_right, 1)):

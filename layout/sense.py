@@ -73,7 +73,6 @@ def region(drawing, bitline, y_top):
     w = block.wiring
     rows = place(drawing, block, y_top)
     pre, tie_n, load, read = rows["precharge"], rows["well tie"], rows["load"], rows["read"]
-    tie_p = rows["substrate tie"]
     dummy_top, dummy_bottom = rows["dummy top"], rows["dummy bottom"]
     pair = [rows["pair 1"], rows["pair 2"], rows["pair 3"]]
     tail, (inverter_n, reset), inverter_p, setter = rows["tail"], rows["enable n"], rows["enable p"], rows["set"]
@@ -119,8 +118,8 @@ def region(drawing, bitline, y_top):
     # Latch pair
     # ------------------------------------------------------------------------
     # Each zone between rows carries one node on one Metal1 bar: the outer
-    # stripes are strapped to it and the gates contacted on it, and the bar
-    # meets its node's track with one cut.
+    # stripes are strapped to it and the gates contacted on it. SAF's bar in
+    # the last zone reaches its track through the last row's SAF stripe.
     y_dummy_top = dummy_top.above(1) + 0.21
     y_dummy_bottom = dummy_bottom.below(1) - 0.21
     for dummy, y in ((dummy_top, y_dummy_top), (dummy_bottom, y_dummy_bottom)):
