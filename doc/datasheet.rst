@@ -403,16 +403,16 @@ is +2.6, -0.3, +2.6, +1.7, +2.5% off the transistors at tt, ss, ff, sf and fs
 
 One bit column is drawn by layout/column.py with the kit's PCells: 16
 bitcells mirrored in pairs, precharge and equalize, write driver, isolation
-and sense amplifier with its latch pair interdigitated between dummies, and
-output latch. Its wiring is drawn net by net from tables in the script. It
-is 2.70 um wide, the bitcell's pitch, and 97.09 um tall, 50.93 um of it
-periphery, so the array of 16 columns is about 43 um wide. The column
-passes DRC and LVS (signoff run of commit 849cf6c), and the farthest N+
-point lies 14.49 um from a substrate tie (LU.b, 20 um). The sense nodes
-carry 9.81 and 9.73 fF of wiring and the bitlines 11.59 and 11.52 fF, each
-pair within 1 % (note Drawn bit column). The rest of the macro is not
-drawn. The figures of section 9 come from the column drawn before, which
-was 151.46 um tall.
+and the sense amplifier with its output latch, whose latch pair is
+interdigitated between dummies. Its wiring is drawn net by net from tables
+in the script. It is 2.70 um wide, the bitcell's pitch, and 97.75 um tall,
+51.59 um of it periphery, so the array of 16 columns is about 43 um wide.
+The column passes DRC and LVS (signoff run of commit e838211), and the
+farthest N+ point lies 10.87 um from a substrate tie (LU.b, 20 um). The
+sense nodes carry 5.85 and 5.76 fF of wiring, 1.46 % apart, and the
+bitlines 11.76 and 11.69 fF, 0.59 % apart, in the extracted column (note
+Drawn bit column). The rest of the macro is not drawn. The figures of
+section 9 come from the column drawn before, which was 151.46 um tall.
 
 .. image:: column_layout.png
    :alt: the drawn column in four slices, bottom left to top right

@@ -260,8 +260,8 @@ README unless a make target is named.
      - Sense-gated latch devices beside the sense amplifier in a redrawn,
        shorter column.
      - The column's capacitance table (`make capacitance`, note Drawn bit
-       column): periphery 50.93 um tall, sense nodes 9.81 and 9.73 fF and
-       0.75 % apart; the 6 fF aim stands in the pending list.
+       column): periphery 51.59 um tall, sense nodes 5.85 and 5.76 fF and
+       1.46 % apart, with the sense amplifier and output latch in one cell.
    * - DR22
      - The word line fell 0.37 ns after SAE at ss, and reads swung the low
        bitline to half of VDDP.

@@ -2,94 +2,105 @@
 
 ## 1 Design
 
-One bit column is drawn by layout/column.py and its modules from the kit's MOS PCells, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 97.09 um tall, of which 50.93 um is periphery. The pMOS wells reach 0.13 um past each column edge and merge with the neighbour's well of the same net, so the bounding box is 2.96 um wide and column.area_um2 = 286.74. The sixteen bitcells (layout/bitcell.py, unchanged) sit at the top and the periphery below them.
+One bit column is drawn by layout/column.py and its modules from the kit's MOS PCells, and written to build/layout/column.gds by `make layout`. The column is 2.70 um wide, the pitch of its bitcell, and 97.75 um tall, of which 51.59 um is periphery. The pMOS wells reach 0.13 um past each column edge and merge with the neighbour's well of the same net, so the bounding box is 2.96 um wide and column.area_um2 = 288.69. The sixteen bitcells (layout/bitcell.py, unchanged) sit at the top and the periphery below them.
 
-The periphery is built in rows across the column. Each row is one kit PCell, unturned, so that its fingers run along the column and its source and drain stripes lie on five tracks at the PCell's own pitch of 0.51 um (S0 to S4, mirror images about the column centre). Devices in series or with a common node share the diffusion of one row, and wide devices are folded into fingers. Between two rows lies a zone where gate contacts and Metal1 bars sit at one of two levels, 0.30 or 0.70 um from the diffusion, and where stripes reach supply rails on Metal1 straps. Gates of one net in one row are joined by a poly bar. Where consecutive rows share a gate net at the same finger, the finger runs on in poly from one row into the next (D and WDE through the write driver's inverters, SAE from the tail through the set and reset stacks into the SAE_B inverter).
+The periphery is built in rows across the column. Each row is one kit PCell, unturned, so that its fingers run along the column and its source and drain stripes lie on five tracks at the PCell's own pitch of 0.51 um (S0 to S4, mirror images about the column centre). Devices in series or with a common node share the diffusion of one row, and wide devices are folded into fingers. Between two rows lies a zone where gate contacts and Metal1 bars sit at one of two levels, 0.30 or 0.70 um from the diffusion, and where stripes reach supply rails on Metal1 straps. Gates of one net in one row are joined by a poly bar. Where consecutive rows share a gate net at the same finger, the finger runs on in poly from one row into the next (D and WDE through the write driver's inverters, SAE from the tail into the SAE_B inverter).
 
-The bitline devices (write stacks, precharge, equalize, isolation) are mirror pairs on BL and BLB, which run down the outer tracks on Metal2 from the array to the isolation devices. The sense amplifier and every output latch device gated by SAT or SAF are mirror images of themselves about the column centre, with SAT's side on the left and SAF's on the right. SAT and SAF run down Metal2 on tracks S1 and S3.
+The bitline devices (write stacks, precharge, equalize, isolation) are mirror pairs on BL and BLB, which run down the outer tracks on Metal2 from the array to the isolation devices. The sense amplifier and output latch are one cell, sense_amp (note Sense path: latch sense amplifier and output latch in one cell). Every device gated by SAT or SAF lies in the sense amplifier block between the isolation devices and the latch pair, and every row there is a mirror image of itself about the column centre, with SAT's side on the left and SAF's on the right. The read pair M14 and M15, gated by the sense nodes, sits directly under the latch load M8 and M9, so the sense nodes end at the latch pair.
 
-The latch pair (sense.M8, sense.M9, 3/0.4 um) is three rows of one finger a side: A B, then B A at double width, then A B, between two dummy rows on VSS. The two devices share a centroid along and across the column, each row is a mirror image of itself with the nodes exchanged, and the source stripes are on the centre track. Each zone between rows carries exactly one node on one Metal1 bar, which holds that node's gate contacts, the straps from its outer stripes and one cut onto its track. SAT has the zone above the pair and the inner zone below the wide row, SAF the other two, so each node has one outer and one inner zone and sees the same neighbours. Metal1 rails on VSS run down both sides of the pair and join the dummies.
+The latch pair (M6, M7, 4/0.3 um) is three rows of one finger a side: A B at 1 um, then B A at 2 um, then A B at 1 um, between two dummy rows on VSS. The two devices share a centroid along and across the column, each row is a mirror image of itself with the nodes exchanged, and the TAIL stripes are on the centre track. Each zone between rows carries exactly one node on one Metal1 bar, which holds that node's gate contacts and the straps from its outer stripes. SAT has the zone above the pair and the inner zone below the wide row, SAF the other two, so each node has one outer and one inner zone and sees the same neighbours.
+
+Every device is drawn at its schematic's total width and length. LVS merges parallel devices and compares the merged width, so some devices are drawn with a finger count of their own, listed below.
+
+| Device | Schematic | Drawn |
+|---|---|---|
+| M1, M2 (isolation) | 2/0.13, 2 fingers | one finger of 2 um |
+| M6, M7 (latch pair) | 4/0.3, 4 fingers | fingers of 1, 2 and 1 um in three rows |
+| M13 (SET) | 3/0.13, 2 fingers | four fingers of 0.75 um |
+| M21 (Q driver nMOS) | 1.5/0.13, 1 finger | two fingers of 0.75 um |
+| M22 (Q clamp) | 1/0.13, 1 finger | two fingers of 0.5 um |
 
 ## 2 Floorplan
 
-The blocks are listed from the bottom of the column upward, from the run of `make layout` on commit 849cf6c. Boundaries lie in the middle of the zones between blocks.
+The blocks are listed from the bottom of the column upward, from the run of `make layout` on commit e838211. Boundaries lie in the middle of the zones between blocks.
 
 | Block | From (um) | To (um) | Height (um) | Contents |
 |---|---|---|---|---|
-| output latch | 0.30 | 8.40 | 8.10 | Q driver, keepers, clamps, QCLAMP and Q ports |
-| latch set and reset | 8.40 | 16.60 | 8.20 | set and reset stacks (nMOS, pMOS), SAE_B inverter, SAE port |
-| sense amplifier | 16.60 | 37.18 | 20.58 | tail, latch pair, ZERO and ONE inverters, pMOS load, precharge and equalize of SAT and SAF |
-| precharge and isolation | 37.18 | 42.33 | 5.15 | isolation, equalize and precharge pairs, ISO_B and PCH_B ports |
-| write driver | 42.33 | 51.13 | 8.80 | pMOS and nMOS stacks, D and WDE inverters, D, WDE and VDDP ports |
-| array | 51.13 | 96.89 | 45.76 | 16 bitcells |
+| output stage | 0.30 | 10.85 | 10.55 | well tie, Q driver, keepers, QB pull-down, clamp, substrate tie, Q and QCLAMP ports |
+| sense enable | 10.85 | 15.65 | 4.80 | SAE_B inverter, P1 reset, SET pMOS |
+| sense amplifier | 15.65 | 36.84 | 21.19 | precharge and equalize of SAT and SAF, latch load, read pair, latch pair between dummies, substrate tie, tail, SAE port |
+| precharge and isolation | 36.84 | 42.99 | 6.15 | bitline precharge and equalize, isolation, ISO_B and PCH_B ports |
+| write driver | 42.99 | 51.79 | 8.80 | pMOS and nMOS stacks, D and WDE inverters, D, WDE and VDDP ports |
+| array | 51.79 | 97.55 | 45.76 | 16 bitcells |
 
-The sense amplifier region is drawn by layout/sense.py (and its output latch remainder by layout/output.py) from its own list of rows, each row given by its devices' width, length, stripe nets, gate nets and its space to the row above. The write driver and the bitline devices (layout/periphery.py) take no part in it, so the region can be redrawn for changed cells by editing its row list and its wiring table.
+The sense amplifier region is drawn by layout/sense.py from its own list of rows, each given by its devices' width, length, stripe nets, gate nets and its space to the row above, and the output stage by layout/output.py in the same way. The rows of the sense amplifier, from the top, are the precharge and equalize row, a well tie, the load, the read pair, the top dummy, the three pair rows, the bottom dummy, a substrate tie and the tail.
 
 ## 3 Wiring
 
-No net is searched for. Each block states its wiring as a table with one line for each piece of metal: net, layer, start and end point, and the cuts at either end (for example `("SAT", 2, S1, iso.middle, S1, y_sat_low, "", "1")`, SAT down Metal2 on track S1 from the isolation device to a Via1 at the set and reset pMOS). Heights in the tables are taken from the placed rows, so a change of device size moves the wiring with it. Tables of the sense amplifier that are mirror images are written once for SAT's side and mirrored with the nets exchanged.
+No net is searched for. Each block states its wiring as a table with one line for each piece of metal: net, layer, start and end point, and the cuts at either end (for example `("QB", 3, S[0], y_out, S[0], y_turn, "", "2")`, QB down Metal3 on track S0 from the read pair to a Via2 in the sense enable block). Heights in the tables are taken from the placed rows, so a change of device size moves the wiring with it. Tables of the sense amplifier that are mirror images are written once for SAT's side and mirrored with the nets exchanged.
 
 The layers are used as follows.
 
 | Layer | Use |
 |---|---|
 | Poly | fingers carried on between rows, bars joining one net's gates |
-| Metal1 | stripes, straps to rails, bars and gate contacts in the zones, VSS rails beside the latch pair, SAE port |
-| Metal2 | BL and BLB on S0 and S4, SAT and SAF on S1 and S3, write driver controls, QN, QT and Q in the output latch |
-| Metal3 | ports across the column, ZERO and ONE on S0 and S4, TAIL within the latch pair |
-| Metal4 | VSS on S2 and VDDP on S0 and S4, down the whole periphery |
+| Metal1 | stripes, straps to rails, bars and gate contacts in the zones, SAE port |
+| Metal2 | BL and BLB on S0 and S4, SAT and SAF tracks, write driver controls, QB and P1 below the sense nodes, VSS from the tail to the P1 reset, Q in the output stage |
+| Metal3 | ports across the column, QB and P1 on S0 and S4 across the latch pair, TAIL on S2, SET below the latch pair |
+| Metal4 | VSS on S2 and VDDP on S0 and S4 down the whole periphery, SET on S1 and S3 across the latch pair |
 
-Every port is a labelled line across the column, on Metal3 but for SAE, which is a Metal1 line between the set and reset nMOS stack and the SAE_B inverter, and VSS and VDD, which are the array's.
+SAT and SAF run down Metal2 on S1 and S3 (x = 0.72 and 1.74 um) from the foot of the isolation devices to the read pair's gate contacts, and from there at x = 0.52 and 1.94 um, each 0.20 um further out, to the top of the last pair row, where each lands on its own node's stripe. SET leaves the read pair on a Metal3 cross over the sense-node tracks and crosses the latch pair on Metal4 on S1 and S3, two levels above the nodes. QB and P1 cross on Metal3 on the outer tracks and go on down on Metal2 from the sense enable block, which leaves Metal3 free there for the VDDP rails and the Q and QCLAMP ports. The bottom dummy and the tail reach VSS through Metal2 on S3 to the P1 reset's VSS stripe, which has the stack to the VSS spine.
+
+Every port is a labelled line across the column, on Metal3 but for SAE, which is a Metal1 line under the tail, and VSS and VDD, which are the array's. The sense nodes carry the labels sat and saf on their tracks. The LVS reference (layout/schematic.py) places the sense cell's devices flat in the column, so that the extracted netlist names the nodes sat and saf, as the benches probe them (xcol.sat).
 
 ## 4 Rules and matching
 
-`signoff run signoff/column.toml` on commit 849cf6c passes DRC (the kit's deck), LVS (169 devices, 78 nets, unique match), extraction, column_function at every corner and the planted layout fault. `make rules` finds no violation of LU.b or of the wide-metal spacing rules, and the farthest N+ point lies 14.49 um from a substrate tie.
+`signoff run signoff/column.toml` on commit e838211 gives SIGNOFF PASS. It passes DRC (the kit's deck), LVS (133 devices and 26 ports match), extraction, column_function at every corner and the planted layout fault. `make rules` finds no violation of LU.b or of the wide-metal spacing rules, and the farthest N+ point lies 10.87 um from a substrate tie.
 
-The smallest bitline split at SAE in column_function, on the extracted column, is given below in mV.
+The smallest bitline split at SAE in column_function, on the extracted column of that run, is given below in mV.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 | 0 |
-| smallest split at SAE (mV) | 434 | 229 | 610 | 259 | 341 |
+| smallest split at SAE (mV) | 401 | 205 | 563 | 241 | 303 |
 
 The table below gives the wiring capacitance of the sense nodes and the bitlines in the extracted netlist of that run, printed by `make capacitance` (layout/capacitance.py). Wiring is the sum of the extracted capacitors on the net.
 
 | Net | Wiring (fF) | Target |
 |---|---|---|
-| SAT | 9.81 | 6 fF or less, missed |
-| SAF | 9.73 | 6 fF or less, missed |
-| SAT against SAF | 0.75 % apart | within 2 %, met |
-| BL | 11.59 | |
-| BLB | 11.52 | |
-| BL against BLB | 0.60 % apart | within 2 %, met |
+| SAT | 5.846 | 6 fF or less, met |
+| SAF | 5.762 | 6 fF or less, met |
+| SAT against SAF | 1.46 % apart | within 2 %, met |
+| BL | 11.755 | |
+| BLB | 11.686 | |
+| BL against BLB | 0.59 % apart | within 2 %, met |
 
-Each switching net couples to SAT as its mirror couples to SAF, within the amounts below (fF). The largest difference is 0.100 fF, against 0.25 fF aimed at.
+Each switching net couples to SAT as its mirror couples to SAF, within the amounts below (fF). The largest difference is 0.052 fF, against 0.25 fF aimed at.
 
 | Net to SAT | SAT | Mirror to SAF | SAF | Difference |
 |---|---|---|---|---|
-| latch.SAE_B | 0.135 | latch.SAE_B | 0.035 | +0.100 |
-| sense.TAIL | 1.258 | sense.TAIL | 1.277 | -0.018 |
-| latch.ZERO | 0.590 | latch.ONE | 0.580 | +0.010 |
-| SAE | 0.033 | SAE | 0.038 | -0.004 |
-| latch.QN | 0.753 | latch.QT | 0.753 | 0.000 |
-| PCH_B | 0.227 | PCH_B | 0.227 | 0.000 |
-| ISO_B | 0.062 | ISO_B | 0.062 | 0.000 |
-| BL | 0.185 | BLB | 0.185 | 0.000 |
+| QB | 0.405 | P1 | 0.353 | +0.052 |
+| SET | 0.440 | SET | 0.418 | +0.023 |
+| P1 | 0.034 | QB | 0.024 | +0.010 |
+| TAIL | 0.589 | TAIL | 0.595 | -0.006 |
+| PCH_B | 0.198 | PCH_B | 0.198 | 0.000 |
+| ISO_B | 0.056 | ISO_B | 0.056 | 0.000 |
+| BL | 0.238 | BLB | 0.238 | 0.000 |
 
-Of SAT's 9.81 fF, 3.32 fF is to VSS (the substrate, the dummies and the rails), 2.03 fF to SAF, 1.26 fF to TAIL, 1.07 fF to VDDP and 0.75 fF to QN. SAT runs 27 um down Metal2, from the isolation device to the set and reset pMOS stack below the tail, because that stack's gates are on the sense nodes and it sits in the output latch's well. The last 11 to 12 um of that run, and all of the coupling to QN, lie below the latch pair. The 6 fF target needs the set and reset pMOS beside the load, which takes QN, QT and SAE_B across the latch pair on tracks that the sense nodes, ZERO and ONE, TAIL and the supply spines hold today. That move waits for the sense amplifier and output latch cells now being redrawn, which put these devices into the sense amplifier.
+Of SAT's 5.85 fF, 1.57 fF is to VSS (the substrate and the dummies), 1.53 fF to SAF, 0.78 fF to VDDP, 0.59 fF to TAIL, 0.44 fF to SET and 0.41 fF to QB. A track costs about 0.12 fF for each um of column it spans, half of it to the substrate and half to the other node, so the 16 um of track account for roughly 2 fF. Much of the coupling to SAF and TAIL lies inside the latch pair and load, where a node's stripes run beside the other node's gate fingers.
 
 ## 5 In the macro
 
-`signoff run signoff/toksum.toml` was run once with this column (commit 849cf6c) in all sixteen columns of every whole-macro bench. The table compares it with the clean-clone CI run of commit d6acd13, which had the column drawn before.
+The whole-macro configuration (signoff/toksum.toml) has not been run with this column. The table below is from its one run with the column before it (commit 849cf6c), compared with the clean-clone CI run of commit d6acd13, which had the column drawn before that.
 
-| Figure | Column before | This column |
+| Figure | Column before | Column of 849cf6c |
 |---|---|---|
 | read access tt, ss (ns) | 1.516, 2.429 | 1.258, 2.020 |
 | active power at tt (uW) | 585.0 | 457.0 |
 | SAE 10 to 90 % at ss (ps) | 190 | 139 |
 | split at code 1, tt ss ff sf fs (mV) | 153, 137, 166, 126, 130 | 129, 122, 137, 112, 97 |
 
-SAE now carries 1.26 fF of wiring in each column instead of 14.75 fF, and SAE_B 0.95 fF instead of 14.45 fF, so SAE rises sooner after the same delay-line code and the bitlines have less time to split. At fs the split at the fused code falls below the specification's 100 mV, and the trim is to be re-centred. The wake bench at fs stopped 0.35 ns into the run with a time step too small at the header's node vdd_m, which it did not with the column before. Both stand in the pending list. The other rows of that run were met.
+With the column of 849cf6c, SAE carried 1.26 fF of wiring in each column instead of 14.75 fF, and SAE_B 0.95 fF instead of 14.45 fF, so SAE rose sooner after the same delay-line code and the bitlines had less time to split. At fs the split at the fused code fell below the specification's 100 mV, and the trim is to be re-centred. The wake bench at fs stopped 0.35 ns into the run with a time step too small at the header's node vdd_m. Both stand in the pending list.
 
 ## 6 Design failures
 
@@ -103,7 +114,7 @@ With four rows A B B A between dummies on TAIL, both outer zones were SAT's, and
 
 ### 6.3 Bottom dummy shorted SAT to VSS
 
-The bottom dummy's VSS bar first went down to the Metal4 spine through a cut on track S1, which SAT passes on its way to the set and reset pMOS, so LVS found SAT and SAF on VSS. The dummy now reaches the top dummy and its substrate tie through Metal1 rails beside the pair.
+The bottom dummy's VSS bar first went down to the Metal4 spine through a cut on track S1, which SAT passed on its way to the set and reset pMOS, so LVS found SAT and SAF on VSS. The dummy then reached the top dummy and its substrate tie through Metal1 rails beside the pair (removed since, section 6.7).
 
 ### 6.4 Bitlines 2.5 % apart
 
@@ -112,3 +123,23 @@ WDE_B ran 4.6 um down Metal2 beside BL and VDDP only 3.2 um beside BLB, and the 
 ### 6.5 Rules
 
 The first runs of the kit's deck found an nMOS gate 0.22 um from the pSD of a substrate tie (pSD.j, 0.30 um), stripes of small devices under the Metal1 area with a lone Via1 patch, Metal2 notches where a line's end overran the corner into its jog, and bars within 0.18 um of a neighbouring via patch. Substrate ties now have their centre 0.50 um from an nMOS row, so their pSD keeps 0.32 um from its gates, cuts on stripes get a 0.32 by 0.29 um Metal1 patch, lines that turn a corner end square, and a cut on a bar adds only a 0.21 um square of Metal1.
+
+### 6.6 SET beside the sense nodes
+
+The first drawing of the one-cell sense amplifier passed DRC and LVS with SAT at 8.42 fF and SAF at 8.36 fF. SET ran down Metal2 on S0 and S4, 0.31 um beside the nodes' tracks, from the read pair to the SET pMOS below the tail, and coupled 2.0 fF to each node. SET now crosses the latch pair on Metal4 over the nodes' tracks, and SAT fell to 7.22 fF with 0.43 fF to SET.
+
+### 6.7 VSS rails beside the latch pair
+
+The Metal1 rails that joined the bottom dummy to the top one ran the height of the pair 0.28 um from the nodes' bars and straps, and cost 0.6 fF on each node. The rails were removed, and the bottom dummy and the tail now reach VSS through Metal2 on S3 to the P1 reset's VSS stripe. SAT fell to 6.56 fF.
+
+### 6.8 SAT's track ran on to SAF's last zone
+
+SAT's track first ran on past its own last zone to SAF's, so that both tracks were as long, and that stub cost 0.34 fF, a third of it to TAIL. Both tracks now end on their own node's stripe at the top of the last pair row, and SAF's last bar reaches its track through that stripe. The track then started at the middle of the isolation devices, beside the end of BL's track, and now starts at their foot. The substrate tie above the pair was moved below it, out of the nodes' span, and the precharge row moved 0.13 um closer to the isolation devices. Together these brought SAT to 6.09 fF.
+
+### 6.9 The two tracks coupled to each other
+
+A 1 um stretch of bare track added 0.12 fF to each node, about 0.05 fF of it to the other node across 0.82 um. Below the read pair, where track S0 is free on Metal2, SAT's track was moved out to 0.52 um and SAF's to 1.94 um, and the pair's bars were lengthened to meet them. SAT fell to 5.85 fF and SAF to 5.76 fF, and TAIL's coupling fell from 0.72 to 0.59 fF. Tracks 0.05 um further out or in changed the total by less than 0.03 fF.
+
+### 6.10 Rules and LVS of the redrawn region
+
+The first LVS run found SAT and SAF shorted, because the load's gate lines at two levels had been written in the mirrored table, which gave SAF its line at SAT's level. Both lines are now written out in full. The kit's deck found Metal2 notches where a Via1 pad on a QB track lay 0.10 um from the next pad, so a cut that lands on a track now draws no pad of its own ("t" in the cut string). A substrate tie 0.10 um under the read pair's SET line, and the SET pMOS's SAE_B bar 0.16 um from the SAE_B inverter's poly, were moved apart. Zones of 0.85 um in the latch pair read 0.36 fF less to VSS in the extraction, but they break Gat.b (0.18 um) between a gate contact and the next row's end cap, and were not kept.
