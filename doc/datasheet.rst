@@ -413,6 +413,8 @@ sense nodes carry 5.85 and 5.76 fF of wiring, 1.46 % apart, and the
 bitlines 11.76 and 11.69 fF, 0.59 % apart, in the extracted column (note
 Drawn bit column). The rest of the macro is not drawn. The figures of
 section 9 come from the column drawn before, which was 151.46 um tall.
+The picture below is the drawn layout, from the GDS that `make layout`
+wrote on commit e838211, shown by layout/picture.py.
 
 .. image:: column_layout.png
    :alt: the drawn column in four slices, bottom left to top right

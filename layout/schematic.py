@@ -62,8 +62,8 @@ def flattened(cell, text):
             lines.append(line)
             continue
         instance, nets = words[0], dict(zip(ports, words[1:-1]))
-        inner = {net for words in devices for net in words[1:5]} - set(ports)
-        if inner & {word for line in lines for word in line.split()}:
+        inner = {net for device in devices for net in device[1:5]} - set(ports)
+        if inner & {word for kept in lines for word in kept.split()}:
             raise SystemExit(f"{FLAT}: inner nets {sorted(inner)} clash with the column's")
         for name, *terminals in devices:
             pins = [nets.get(net, net) for net in terminals[:4]]
