@@ -167,8 +167,8 @@ def bitline(drawing, y_rail):
     block.rows[pre_left.name] = pre_left.below_of(drawing, top)
     block.rows[pre_right.name] = pre_right.below_of(drawing, top)
     equalize = block.below(Row("equalize", "p", 0.5, 0.13, ["BL", "BLB"], ["PCH_B"]), pre_left.y0 - 0.90)
-    iso_left = Row("isolation BL", "p", 1.0, 0.13, ["BL", "SAT"], ["ISO_B"], x=S[0])
-    iso_right = Row("isolation BLB", "p", 1.0, 0.13, ["SAF", "BLB"], ["ISO_B"], x=S[3])
+    iso_left = Row("isolation BL", "p", 2.0, 0.13, ["BL", "SAT"], ["ISO_B"], x=S[0])
+    iso_right = Row("isolation BLB", "p", 2.0, 0.13, ["SAF", "BLB"], ["ISO_B"], x=S[3])
     top = equalize.y0 - 1.25
     block.rows[iso_left.name] = iso_left.below_of(drawing, top)
     block.rows[iso_right.name] = iso_right.below_of(drawing, top)
@@ -184,11 +184,10 @@ def bitline(drawing, y_rail):
     w.contact(S[1], y_iso)
     w.contact(S[3], y_iso)
 
-    # supplies to the rail above, bitlines and sense nodes on their tracks
+    # supplies to the rail above, bitlines onto their tracks
     w.strap(pre_left, 1, y_rail)
     w.strap(pre_right, 0, y_rail)
-    for row, stripe in ((pre_left, 0), (pre_right, 1), (iso_left, 0), (iso_left, 1),
-                        (iso_right, 0), (iso_right, 1)):
+    for row, stripe in ((pre_left, 0), (pre_right, 1), (iso_left, 0), (iso_right, 1)):
         w.stripe_cut(row, stripe)
     y_eq = equalize.below(1)
     w.strap(equalize, 0, y_eq)

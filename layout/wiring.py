@@ -16,8 +16,7 @@ PAD = {1: (0.21, 0.21), 2: (0.29, 0.50), 3: (0.29, 0.50), 4: (0.29, 0.50)}
 POINT = (0.32, 0.29)  # Metal1 under a stack on a stripe, for the minimum area
 
 # Mirror images: each net and the one that takes its place across the centre
-PAIRS = [("SAT", "SAF"), ("BL", "BLB"), ("latch.ZERO", "latch.ONE"), ("latch.QN", "latch.QT"),
-         ("latch.P1", "latch.P2"), ("latch.N1", "latch.N2")]
+PAIRS = [("SAT", "SAF"), ("BL", "BLB"), ("QB", "P1")]
 MIRROR = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
 
 
@@ -101,11 +100,13 @@ class Wiring:
     # ------------------------------------------------------------------------
     def cut(self, levels, x, y, line_layer=None):
         """Stacked cuts at (x, y); levels such as "12" for Via1 and Via2, with
-        "h" to lay the Metal3 pad across instead of along the column."""
-        for level in (int(c) for c in levels if c.isdigit()):
+        "h" to lay the Metal3 pad across instead of along the column and "t"
+        where the top cut lands on a track, which needs no pad."""
+        steps = [int(c) for c in levels if c.isdigit()]
+        for level in steps:
             self.drawing.square(CUTS[level - 1], x, y, 0.19)
             for metal in (level, level + 1):
-                if metal == line_layer:
+                if metal == line_layer or "t" in levels and metal == steps[-1] + 1:
                     continue
                 w, h = PAD[metal]
                 if metal == 3 and "h" in levels:
