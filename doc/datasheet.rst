@@ -169,33 +169,34 @@ column slice, CI run of section 9).
      - 2
      - 0
      - 180
-     - 200
+     - 191
    * - ss, 1.08 V, 0 C
      - 2
      - 0
-     - 157
-     - 176
+     - 167
+     - 179
    * - ff, 1.32 V, 85 C
      - 2
      - 0
-     - 198
-     - 219
+     - 190
+     - 200
    * - sf, 1.08 V, 0 C
      - 2
      - 0
-     - 147
-     - 162
+     - 158
+     - 169
    * - fs, 1.08 V, 85 C
      - 2
      - 0
-     - 162
-     - 185
+     - 153
+     - 166
 
-Code 0 lies below 100 mV at every corner (86, 91, 85, 83, 16 mV in the
+Code 0 lies below 100 mV at every corner (90, 94, 95, 86, 66 mV in the
 order of the table, column slice), so the search passes first at code 1
-and fuses code 2. The step from code 0 to code 1 is larger than the others
-at tt, ff and fs, because code 0 fires SAE while the word line is still
-rising.
+and fuses code 2. Every stage of the delay line carries one unit of load
+more than its code, so the step from code 0 to code 1 (48, 41, 53, 43, 50 mV)
+is near the other steps (note Trim re-centred on the one-cell sense
+amplifier).
 
 4 Timing
 --------
@@ -215,43 +216,44 @@ to Q at 50%.
      - t_WAKE (ns)
      - Wake-up, code 7 (ns)
    * - tt, 1.2 V, 27 C
-     - 1.52
+     - 1.25
      - 0.84
      - 3.0 or less
      - 5
-     - 6.61
+     - 6.45
    * - ss, 1.08 V, 0 C
-     - 2.43
+     - 2.00
      - 1.34
      - 4.0
      - 5
-     - 7.57
+     - 7.31
    * - ff, 1.32 V, 85 C
-     - 1.08
+     - 0.90
      - 0.61
      - 3.0 or less
      - 5
-     - 6.16
+     - 6.03
    * - sf, 1.08 V, 0 C
-     - 1.89
+     - 1.60
      - 1.07
      - 3.5 or less
      - 5
-     - 7.06
+     - 6.86
    * - fs, 1.08 V, 85 C
-     - 1.99
+     - 1.62
      - 1.10
      - 3.5 or less
      - 5
-     - 7.08
+     - 6.86
 
 The minimum cycle is the shortest period at which back-to-back accesses
 (every pairing of read and write, at code 7) all complete, found by
-`make min-cycle` at 3.0, 3.5 and 4.0 ns (note Minimum cycle at each
-corner, section 3). An access that comes sooner is ignored by the macro,
-which the timed model marks as unknown data. t_WAKE is the time from SLEEP
-falling to the first clock edge, found by `make t-wake` (3.0 ns at ss)
-with 2 ns of margin.
+`make min-cycle` at 3.0, 3.5 and 4.0 ns (note Minimum cycle at each corner,
+section 3), on the read path before the one-cell sense amplifier and the
+redrawn column, and not run again since. An access that comes sooner is
+ignored by the macro, which the timed model marks as unknown data. t_WAKE
+is the time from SLEEP falling to the first clock edge, found by
+`make t-wake` (3.0 ns at ss) with 2 ns of margin.
 
 5 Power
 -------
@@ -261,9 +263,10 @@ checkerboard alternating, at the fused code, averaged over the access
 cycles alone (from the clock edge of the first access to one period after
 the last). Leakage is the supply current with the periphery gated and the
 array retained. Both exclude the bench's drivers and loads, which sit on
-their own supply. Active power misses its limit and stands in the pending
-list; `make energy` gives its breakdown by block (note Energy of each block
-in the power workload).
+their own supply. Active power meets its limit, and the 350 uW aimed at
+stands in the pending list. `make energy` gives its breakdown by block
+(note Energy of each block in the power workload), last run on the column
+drawn before.
 
 .. list-table::
    :header-rows: 1
@@ -274,23 +277,23 @@ in the power workload).
      - Limit
    * - active power at 100 MHz, fused code
      - tt
-     - 585 uW
+     - 451 uW
      - at most 500 uW
    * - energy of a write cycle
      - tt
-     - 4.44 pJ
+     - 3.81 pJ
      -
    * - energy of a read cycle
      - tt
-     - 7.26 pJ
+     - 5.21 pJ
      -
    * - leakage, periphery gated, array retained
      - ff
-     - 0.599 uA
+     - 0.602 uA
      - at most 1 uA
    * - inrush at header release
      - ff
-     - 9.0 mA
+     - 8.0 mA
      -
 
 6 Mismatch and margins
@@ -315,13 +318,16 @@ condition) at each corner is given below.
    * - fs, 1.08 V, 85 C
      - 357
 
-The sense amplifier's input offset, untrimmed, has a sigma of 5.25 mV over
-30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic.
+The sense amplifier's input offset, untrimmed, has a sigma of 6.86 mV over
+30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic with
+6 fF of estimated wiring on each sense node (CI run of section 9).
 
-The column slice at code 1 with 30 fixed-seed mismatch samples gave a
-smallest split of 141.1 mV at ss and 128.5 mV at sf, against 15.8 mV for
-three offset sigmas, and read right in every sample at every code (Column
-slice under mismatch, a run outside CI on commit 8531a01).
+On the read path before the one-cell sense amplifier, the column slice at
+code 1 with 30 fixed-seed mismatch samples gave a smallest split of
+141.1 mV at ss and 128.5 mV at sf, against 15.8 mV for three offset sigmas,
+and read right in every sample at every code (Column slice under mismatch,
+a run outside CI on commit 8531a01). It was not run again on the present
+circuit.
 
 7 Timed model
 -------------
@@ -364,30 +370,30 @@ split are given at codes 0, 1 and 7.
      - WL_TO_SAE_PS, codes 0, 1, 7
      - SPLIT_MV, codes 0, 1, 7
    * - tt
-     - 834
-     - 572
-     - 63, 119, 324
-     - 86, 153, 419
+     - 839
+     - 253
+     - 80, 130, 336
+     - 90, 139, 444
    * - ss
-     - 1322
-     - 847
-     - 122, 206, 529
-     - 91, 137, 368
+     - 1325
+     - 411
+     - 151, 227, 554
+     - 94, 135, 402
    * - ff
-     - 605
-     - 399
-     - 40, 84, 231
-     - 85, 166, 444
+     - 607
+     - 172
+     - 54, 92, 236
+     - 95, 148, 449
    * - sf
-     - 1048
-     - 679
-     - 95, 163, 447
-     - 83, 126, 348
+     - 1054
+     - 305
+     - 120, 184, 468
+     - 86, 129, 384
    * - fs
-     - 1083
-     - 789
-     - 29, 135, 391
-     - 16, 130, 399
+     - 1085
+     - 354
+     - 79, 146, 400
+     - 66, 116, 410
 
 WAKE_PS is 5000, the t_WAKE of section 4, and CYCLE_PS is 4000, the
 minimum cycle at ss; a chip that clocks the macro faster at a known corner
@@ -395,7 +401,7 @@ may set CYCLE_PS from section 4. The block run drives its row through the
 macro's decoder with a changing address, and its fifteen load columns carry
 the drawn column's wiring. The model bench compares the model's access with
 a whole-macro read of two complementary words at the fused code. The model
-is +2.6, -0.3, +2.6, +1.7, +2.5% off the transistors at tt, ss, ff, sf and fs
+is -0.2, +0.7, -1.1, -0.7, +0.1% off the transistors at tt, ss, ff, sf and fs
 (model_agreement, at most 10%), a positive figure meaning the model is slow.
 
 8 Layout
@@ -412,7 +418,7 @@ farthest N+ point lies 10.87 um from a substrate tie (LU.b, 20 um). The
 sense nodes carry 5.85 and 5.76 fF of wiring, 1.46 % apart, and the
 bitlines 11.76 and 11.69 fF, 0.59 % apart, in the extracted column (note
 Drawn bit column). The rest of the macro is not drawn. The figures of
-section 9 come from the column drawn before, which was 151.46 um tall.
+section 9 come from this column, extracted.
 The picture below is the drawn layout, from the GDS that `make layout`
 wrote on commit e838211, shown by layout/picture.py.
 
@@ -423,7 +429,7 @@ wrote on commit e838211, shown by layout/picture.py.
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit d6acd13 on 2026-12-25, unless its source says otherwise.
+of commit f089ddf on 2026-12-25, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
 benches (checkerboard, power, model, slice) as met on the schematic,
@@ -442,18 +448,18 @@ that signoff hands over, which holds the extracted column.
      - fs
      - Source
    * - read_access (ns), at most 3.5
-     - 1.52
-     - 2.43
-     - 1.08
-     - 1.89
-     - 1.99
+     - 1.25
+     - 2.00
+     - 0.90
+     - 1.60
+     - 1.62
      - extracted column
    * - bitline_split (mV), at least 100
      - 180
-     - 157
-     - 198
-     - 147
-     - 162
+     - 167
+     - 190
+     - 158
+     - 153
      - extracted column
    * - function, bits wrong, 0
      - 0
@@ -470,39 +476,39 @@ that signoff hands over, which holds the extracted column.
      - 357
      - schematic
    * - sense_offset_sigma (mV), at most 12
-     - 5.25
+     - 6.86
      -
      -
      -
      -
      - schematic, 30 samples
    * - wakeup (ns), at most 10
-     - 6.61
-     - 7.57
-     - 6.16
-     - 7.06
-     - 7.08
+     - 6.45
+     - 7.31
+     - 6.03
+     - 6.86
+     - 6.86
      - extracted column
    * - sleep_leakage (uA), at most 1
      -
      -
-     - 0.599
+     - 0.602
      -
      -
      - extracted column
-   * - active_power (uW), at most 500, missed
-     - 585
+   * - active_power (uW), at most 500
+     - 451
      -
      -
      -
      -
      - extracted column
    * - model_agreement (%), at most 10
-     - 2.6
-     - 0.3
-     - 2.6
-     - 1.7
-     - 2.5
+     - 0.2
+     - 0.7
+     - 1.1
+     - 0.7
+     - 0.1
      - model against extracted column
    * - selftest_bench, failures, 0
      - 0
@@ -547,11 +553,11 @@ that signoff hands over, which holds the extracted column.
      - 0
      - schematic
    * - split_code1 (mV), at least 100
-     - 153
-     - 137
-     - 166
-     - 126
-     - 130
+     - 139
+     - 135
+     - 148
+     - 129
+     - 116
      - extracted column
    * - selftest_pass, FAIL, 0
      - 0
@@ -568,11 +574,11 @@ that signoff hands over, which holds the extracted column.
      - 0
      - extracted column
    * - wake_q_low (mV), at most 108
-     - 8.9
-     - 7.8
-     - 12.7
-     - 8.6
-     - 7.1
+     - 7.2
+     - 6.4
+     - 8.8
+     - 6.6
+     - 5.6
      - extracted column
 
 The plots below come from the same run, made by doc/plots.py. The first

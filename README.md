@@ -43,10 +43,9 @@ in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit d6acd13 on 2026-12-25, which ended SIGNOFF PASS for the drawn column
-and SIGNOFF OPEN for the macro, whose one failed row, active power, stands in
-the pending list. In that run the bit column is its extracted netlist in
-every macro bench, and every other block is its schematic. Each reading
+commit f089ddf on 2026-12-25, which ended SIGNOFF PASS for the drawn column
+and SIGNOFF PASS for the macro. In that run the bit column is its
+extracted netlist in every macro bench, and every other block is its schematic. Each reading
 bench first simulates the column slice at its corner for the timed model's
 parameters, runs the self-test's search against the model in Icarus, and
 then simulates the whole macro at the fused code, which was code 2 at every
@@ -54,17 +53,17 @@ corner. The wake and leakage benches run at code 7, the longest.
 
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
-| read_access (CLK to Q), extracted | at most 3.5 | 1.52 | 2.43 | 1.08 | 1.89 | 1.99 | ns |
-| read_access_typical (stretch), extracted | at most 2.5 | 1.52 |  |  |  |  | ns |
-| bitline_split, extracted | at least 100 | 180 | 157 | 198 | 147 | 162 | mV |
+| read_access (CLK to Q), extracted | at most 3.5 | 1.25 | 2.00 | 0.90 | 1.60 | 1.62 | ns |
+| read_access_typical (stretch), extracted | at most 2.5 | 1.25 |  |  |  |  | ns |
+| bitline_split, extracted | at least 100 | 180 | 167 | 190 | 158 | 153 | mV |
 | function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | function_typical, extracted | 0 | 0 |  |  |  |  |  |
 | read_snm, schematic | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
-| sense_offset_sigma (30 samples), schematic | at most 12 | 5.25 | | | | | mV |
-| wakeup (code 7), extracted | at most 10 | 6.61 | 7.57 | 6.16 | 7.06 | 7.08 | ns |
-| sleep_leakage, extracted | at most 1 |  |  | 0.599 |  |  | uA |
-| active_power (100 MHz, access cycles), extracted | at most 500 | 585 |  |  |  |  | uW |
-| model_agreement (model against extracted) | at most 10 | 2.6 | 0.3 | 2.6 | 1.7 | 2.5 | % |
+| sense_offset_sigma (30 samples), schematic | at most 12 | 6.86 | | | | | mV |
+| wakeup (code 7), extracted | at most 10 | 6.45 | 7.31 | 6.03 | 6.86 | 6.86 | ns |
+| sleep_leakage, extracted | at most 1 |  |  | 0.602 |  |  | uA |
+| active_power (100 MHz, access cycles), extracted | at most 500 | 451 |  |  |  |  | uW |
+| model_agreement (model against extracted) | at most 10 | 0.2 | 0.7 | 1.1 | 0.7 | 0.1 | % |
 | selftest_bench (failures) | 0 | 0 |  |  |  |  |  |
 | selftest_reset (unknown outputs) | 0 | 0 |  |  |  |  |  |
 | selftest_setup_slack (slow and fast, 5% derate, 5 ns) | at least 0 | 1.087 |  |  |  |  | ns |
@@ -78,18 +77,20 @@ is missed stands in the pending list.
 | Row | Limit | tt | ss | ff | sf | fs | Unit |
 |---|---|---|---|---|---|---|---|
 | decoder_function (256 pairs), schematic | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| split_code1 (column slice), extracted | at least 100 | 153 | 137 | 166 | 126 | 130 | mV |
+| split_code1 (column slice), extracted | at least 100 | 139 | 135 | 148 | 129 | 116 | mV |
 | selftest_pass (FAIL after the search) | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| wake_q_low, extracted | at most 108 | 8.9 | 7.8 | 12.7 | 8.6 | 7.1 | mV |
-| access_speed_typical (stretch) | at most 1.1 | 1.52 |  |  |  |  | ns |
-| access_speed_slow (stretch) | at most 1.75 |  | 2.43 |  |  |  | ns |
-| sense_enable_edge (aim) | at most 120 |  | 190 |  |  |  | ps |
-| read_swing (aim) | at most 150 | 253 | 198 | 276 | 181 | 254 | mV |
-| word_line_end (aim) | at most 100 |  | 175 |  |  |  | ps |
+| wake_q_low, extracted | at most 108 | 7.2 | 6.4 | 8.8 | 6.6 | 5.6 | mV |
+| access_speed_typical (stretch) | at most 1.1 | 1.25 |  |  |  |  | ns |
+| access_speed_slow (stretch) | at most 1.75 |  | 2.00 |  |  |  | ns |
+| sense_to_output_typical (aim) | at most 220 | 253 |  |  |  |  | ps |
+| sense_to_output_slow (aim) | at most 350 |  | 411 |  |  |  | ps |
+| sense_enable_edge (aim) | at most 120 |  | 140 |  |  |  | ps |
+| read_swing (aim) | at most 150 | 280 | 217 | 315 | 195 | 286 | mV |
+| word_line_end (aim) | at most 100 |  | 199 |  |  |  | ps |
 | clock_to_word_line_typical (aim) | at most 0.65 | 0.84 |  |  |  |  | ns |
 | clock_to_word_line_slow (aim) | at most 1.0 |  | 1.34 |  |  |  | ns |
-| model_error_signed (aim) | -3 to 3 | +2.6 | -0.3 | +2.6 | +1.7 | +2.5 | % |
+| model_error_signed (aim) | -3 to 3 | -0.2 | +0.7 | -1.1 | -0.7 | +0.1 | % |
 
 The benches print further figures beside the rows, taken from the same run.
 
@@ -98,51 +99,53 @@ The benches print further figures beside the rows, taken from the same run.
 | fused code (checkerboard search) | 2 | 2 | 2 | 2 | 2 |  |
 | CLK to WL, checkerboard | 0.84 | 1.34 | 0.61 | 1.07 | 1.10 | ns |
 | WLE to WL, decoder bench | 0.100 | 0.158 | 0.074 | 0.126 | 0.129 | ns |
-| WLE falling to WL falling, decoder bench | 0.087 | 0.139 | 0.061 | 0.109 | 0.111 | ns |
-| SAE 10 to 90%, first column | 125 | 186 | 97 | 136 | 171 | ps |
-| SAE 10 to 90%, last column | 128 | 190 | 99 | 139 | 174 | ps |
-| largest bitline swing of a read | 433 | 355 | 474 | 329 | 415 | mV |
-| lowest undriven bitline of a write | 1115 | 1023 | 1204 | 1021 | 1003 | mV |
-| model access at the fused code | 1.55 | 2.41 | 1.10 | 1.92 | 2.03 | ns |
-| transistor access, model bench | 1.51 | 2.42 | 1.07 | 1.89 | 1.98 | ns |
-| split at code 0, column slice | 86 | 91 | 85 | 83 | 16 | mV |
-| split at code 7, column slice | 419 | 368 | 444 | 348 | 399 | mV |
-| WL to SAE at code 1, column slice | 119 | 206 | 84 | 163 | 135 | ps |
-| SAE to Q, column slice | 572 | 847 | 399 | 679 | 789 | ps |
-| SAE to the word line falling, column slice | 114 | 175 | 78 | 134 | 145 | ps |
-| inrush at header release | 5.5 | 3.0 | 9.0 | 3.9 | 3.8 | mA |
-| write cycle energy | 4.44 |  |  |  |  | pJ |
-| read cycle energy | 7.26 |  |  |  |  | pJ |
+| WLE falling to WL falling, decoder bench | 0.087 | 0.139 | 0.061 | 0.109 | 0.112 | ns |
+| SAE 10 to 90%, first column | 107 | 140 | 90 | 125 | 129 | ps |
+| SAE 10 to 90%, last column | 107 | 140 | 90 | 124 | 128 | ps |
+| largest bitline swing of a read | 459 | 384 | 505 | 352 | 439 | mV |
+| lowest undriven bitline of a write | 1128 | 1029 | 1225 | 1029 | 1016 | mV |
+| model access at the fused code | 1.25 | 2.00 | 0.89 | 1.58 | 1.61 | ns |
+| transistor access, model bench | 1.25 | 1.99 | 0.90 | 1.59 | 1.61 | ns |
+| split at code 0, column slice | 90 | 94 | 95 | 86 | 66 | mV |
+| split at code 7, column slice | 444 | 402 | 449 | 384 | 410 | mV |
+| WL to SAE at code 1, column slice | 130 | 227 | 92 | 184 | 146 | ps |
+| SAE to Q, column slice | 253 | 411 | 172 | 305 | 354 | ps |
+| lowest level of the winning sense node, column slice | 610 | 616 | 627 | 615 | 485 | mV |
+| SAE to the word line falling, column slice | 132 | 199 | 93 | 154 | 171 | ps |
+| inrush at header release | 4.7 | 2.8 | 8.0 | 3.5 | 3.2 | mA |
+| write cycle energy | 3.81 |  |  |  |  | pJ |
+| read cycle energy | 5.21 |  |  |  |  | pJ |
 
 At ff the bench supply drew 0.690 uA beside the macro's leakage, and
 30 uW beside the macro's power at tt. Active power is the average over
 the eight access cycles of the power bench alone; `make energy` splits it
-by block (note Energy of each block in the power workload). The drawn
-column is 2.70 by 97.09 um, and its LU.b and wide-metal spacing, measured
-by layout/rules.py on its GDS, show no violation (the farthest N+ point
-lies 14.49 um from a substrate tie). The results above were made with the
-column drawn before, 151.46 um tall. The self-test routed in the OpenROAD
-flow with no violation on its own 5 ns clock, with Q's budget at the
+by block (note Energy of each block in the power workload), last run on
+the column drawn before. The drawn column is 2.70 by 97.75 um, 51.59 um of
+it periphery, and its LU.b and wide-metal spacing, measured by
+layout/rules.py on its GDS, show no violation (the farthest N+ point lies
+10.87 um from a substrate tie). Its sense nodes carry 5.85 and 5.76 fF of
+wiring in the extraction (note Drawn bit column). The self-test routed in
+the OpenROAD flow with no violation on its own 5 ns clock, with Q's budget at the
 macro's access at ss plus 0.5 ns (Self-test through the OpenROAD flow).
 
-The clean-clone CI run of commit f30954e, whose figures are those of the
-run above to the last digit, took 10,319 CPU seconds and 1,602 s of wall
-time on 8 cores, as .ci/run printed them. That is within the 30 minutes
-aimed at and over the 8,000 CPU seconds budgeted (pending list, and the
-note CI time of the macro's sign-off). The two circuit faults
-are each tried at one corner: the miswired decoder row at tt and the
+The CI run took 9,677 CPU seconds and 1,468 s of wall time on 8 cores, as
+.ci/run printed them. That is within the 30 minutes aimed at and over the
+8,000 CPU seconds budgeted (pending list, and the note CI time of the
+macro's sign-off). The two circuit faults are each tried at one corner: the miswired decoder row at tt and the
 unstarved delay stage on the column slice at sf. signoff's tables label
 the figures of the command benches (checkerboard, power, model, slice) as
 met on the schematic, because it cannot see what a command simulates.
 Their netlist is the one that signoff hands over, with the column
 extracted.
 
-Runs outside CI gave the minimum cycle (4.0 ns at ss, 3.5 ns or less at sf
-and fs, 3.0 ns or less at tt and ff, in the note Minimum cycle at each
-corner) and the energy breakdown by block. The t_WAKE of 5 ns (3.0 ns at ss
+Runs outside CI, on the read path before the one-cell sense amplifier and
+the redrawn column, gave the minimum cycle (4.0 ns at ss, 3.5 ns or less at
+sf and fs, 3.0 ns or less at tt and ff, in the note Minimum cycle at each
+corner), the energy breakdown by block, the t_WAKE of 5 ns (3.0 ns at ss
 plus 2 ns of margin, in the note Wake-up: shortest time from SLEEP falling
-to the first clock edge) and the mismatch run of the column slice come from
-the read path before this change and were not run again.
+to the first clock edge), the mismatch run of the column slice and the
+crossing runs. None of them was run again on the present circuit (pending
+list).
 
 ## 2 Set-up
 

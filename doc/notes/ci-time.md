@@ -54,3 +54,5 @@ That run's growth was first put down to the 200 ps limit, which was wrong. The c
 signoff plants the faults after every bench has run, and a fault that runs a command first runs it on a clean copy. In the run of d6acd13 the decoder fault ran the decoder bench at tt twice in a row (280 and 244 s), and for those 524 s of wall time at most two of the eight cores were busy. The decoder bench is therefore a command bench (benches/decoder.py) that runs the 256 pairs as four runs of 64 side by side, each led by the last pair of the run before. At tt it printed the same figures as the single run to five digits (errors 0, WLE to WL 0.0998 ns, fall 0.0875 ns, decode 0.379 ns, word-line rise 0.0515 ns, clamp errors 0) in 65 s of wall time and 236 CPU seconds, and with the planted fault it counted 32 errors, as the single run did. The slice fault's two runs (about 150 s each at sf) are then the longest part of the tail.
 
 The clean-clone run of commit f30954e, with the decoder bench in four runs and nothing else changed in the circuits or benches, printed every figure of the run of d6acd13 unchanged (the two runs' tables of values are equal) and took 10,319 CPU seconds and 1,602 s of wall time on 8 cores. The benches took 1,245 s (1,494 s before) and the planted faults 274 s (525 s before). The wall time is now within the 30 minutes aimed at. The CPU time is still over the 8,000 seconds of the budget, and ci_cpu stays on the pending list with this figure.
+
+The clean-clone run of commit f089ddf, with the redrawn column and the one-cell sense amplifier, took 9,677 CPU seconds and 1,468 s of wall time on 8 cores (benches 1,151 s), and ended SIGNOFF PASS for both configurations.
