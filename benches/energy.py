@@ -24,7 +24,8 @@ import make_decks  # noqa: E402
 import readout  # noqa: E402
 import stimulus  # noqa: E402
 
-# The code fused at tt in every recorded run
+# Code 1, as in every breakdown recorded so far. The power bench fuses its
+# own code, which was 2 at tt in the clean-clone CI runs.
 CODE = 1
 TABLE = "energy.txt"
 SUPPLIES = ("VDD", "VDDP")

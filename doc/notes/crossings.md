@@ -32,3 +32,16 @@ Every row holds at every crossing. The split at code 0 stays above 100 mV here a
 ## 3 Failure met on the way
 
 Before the sense nodes of the drawn column were balanced, the column bench at ss, 85 C and 1.08 V read both 0 values wrong (errors = 2) with 187 mV of split, while the five corners passed. The cause and fix are in the note on the drawn column (section 5.6). After the fix the same crossing reads every value right with 206 mV.
+
+## 4 The one-cell sense amplifier and the redrawn column
+
+The slice and the column were run again at the four crossings (`make crossings CROSSING_BENCHES=slice`, commit 8d83be9, extracted column) after the sense amplifier became one cell, the column was redrawn and the trim re-centred. Every read was right in both benches. The figures below are from the slice (mV and ps) and the column bench (smallest split at SAE, mV).
+
+| Crossing | split_code0 | split_code1 | SAE to Q | lowest winning sense node | column split |
+|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V | 87.6 | 129.1 | 410.6 | 575.1 | 197.7 |
+| ss, 0 C, 1.32 V | 123.3 | 175.1 | 237.1 | 721.4 | 436.9 |
+| ff, 85 C, 1.08 V | 63.6 | 111.4 | 257.0 | 504.7 | 342.6 |
+| ff, 0 C, 1.32 V | 103.2 | 158.7 | 161.8 | 649.0 | 640.2 |
+
+split_code1 holds at least 111 mV at every crossing. The snm and decoder benches were not run again, since their blocks did not change. The offset bench, whose cell changed, and the wake bench were not run at the crossings either; CI runs the offset at tt and the wake at its five corners.

@@ -75,3 +75,21 @@ Over the access cycles the macro now draws 583.8 uW, 52 uW more than before (the
 The read swing fell as intended, but the sharper SAE costs more than it saves. The SAE driver's own gate and drain capacitance and the tapered chain ahead of it switch in every read. One further attempt was run and not kept: the chain at 4/2, 5 and 10, and 48/8 um with the isolation driver at 16 um (power bench at tt on a copy of commit 0028e04) drew 573.3 uW, 10.6 uW less, but SAE came later, so code 0 rose to 112 to 127 mV at tt, ss and sf and no corner kept code 0 below 100 mV. The sharper chain was kept for the trim.
 
 The columns' read energy (3.3 pJ, most of it the drawn sense nodes and the output latches) and the timer's shared-line drivers are what is left to cut, which the redrawn sense path is to take up.
+
+## 6 After the redrawn sense path
+
+The breakdown was run again (`make energy` at tt, commit 8d83be9) with the redrawn column and the one-cell sense amplifier. Both variants read every bit right. The table sets the extracted variant beside the run of section 5, in pJ a cycle.
+
+| Block | Write, section 5 | Write, now | Read, section 5 | Read, now |
+|---|---|---|---|---|
+| input registers and access flip-flop | 0.994 | 0.860 | 0.576 | 0.578 |
+| control timer and shared-line drivers | 1.731 | 1.532 | 2.443 | 2.104 |
+| delay line and replica word line | 0.137 | 0.137 | 0.157 | 0.168 |
+| sum predecode | 0.297 | 0.299 | 0.276 | 0.278 |
+| row compares and word-line drivers | 0.143 | 0.142 | 0.087 | 0.088 |
+| 16 columns on VDDP | 0.909 | 0.652 | 3.276 | 1.717 |
+| 16 columns on VDD | 0.086 | 0.084 | 0.000 | 0.000 |
+| header, clamps and wake reset | 0.133 | 0.099 | 0.433 | 0.259 |
+| total | 4.428 | 3.805 | 7.248 | 5.192 |
+
+Over the access cycles the macro now draws 449.8 uW with the extracted column (the power bench of the clean-clone CI run of f089ddf gave 451.1 uW) and 426.8 uW with the schematic column. The columns' read energy fell by 1.56 pJ, because the sense nodes carry 5.8 fF of wiring where they carried 13.7 fF, the output stage no longer sits 80 um away, and the new cell's output stage draws less in a read. The timer fell by 0.3 to 0.34 pJ, because the column's SAE input is now a 3 um tail and one small inverter and the drawn column carries 1.3 fF of SAE wiring. On the schematic the sense cells take 1.12 pJ of a read and the precharge 0.19 pJ. The power is within the specification's 500 uW and above the 350 uW aimed at; the timer's shared-line drivers (2.1 pJ a read) are now the largest block.
