@@ -265,8 +265,7 @@ the last). Leakage is the supply current with the periphery gated and the
 array retained. Both exclude the bench's drivers and loads, which sit on
 their own supply. Active power meets its limit, and the 350 uW aimed at
 stands in the pending list. `make energy` gives its breakdown by block
-(note Energy of each block in the power workload), last run on the column
-drawn before.
+(note Energy of each block in the power workload, section 6).
 
 .. list-table::
    :header-rows: 1
@@ -322,12 +321,13 @@ The sense amplifier's input offset, untrimmed, has a sigma of 6.86 mV over
 30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic with
 6 fF of estimated wiring on each sense node (CI run of section 9).
 
-On the read path before the one-cell sense amplifier, the column slice at
-code 1 with 30 fixed-seed mismatch samples gave a smallest split of
-141.1 mV at ss and 128.5 mV at sf, against 15.8 mV for three offset sigmas,
-and read right in every sample at every code (Column slice under mismatch,
-a run outside CI on commit 8531a01). It was not run again on the present
-circuit.
+The column slice with 30 fixed-seed mismatch samples at ss and at sf read
+right in every sample at every code. At code 2, the fused code, the
+smallest split was 135.9 mV at ss and 132.1 mV at sf, against 20.6 mV for
+three offset sigmas. At code 1 it was 95.5 and 91.3 mV, below 100 mV in six
+of the 60 samples, which stands in the pending list (Column slice under
+mismatch, section 4, a run outside CI on commit 8d83be9).
+
 
 7 Timed model
 -------------

@@ -119,8 +119,8 @@ The benches print further figures beside the rows, taken from the same run.
 At ff the bench supply drew 0.690 uA beside the macro's leakage, and
 30 uW beside the macro's power at tt. Active power is the average over
 the eight access cycles of the power bench alone; `make energy` splits it
-by block (note Energy of each block in the power workload), last run on
-the column drawn before. The drawn column is 2.70 by 97.75 um, 51.59 um of
+by block (note Energy of each block in the power workload). The drawn
+column is 2.70 by 97.75 um, 51.59 um of
 it periphery, and its LU.b and wide-metal spacing, measured by
 layout/rules.py on its GDS, show no violation (the farthest N+ point lies
 10.87 um from a substrate tie). Its sense nodes carry 5.85 and 5.76 fF of
@@ -138,14 +138,17 @@ met on the schematic, because it cannot see what a command simulates.
 Their netlist is the one that signoff hands over, with the column
 extracted.
 
-Runs outside CI, on the read path before the one-cell sense amplifier and
-the redrawn column, gave the minimum cycle (4.0 ns at ss, 3.5 ns or less at
-sf and fs, 3.0 ns or less at tt and ff, in the note Minimum cycle at each
-corner), the energy breakdown by block, the t_WAKE of 5 ns (3.0 ns at ss
-plus 2 ns of margin, in the note Wake-up: shortest time from SLEEP falling
-to the first clock edge), the mismatch run of the column slice and the
-crossing runs. None of them was run again on the present circuit (pending
-list).
+Runs outside CI on commit 8d83be9, with the present circuit, gave the
+energy breakdown by block (449.8 uW, note Energy of each block in the power
+workload, section 6), the crossing runs of the slice and the column (every
+read right, note Crossings of the specification's ranges, section 4) and
+the column slice under mismatch (every sample right, smallest split at the
+fused code 132 mV, at code 1 91.3 mV, note Column slice under mismatch,
+section 4). The minimum cycle (4.0 ns at ss, 3.5 ns or less at sf and fs,
+3.0 ns or less at tt and ff, note Minimum cycle at each corner) and the
+t_WAKE of 5 ns (3.0 ns at ss plus 2 ns of margin, note Wake-up: shortest
+time from SLEEP falling to the first clock edge) come from the read path
+before the one-cell sense amplifier and were not run again (pending list).
 
 ## 2 Set-up
 

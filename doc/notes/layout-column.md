@@ -91,16 +91,16 @@ Of SAT's 5.85 fF, 1.57 fF is to VSS (the substrate and the dummies), 1.53 fF to 
 
 ## 5 In the macro
 
-The whole-macro configuration (signoff/toksum.toml) has not been run with this column. The table below is from its one run with the column before it (commit 849cf6c), compared with the clean-clone CI run of commit d6acd13, which had the column drawn before that.
+The table below compares the clean-clone CI run of commit d6acd13 (the column drawn before, old sense cells) with the whole-macro run of commit 849cf6c (this floorplan with the old sense cells) and the clean-clone CI run of commit f089ddf (this column with the one-cell sense amplifier and the re-centred trim, SIGNOFF PASS for both configurations).
 
-| Figure | Column before | Column of 849cf6c |
-|---|---|---|
-| read access tt, ss (ns) | 1.516, 2.429 | 1.258, 2.020 |
-| active power at tt (uW) | 585.0 | 457.0 |
-| SAE 10 to 90 % at ss (ps) | 190 | 139 |
-| split at code 1, tt ss ff sf fs (mV) | 153, 137, 166, 126, 130 | 129, 122, 137, 112, 97 |
+| Figure | d6acd13 | 849cf6c | f089ddf |
+|---|---|---|---|
+| read access tt, ss (ns) | 1.516, 2.429 | 1.258, 2.020 | 1.251, 2.000 |
+| active power at tt (uW) | 585.0 | 457.0 | 451.1 |
+| SAE 10 to 90 % at ss (ps) | 190 | 139 | 140 |
+| split at code 1, tt ss ff sf fs (mV) | 153, 137, 166, 126, 130 | 129, 122, 137, 112, 97 | 139, 135, 148, 129, 116 |
 
-With the column of 849cf6c, SAE carried 1.26 fF of wiring in each column instead of 14.75 fF, and SAE_B 0.95 fF instead of 14.45 fF, so SAE rose sooner after the same delay-line code and the bitlines had less time to split. At fs the split at the fused code fell below the specification's 100 mV, and the trim is to be re-centred. The wake bench at fs stopped 0.35 ns into the run with a time step too small at the header's node vdd_m. Both stand in the pending list.
+With this floorplan SAE carries 1.26 fF of wiring in each column instead of 14.75 fF, and SAE_B 0.95 fF instead of 14.45 fF, so SAE rose sooner after the same delay-line code and the split at code 1 fell to 97 mV at fs with the old cells. The trim was re-centred (note Trim re-centred on the one-cell sense amplifier). The wake bench at fs stopped 0.35 ns into the run of 849cf6c with a time step too small at vdd_m, which the removal of the 1 pF at the macro's pin cured (note Whole-macro decks: time step too small at ss, section 5).
 
 ## 6 Design failures
 
