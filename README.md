@@ -35,7 +35,7 @@ timing, power and the model's parameters at each corner.
 One bit column (16 cells, precharge and equalize, write driver, isolation
 and sense amplifier, output latch) is drawn by layout/column.py, with its
 wiring drawn net by net. It is 2.70 um wide, the bitcell's pitch, and
-97.09 um tall, and every whole-macro bench simulates its extracted netlist
+97.75 um tall, and every whole-macro bench simulates its extracted netlist
 in all sixteen columns.
 
 ![drawn column, four slices from bottom (left) to top (right)](doc/column_layout.png)
