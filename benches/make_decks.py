@@ -24,8 +24,8 @@ LOAD_COLUMNS = BITS - 1
 # Largest time step of the whole-macro decks. The tolerance sets the step
 # at every edge; the limit sets it only across the quiet part of a cycle,
 # where 40 ps (the earlier limit) cost about a third of the run time. With
-# 400 ps the step collapsed at the supply node in some runs
-# at ss (time step too small), which 200 ps ran through.
+# 400 ps the step collapsed at the supply node in some runs at ss, while the
+# pin still carried 1 pF; 200 ps costs about 2% and is kept.
 STEP_LIMIT = "200p"
 
 # Inner nets of the macro, as named in macro/*.spice. The column is
