@@ -34,6 +34,11 @@ BENCHES = {
 
 SEARCH = ["benches/search_tb.sv", "rtl/selftest.sv", "model/toksum.sv"]
 MODEL_READ = ["benches/model_read_tb.sv", "model/toksum.sv"]
+
+# model/toksum_tt.svh holds the parameters of tt, which a chip simulation
+# gets when it passes none, so the model with its defaults is compared with
+# the transistors at tt alone.
+DEFAULTS_CORNER = "tt"
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -106,10 +111,11 @@ def run(command, folder, log):
     return result.stdout
 
 
-def icarus(folder, sources, name, arguments=()):
+def icarus(folder, sources, name, arguments=(), defines=()):
     """Compile and run an Icarus bench with corner.svh on its include path."""
     image = folder / f"{name}.vvp"
     run(["iverilog", "-g2012", "-I", str(folder), "-I", str(ROOT / "model"), "-o", str(image)]
+        + [f"-D{define}" for define in defines]
         + [str(ROOT / source) for source in sources], folder, f"{name}.compile.log")
     return figures(run(["vvp", "-n", str(image)] + list(arguments), folder, f"{name}.log"))
 
@@ -144,6 +150,12 @@ def access_error_signed_pct(model_ns, transistor_ns):
 def access_error_pct(model_ns, transistor_ns):
     """The model's access against the transistors', in percent of the latter."""
     return abs(access_error_signed_pct(model_ns, transistor_ns))
+
+
+def model_access_ns(folder, code, name="model_read", defines=()):
+    """The model's worst access over the two reads of model_read_tb at a code."""
+    found = icarus(folder, MODEL_READ, name, [f"+code={code}"], defines)
+    return whole(found.get("model_access_ps"), "model_access_ps") * 1e-3
 
 
 def spice(folder, bench, code, header, netlist):
@@ -182,14 +194,18 @@ def main(argv):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     if bench == "model":
-        model = icarus(folder, MODEL_READ, "model_read", [f"+code={code}"])
-        access = whole(model.get("model_access_ps"), "model_access_ps") * 1e-3
         if "access_ns" not in result:
             raise BenchError("the transistor run gives no access time")
+        access = model_access_ns(folder, code)
         print(f"model_access_ns = {access:.6g}")
         print(f"model_split_mv = {parameters['SPLIT_MV'][code]}")
         print(f"access_error_pct = {access_error_pct(access, result['access_ns']):.6g}")
         print(f"access_error_signed_pct = {access_error_signed_pct(access, result['access_ns']):.6g}")
+        # the model as a chip instantiates it, no parameter passed, at the same code
+        if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER:
+            default = model_access_ns(folder, code, "model_defaults", ["MODEL_DEFAULTS"])
+            print(f"default_access_ns = {default:.6g}")
+            print(f"default_access_error_pct = {access_error_pct(default, result['access_ns']):.6g}")
 
 
 if __name__ == "__main__":

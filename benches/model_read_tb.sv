@@ -5,8 +5,6 @@
 
 module model_read_tb;
 
-  `include "corner.svh"
-
   localparam int PERIOD_PS = 5000;
 
   logic        clk = 0, ce = 0, we = 0, sleep = 1;
@@ -15,6 +13,17 @@ module model_read_tb;
   logic [2:0]  trim = 0;
   wire  [15:0] q;
   int          code, worst = -1, errors = 0;
+
+  // With MODEL_DEFAULTS the model is instantiated as a chip does, with no
+  // parameter, and reads with the defaults of model/toksum_tt.svh; without
+  // it, with the corner's parameters from the block run's corner.svh.
+`ifdef MODEL_DEFAULTS
+  toksum macro (
+    .CLK(clk), .CE(ce), .WE(we), .A(a), .B(b), .D(d),
+    .TRIM(trim), .SLEEP(sleep), .Q(q)
+  );
+`else
+  `include "corner.svh"
 
   toksum #(
     .CLK_TO_WL_PS (CLK_TO_WL_PS),
@@ -25,6 +34,7 @@ module model_read_tb;
     .CLK(clk), .CE(ce), .WE(we), .A(a), .B(b), .D(d),
     .TRIM(trim), .SLEEP(sleep), .Q(q)
   );
+`endif
 
   // one access, inputs set half a period ahead of the edge
   task automatic access(input logic write, input logic [3:0] word, input logic [15:0] data);

@@ -2,11 +2,15 @@
 # test_fused.py  search result, model error and netlist flattening
 # ----------------------------------------------------------------------------
 import pathlib
+import re
+import shutil
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).parents[1] / "benches"))
+ROOT = pathlib.Path(__file__).parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks  # noqa: E402
 import fused  # noqa: E402
 
 
@@ -44,6 +48,62 @@ def test_error_without_two_access_times_fails(model, transistors):
         fused.access_error_pct(model, transistors)
     with pytest.raises(fused.BenchError):
         fused.access_error_signed_pct(model, transistors)
+
+
+# ----------------------------------------------------------------------------
+# Model access in Icarus, with the corner's parameters and with the defaults
+# ----------------------------------------------------------------------------
+# Far from the tt defaults, and every code distinct, so that a swapped
+# instance or code shows.
+CORNER = {
+    "CLK_TO_WL_PS": 2100,
+    "SAE_TO_Q_PS": 900,
+    "WL_TO_SAE_PS": [310, 340, 370, 400, 430, 460, 490, 520],
+    "SPLIT_MV": [40, 130, 160, 190, 220, 250, 280, 310],
+}
+
+
+def defaults_access_ps(code):
+    """CLK to WL, WL to SAE at the code and SAE to Q, from model/toksum_tt.svh."""
+    text = (ROOT / "model" / "toksum_tt.svh").read_text()
+    defined = dict(re.findall(r"(?m)^`define TOKSUM_TT_(\w+)[ \t]+(.*)$", text))
+    fields = [int(part.strip()[4:]) for part in defined["WL_TO_SAE_PS"].strip("{}").split(",")]
+    to_sense = fields[::-1]   # code 7 is written first
+    return int(defined["CLK_TO_WL_PS"]) + to_sense[code] + int(defined["SAE_TO_Q_PS"])
+
+
+@pytest.fixture
+def corner_folder(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    (tmp_path / "corner.svh").write_text(blocks.corner_svh(CORNER, "a test"))
+    return tmp_path
+
+
+@pytest.mark.parametrize("code", [1, 2, 5])
+def test_model_access_with_the_corner_parameters(corner_folder, code):
+    expected = CORNER["CLK_TO_WL_PS"] + CORNER["WL_TO_SAE_PS"][code] + CORNER["SAE_TO_Q_PS"]
+    assert fused.model_access_ns(corner_folder, code) == pytest.approx(expected * 1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("code", [2, 5])
+def test_model_access_with_the_defaults(corner_folder, code):
+    expected = defaults_access_ps(code)
+    found = fused.model_access_ns(corner_folder, code, "model_defaults", ["MODEL_DEFAULTS"])
+    assert found == pytest.approx(expected * 1e-3, abs=1e-9)
+    corner = CORNER["CLK_TO_WL_PS"] + CORNER["WL_TO_SAE_PS"][code] + CORNER["SAE_TO_Q_PS"]
+    assert abs(expected - corner) > 500
+
+
+def test_model_access_of_a_failing_read_fails(corner_folder):
+    # code 0 splits 40 mV at this corner, so the model reads X and the bench stops
+    with pytest.raises(fused.BenchError):
+        fused.model_access_ns(corner_folder, 0)
+
+
+def test_model_access_without_corner_parameters_fails(tmp_path):
+    with pytest.raises(fused.BenchError):
+        fused.model_access_ns(tmp_path, 2)
 
 
 # ----------------------------------------------------------------------------
