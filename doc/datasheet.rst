@@ -403,6 +403,8 @@ the drawn column's wiring. The model bench compares the model's access with
 a whole-macro read of two complementary words at the fused code. The model
 is -0.2, +0.7, -1.1, -0.7, +0.1% off the transistors at tt, ss, ff, sf and fs
 (model_agreement, at most 10%), a positive figure meaning the model is slow.
+model/toksum_tt.svh holds the tt row above, so the model instantiated with
+no parameter is also -0.2% off at tt (model_defaults, at most 10%).
 
 8 Layout
 --------

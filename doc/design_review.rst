@@ -338,3 +338,9 @@ README unless a make target is named.
        `make block-benches` runs the control, delay-line and header
        benches.
      - The Makefile.
+   * - DR31
+     - The model's committed tt defaults fell behind the redrawn sense path.
+     - serious
+     - Defaults regenerated from the present tt slice run.
+     - model_defaults: the model with no parameter against the macro at tt
+       (note Timed model: defaults of an older sense path).

@@ -40,7 +40,7 @@ model/toksum_tt.svh holds the tt parameters as the model's defaults. It is writt
 
     python3 benches/blocks.py --defaults model/toksum_tt.svh RUN
 
-where RUN is the bench's run folder (build/signoff/.../spec/slice/tt, or the folder given with `--out`).
+where RUN is the bench's run folder (build/signoff/.../spec/slice/tt, or the folder given with `--out`). The row model_defaults compares the model with these defaults alone against the whole macro at tt, at most 10%.
 
 ## 3 Differences from the whole macro
 

@@ -51,7 +51,7 @@ The model (model/toksum.sv, module toksum) has the macro's ports and computes ea
 | SAE_TO_Q_PS | tt run | SAE to Q at 50% into the bench's Q load |
 | SPLIT_MV | tt run | split at SAE, code k in bits 16k + 15 to 16k |
 | WAKE_PS | 5000 | least time from SLEEP falling to a read |
-| CYCLE_PS | 5000 | minimum cycle |
+| CYCLE_PS | 4000 | minimum cycle |
 
 A read returns the word K = A + B (mod 16) at CLK_TO_WL_PS + WL_TO_SAE_PS(TRIM) + SAE_TO_Q_PS after its edge, and Q holds until the next read. A write stores D at its edge and leaves Q alone. Q is 0 while SLEEP is high and stays 0 after SLEEP falls until the first read, and the words are kept through sleep.
 
