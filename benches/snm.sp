@@ -4,7 +4,11 @@
 * (word line and bitline at VDD), each loop is closed at 45 degrees by a
 * source that fixes x - y = sqrt(2) u, and the diagonal between the two
 * curves at each u is d = v1 - v2. The largest square of a lobe has the side
-* max|d| / sqrt(2), and the cell's margin is the smaller lobe.
+* max|d| / sqrt(2), taken between the metastable point and a stable point,
+* and the cell's margin is the smaller lobe. The sweep reaches past both
+* stable points, where the halves' inputs leave the rails and |d| grows
+* outside the eye, so benches/butterfly.py reads the curves and takes each
+* lobe within its crossings.
 * ----------------------------------------------------------------------------
 
 vdd vdd 0 {vdd}
@@ -19,20 +23,11 @@ ea  xa 0 vol='v(ya) + 1.41421356*v(u)'
 xb  yb xb vdd vdd vdd vss bitcell_half
 eb  yb 0 vol='v(xb) - 1.41421356*v(u)'
 
-bd  d 0 v='(v(xa) + v(ya) - v(xb) - v(yb)) / 1.41421356'
-
 .dc vu -0.95 0.95 0.5m
 
-* measured in .control, since a deck-level .meas param is evaluated again
-* after the run and then fails
+* both transfer curves, for the margin and the datasheet's plot
 .control
 run
-meas dc dmax max v(d)
-meas dc dmin min v(d)
-let snm_mv = min(dmax, -dmin) / 1.41421356 * 1000
-echo snm_mv = $&snm_mv
-
-* both transfer curves, for the datasheet's plot
 set wr_singlescale
 set wr_vecnames
 wrdata butterfly.txt v(xa) v(ya) v(xb) v(yb)

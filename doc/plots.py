@@ -76,7 +76,7 @@ def read_at_ss(spec, out):
 
 def butterfly(spec, out):
     """Both transfer curves of the read condition at the corner of least margin."""
-    margins = {corner: printed(spec / "snm" / corner / "run.log")["snm_mv"] for corner in CORNERS}
+    margins = {corner: printed(spec / "snm" / corner / "post.log")["snm_mv"] for corner in CORNERS}
     worst = min(margins, key=margins.get)
     folder = spec / "snm" / worst
     vdd = float(re.search(r"\.param vdd=(\S+)", (folder / "run.sp").read_text()).group(1))
