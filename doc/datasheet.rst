@@ -80,7 +80,8 @@ The pins are listed below. Inputs are sampled at the rising edge of CLK.
    * - SLEEP
      - input
      - VDD
-     - 1 gates the periphery; the array keeps its data
+     - 1 gates the periphery; the array keeps its data; CE, WE, A, B and D
+       held low and CLK stopped low while it is 1 (section 3.3)
    * - Q[15:0]
      - output
      - VDDP
@@ -128,6 +129,10 @@ keeps the inrush below 10 mA (9.0 mA at ff). A wake reset on VDD holds the contr
 idle, precharge on and the output latches at 0 until VDDP is up, and
 releases the Q clamps last. The first clock edge may come t_WAKE = 5 ns
 after SLEEP falls (section 4).
+
+While SLEEP is 1, CE, WE, A, B and D must be held low and CLK stopped low.
+TRIM may stay at the fused code. A high input back-powers VDDP through the
+input registers and draws far more current than the leakage limit.
 
 3.4 Trim procedure
 ~~~~~~~~~~~~~~~~~~
@@ -198,6 +203,10 @@ more than its code, so the step from code 0 to code 1 (48, 41, 53, 43, 50 mV)
 is near the other steps (note Trim re-centred on the one-cell sense
 amplifier).
 
+On a chip the self-test reads the macro itself, which reads right at code 0
+at every corner, so it fuses code 1, where the split is 116 mV or more
+(split_code1); the table gives the search against the timed model.
+
 4 Timing
 --------
 
@@ -262,7 +271,8 @@ Active power is drawn from VDD at 100 MHz, with writes and reads of a
 checkerboard alternating, at the fused code, averaged over the access
 cycles alone (from the clock edge of the first access to one period after
 the last). Leakage is the supply current with the periphery gated and the
-array retained. Both exclude the bench's drivers and loads, which sit on
+array retained, taken with CE, WE, A, B, D and CLK low and TRIM at code 7
+(section 3.3). Both exclude the bench's drivers and loads, which sit on
 their own supply. Active power meets its limit, and the 350 uW aimed at
 stands in the pending list. `make energy` gives its breakdown by block
 (note Energy of each block in the power workload, section 6).
@@ -299,7 +309,8 @@ stands in the pending list. `make energy` gives its breakdown by block
 ----------------------
 
 The read static noise margin of the nominal cell (butterfly, read
-condition) at each corner is given below.
+condition) at each corner is given below, the smaller lobe's largest square
+inside the eye. fs, at 1.08 V and 85 C, is the corner of least margin.
 
 .. list-table::
    :header-rows: 1
@@ -309,22 +320,23 @@ condition) at each corner is given below.
    * - tt, 1.2 V, 27 C
      - 252
    * - ss, 1.08 V, 0 C
-     - 324
+     - 252
    * - ff, 1.32 V, 85 C
      - 225
    * - sf, 1.08 V, 0 C
-     - 331
+     - 263
    * - fs, 1.08 V, 85 C
-     - 357
+     - 193
 
 The sense amplifier's input offset, untrimmed, has a sigma of 6.86 mV over
 30 fixed-seed mismatch samples at tt (limit 12 mV), from its schematic with
 6 fF of estimated wiring on each sense node (CI run of section 9).
 
 The column slice with 30 fixed-seed mismatch samples at ss and at sf read
-right in every sample at every code. At code 2, the fused code, the
-smallest split was 135.9 mV at ss and 132.1 mV at sf, against 20.6 mV for
-three offset sigmas. At code 1 it was 95.5 and 91.3 mV, below 100 mV in six
+right in every sample at every code. At code 2, the code of the search
+against the timed model, the smallest split was 135.9 mV at ss and
+132.1 mV at sf, against 20.6 mV for three offset sigmas. At code 1, the
+code a chip's self-test fuses, it was 95.5 and 91.3 mV, below 100 mV in six
 of the 60 samples, which stands in the pending list (Column slice under
 mismatch, section 4, a run outside CI on commit 8d83be9).
 
@@ -472,10 +484,10 @@ that signoff hands over, which holds the extracted column.
      - extracted column
    * - read_snm (mV), at least 120
      - 252
-     - 324
+     - 252
      - 225
-     - 331
-     - 357
+     - 263
+     - 193
      - schematic
    * - sense_offset_sigma (mV), at most 12
      - 6.86

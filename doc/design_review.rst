@@ -344,3 +344,10 @@ README unless a make target is named.
      - Defaults regenerated from the present tt slice run.
      - model_defaults: the model with no parameter against the macro at tt
        (note Timed model: defaults of an older sense path).
+   * - DR32
+     - The read SNM took extremes past the stable points, outside the eye,
+       at 1.08 V.
+     - serious
+     - Each lobe is taken between its crossings (benches/butterfly.py).
+     - read_snm, and tests/test_butterfly.py (note Read SNM: extremes
+       outside the eye).

@@ -58,7 +58,7 @@ corner. The wake and leakage benches run at code 7, the longest.
 | bitline_split, extracted | at least 100 | 180 | 167 | 190 | 158 | 153 | mV |
 | function (bits read wrong), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | function_typical, extracted | 0 | 0 |  |  |  |  |  |
-| read_snm, schematic | at least 120 | 252 | 324 | 225 | 331 | 357 | mV |
+| read_snm, schematic | at least 120 | 252 | 252 | 225 | 263 | 193 | mV |
 | sense_offset_sigma (30 samples), schematic | at most 12 | 6.86 | | | | | mV |
 | wakeup (code 7), extracted | at most 10 | 6.45 | 7.31 | 6.03 | 6.86 | 6.86 | ns |
 | sleep_leakage, extracted | at most 1 |  |  | 0.602 |  |  | uA |
@@ -142,9 +142,10 @@ Runs outside CI on commit 8d83be9, with the present circuit, gave the
 energy breakdown by block (449.8 uW, note Energy of each block in the power
 workload, section 6), the crossing runs of the slice and the column (every
 read right, note Crossings of the specification's ranges, section 4) and
-the column slice under mismatch (every sample right, smallest split at the
-fused code 132 mV, at code 1 91.3 mV, note Column slice under mismatch,
-section 4). The minimum cycle (4.0 ns at ss, 3.5 ns or less at sf and fs,
+the column slice under mismatch (every sample right, smallest split at
+code 2, the code of the search against the timed model, 132 mV, and at
+code 1, the code a chip's self-test fuses, 91.3 mV, note Column slice under
+mismatch, section 4). The minimum cycle (4.0 ns at ss, 3.5 ns or less at sf and fs,
 3.0 ns or less at tt and ff, note Minimum cycle at each corner) and the
 t_WAKE of 5 ns (3.0 ns at ss plus 2 ns of margin, note Wake-up: shortest
 time from SLEEP falling to the first clock edge) come from the read path

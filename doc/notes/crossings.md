@@ -4,7 +4,7 @@
 
 The shortest bench of each block was run once outside CI at the four crossings of process, temperature and supply that the specification's ranges allow, with the commands of `make crossings` (signoff sim at the given process with `--at temp=T --at vdd=V`). The bit column is the extracted one, in the slice and in its own bench. The macro holds no kit resistor or capacitor, so the crossing of passives against transistors changes nothing here and was not run.
 
-All runs were made on 2026-12-25 on commit 8531a01, with the slice behind the header and the wake bench at code 7, the longest; the snm, offset and first decoder runs by `make crossings`, the rest with the same command lines started side by side. An earlier set, made before the slice moved behind the header and with the wake bench at code 1, held every row as well.
+All runs were made on 2026-12-25 on commit 8531a01, with the slice behind the header and the wake bench at code 7, the longest; the snm, offset and first decoder runs by `make crossings`, the rest with the same command lines started side by side. An earlier set, made before the slice moved behind the header and with the wake bench at code 1, held every row as well. The snm row was run again by `make crossings CROSSING_BENCHES=snm` on the code of commit 60d0623, which takes each lobe inside the eye (Read SNM: extremes outside the eye).
 
 ## 2 Results
 
@@ -12,7 +12,7 @@ The figures of each run are listed below.
 
 | Bench | Figure | ss, 85 C, 1.08 V | ss, 0 C, 1.32 V | ff, 85 C, 1.08 V | ff, 0 C, 1.32 V | Limit |
 |---|---|---|---|---|---|---|
-| snm | read SNM (mV) | 332 | 298 | 367 | 255 | at least 120 |
+| snm | read SNM (mV) | 236 | 298 | 201 | 255 | at least 120 |
 | offset | sigma of 30 samples (mV) | 5.27 | 5.26 | 5.50 | 5.77 | at most 12 |
 | decoder | word lines wrong over 256 pairs | 0 | 0 | 0 | 0 | 0 |
 | decoder | decode time (ns) | 0.575 | 0.357 | 0.362 | 0.243 | |

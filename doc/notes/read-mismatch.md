@@ -32,10 +32,10 @@ The run was made again after the sense amplifier became one cell, the column was
 | smallest split at code 1 (mV) | 95.5 | 91.3 |
 | mean and sigma of the split at code 1 (mV) | 136.2, 27.3 | 127.7, 23.8 |
 | samples below 100 mV at code 1 | 2 of 30 | 4 of 30 |
-| smallest split at code 2, the fused code (mV) | 135.9 | 132.1 |
+| smallest split at code 2, the code of the search against the model (mV) | 135.9 | 132.1 |
 | smallest split at code 0 (mV) | 60.3 | 56.1 |
 | samples with a bit read wrong | 0 | 0 |
 | SAE to Q, slowest (ps) | 459 | 336 |
 | lowest winning sense node (mV) | 560 | 562 |
 
-Every sample reads right at every code, and at code 2, which the self-test fuses at every corner, the split keeps at least 132 mV, six times the offset allowance. At code 1 the split spreads about 60% more than before and falls below 100 mV in six of the 60 samples, so the project's row on this run (split at code 1 at least 100 mV under mismatch) is missed and stands in the pending list. The spread grows because code 1 now waits on two units of load in a starved stage where it waited on one, and the mismatch of the stage's current scales the whole delay. A trim whose step stays as it is while the fixed part of the delay comes from an unstarved stage would keep the spread of the earlier run; this was not tried.
+Every sample reads right at every code, and at code 2, which the self-test's search against the timed model fuses at every corner, the split keeps at least 132 mV, six times the offset allowance. At code 1 the split spreads about 60% more than before and falls below 100 mV in six of the 60 samples, so the project's row on this run (split at code 1 at least 100 mV under mismatch) is missed and stands in the pending list. Code 1 is the code that a chip's self-test fuses, since the macro itself reads right at code 0. The spread grows because code 1 now waits on two units of load in a starved stage where it waited on one, and the mismatch of the stage's current scales the whole delay. A trim whose step stays as it is while the fixed part of the delay comes from an unstarved stage would keep the spread of the earlier run; this was not tried.
