@@ -443,7 +443,7 @@ wrote on commit e838211, shown by layout/picture.py.
 ---------
 
 Every figure below comes from one CI run, `bash .ci/run` on a clean clone
-of commit f089ddf on 2026-12-25, unless its source says otherwise.
+of commit 18c3388 on 2026-12-25, unless its source says otherwise.
 Transistor figures are simulated with the bit column extracted and every
 other block on its schematic. signoff labels the figures of the command
 benches (checkerboard, power, model, slice) as met on the schematic,
@@ -580,6 +580,13 @@ that signoff hands over, which holds the extracted column.
      - 0
      - 0
      - model
+   * - model_defaults (%), at most 10
+     - 0.2
+     -
+     -
+     -
+     -
+     - model with no parameter against extracted column
    * - wake_retention, bits lost, 0
      - 0
      - 0

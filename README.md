@@ -43,7 +43,7 @@ in all sixteen columns.
 ## 1 Results
 
 The figures below come from one CI run of `bash .ci/run` on a clean clone of
-commit f089ddf on 2026-12-25, which ended SIGNOFF PASS for the drawn column
+commit 18c3388 on 2026-12-25, which ended SIGNOFF PASS for the drawn column
 and SIGNOFF PASS for the macro. In that run the bit column is its
 extracted netlist in every macro bench, and every other block is its schematic. Each reading
 bench first simulates the column slice at its corner for the timed model's
@@ -79,6 +79,7 @@ is missed stands in the pending list.
 | decoder_function (256 pairs), schematic | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | split_code1 (column slice), extracted | at least 100 | 139 | 135 | 148 | 129 | 116 | mV |
 | selftest_pass (FAIL after the search) | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| model_defaults (model with no parameter against extracted) | at most 10 | 0.2 |  |  |  |  | % |
 | wake_retention (256 cells), extracted | 0 | 0 | 0 | 0 | 0 | 0 |  |
 | wake_q_low, extracted | at most 108 | 7.2 | 6.4 | 8.8 | 6.6 | 5.6 | mV |
 | access_speed_typical (stretch) | at most 1.1 | 1.25 |  |  |  |  | ns |
@@ -128,7 +129,7 @@ wiring in the extraction (note Drawn bit column). The self-test routed in
 the OpenROAD flow with no violation on its own 5 ns clock, with Q's budget at the
 macro's access at ss plus 0.5 ns (Self-test through the OpenROAD flow).
 
-The CI run took 9,677 CPU seconds and 1,468 s of wall time on 8 cores, as
+The CI run took 10,971 CPU seconds and 1,665 s of wall time on 8 cores, as
 .ci/run printed them. That is within the 30 minutes aimed at and over the
 8,000 CPU seconds budgeted (pending list, and the note CI time of the
 macro's sign-off). The two circuit faults are each tried at one corner: the miswired decoder row at tt and the

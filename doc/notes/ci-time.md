@@ -55,4 +55,4 @@ signoff plants the faults after every bench has run, and a fault that runs a com
 
 The clean-clone run of commit f30954e, with the decoder bench in four runs and nothing else changed in the circuits or benches, printed every figure of the run of d6acd13 unchanged (the two runs' tables of values are equal) and took 10,319 CPU seconds and 1,602 s of wall time on 8 cores. The benches took 1,245 s (1,494 s before) and the planted faults 274 s (525 s before). The wall time is now within the 30 minutes aimed at. The CPU time is still over the 8,000 seconds of the budget, and ci_cpu stays on the pending list with this figure.
 
-The clean-clone run of commit f089ddf, with the redrawn column and the one-cell sense amplifier, took 9,677 CPU seconds and 1,468 s of wall time on 8 cores (benches 1,151 s), and ended SIGNOFF PASS for both configurations.
+The clean-clone run of commit f089ddf, with the redrawn column and the one-cell sense amplifier, took 9,677 CPU seconds and 1,468 s of wall time on 8 cores (benches 1,151 s), and ended SIGNOFF PASS for both configurations. The clean-clone run of commit 18c3388, whose circuits are those of f089ddf and whose model bench adds one Icarus run at tt, printed the same figures and took 10,971 CPU seconds and 1,665 s (benches 1,310 s).
