@@ -58,7 +58,7 @@ def diagonals(rows):
 
 
 def crossings(values):
-    """Indices i where d changes sign between samples i and i + 1, a zero counted once."""
+    """For each change of sign of d, the index of the last non-zero sample before it; zeros are skipped."""
     found, previous = [], None
     for index, value in enumerate(values):
         sign = (value > 0) - (value < 0)
